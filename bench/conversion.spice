@@ -1,0 +1,155 @@
+DC conversion of sar_core with the controller in d_cosim
+
+.include "$ROOT/circuit/sar_core.spice"
+
+* timing
+.param period = {1/6e6}
+.param first_cycle = {6.5*period} $ clock edge that starts the first conversion
+.param frame = {12*period}
+.param ramp = 5e-9
+* Step the input 30 ns after the falling edge of cycle 11, once bit 0 is
+* latched, so that no decision sees it move and the next tracking sees it settled.
+.func switch(n) {first_cycle + n*frame - 0.5*period + 30e-9}
+
+* differential inputs
+.param input1 = -1.05
+.param input2 = -0.75
+.param input3 = -0.45
+.param input4 = -0.15
+.param input5 = 0.15
+.param input6 = 0.45
+.param input7 = 0.75
+.param input8 = 1.05
+.param input9 = 0.3
+.param input10 = 1.19
+.param input11 = -1.19
+
+* supplies and bias
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 10
+ibias_feed vdd ibias 1u
+
+* inputs through the source resistance
+vinp inp_source 0 PWL(0 {0.6+input1/2}
++ {switch(1)} {0.6+input1/2} {switch(1)+ramp} {0.6+input2/2}
++ {switch(2)} {0.6+input2/2} {switch(2)+ramp} {0.6+input3/2}
++ {switch(3)} {0.6+input3/2} {switch(3)+ramp} {0.6+input4/2}
++ {switch(4)} {0.6+input4/2} {switch(4)+ramp} {0.6+input5/2}
++ {switch(5)} {0.6+input5/2} {switch(5)+ramp} {0.6+input6/2}
++ {switch(6)} {0.6+input6/2} {switch(6)+ramp} {0.6+input7/2}
++ {switch(7)} {0.6+input7/2} {switch(7)+ramp} {0.6+input8/2}
++ {switch(8)} {0.6+input8/2} {switch(8)+ramp} {0.6+input9/2}
++ {switch(9)} {0.6+input9/2} {switch(9)+ramp} {0.6+input10/2}
++ {switch(10)} {0.6+input10/2} {switch(10)+ramp} {0.6+input11/2})
+vinn inn_source 0 PWL(0 {0.6-input1/2}
++ {switch(1)} {0.6-input1/2} {switch(1)+ramp} {0.6-input2/2}
++ {switch(2)} {0.6-input2/2} {switch(2)+ramp} {0.6-input3/2}
++ {switch(3)} {0.6-input3/2} {switch(3)+ramp} {0.6-input4/2}
++ {switch(4)} {0.6-input4/2} {switch(4)+ramp} {0.6-input5/2}
++ {switch(5)} {0.6-input5/2} {switch(5)+ramp} {0.6-input6/2}
++ {switch(6)} {0.6-input6/2} {switch(6)+ramp} {0.6-input7/2}
++ {switch(7)} {0.6-input7/2} {switch(7)+ramp} {0.6-input8/2}
++ {switch(8)} {0.6-input8/2} {switch(8)+ramp} {0.6-input9/2}
++ {switch(9)} {0.6-input9/2} {switch(9)+ramp} {0.6-input10/2}
++ {switch(10)} {0.6-input10/2} {switch(10)+ramp} {0.6-input11/2})
+rinp inp_source inp 2k
+rinn inn_source inn 2k
+
+* clock and reset
+vclock clock_source 0 PULSE(0 {vdd} {0.5*period-0.5e-9} 1n 1n {0.5*period-1e-9} {period})
+xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xlatch_clock clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
+vreset reset_source 0 PWL(0 0 {2.25*period} 0 {2.25*period+1e-9} {vdd})
+
+* converter
+xcore inp inn vref ibias sample sample_b clk_b
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ decp decn vdd 0 sar_core
+
+* decision loads
+xload_decp decp 0 0 vdd vdd comp sky130_fd_sc_hd__buf_2
+xload_decn decn 0 0 vdd vdd decn_load sky130_fd_sc_hd__buf_2
+
+* controller
+* Input vector {clk, rst_n, comp} and output vector
+* {sample, dp[9:0], dn[9:0], code[9:0], done}, most significant bit first.
+aread [clk reset_source comp] [digital_clk digital_rst_n digital_comp] bridge_in
+acontrol [digital_clk digital_rst_n digital_comp]
++ [digital_sample
++ digital_dp9 digital_dp8 digital_dp7 digital_dp6 digital_dp5
++ digital_dp4 digital_dp3 digital_dp2 digital_dp1 digital_dp0
++ digital_dn9 digital_dn8 digital_dn7 digital_dn6 digital_dn5
++ digital_dn4 digital_dn3 digital_dn2 digital_dn1 digital_dn0
++ digital_code9 digital_code8 digital_code7 digital_code6 digital_code5
++ digital_code4 digital_code3 digital_code2 digital_code1 digital_code0
++ digital_done] controller
+.model controller d_cosim simulation="$ROOT/build/sar_ctrl_cosim.so"
+.model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+
+* controller outputs to the core
+adrive [digital_sample
++ digital_dp9 digital_dp8 digital_dp7 digital_dp6 digital_dp5
++ digital_dp4 digital_dp3 digital_dp2 digital_dp1 digital_dp0
++ digital_dn9 digital_dn8 digital_dn7 digital_dn6 digital_dn5
++ digital_dn4 digital_dn3 digital_dn2 digital_dn1 digital_dn0]
++ [sample_drive
++ dp9_drive dp8_drive dp7_drive dp6_drive dp5_drive
++ dp4_drive dp3_drive dp2_drive dp1_drive dp0_drive
++ dn9_drive dn8_drive dn7_drive dn6_drive dn5_drive
++ dn4_drive dn3_drive dn2_drive dn1_drive dn0_drive] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+xbuffer_sample sample_drive 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+xinvert_sample sample_drive 0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_2
+xbuffer_dp9 dp9_drive 0 0 vdd vdd dp9 sky130_fd_sc_hd__buf_2
+xbuffer_dp8 dp8_drive 0 0 vdd vdd dp8 sky130_fd_sc_hd__buf_2
+xbuffer_dp7 dp7_drive 0 0 vdd vdd dp7 sky130_fd_sc_hd__buf_2
+xbuffer_dp6 dp6_drive 0 0 vdd vdd dp6 sky130_fd_sc_hd__buf_2
+xbuffer_dp5 dp5_drive 0 0 vdd vdd dp5 sky130_fd_sc_hd__buf_2
+xbuffer_dp4 dp4_drive 0 0 vdd vdd dp4 sky130_fd_sc_hd__buf_2
+xbuffer_dp3 dp3_drive 0 0 vdd vdd dp3 sky130_fd_sc_hd__buf_2
+xbuffer_dp2 dp2_drive 0 0 vdd vdd dp2 sky130_fd_sc_hd__buf_2
+xbuffer_dp1 dp1_drive 0 0 vdd vdd dp1 sky130_fd_sc_hd__buf_2
+xbuffer_dp0 dp0_drive 0 0 vdd vdd dp0 sky130_fd_sc_hd__buf_2
+xbuffer_dn9 dn9_drive 0 0 vdd vdd dn9 sky130_fd_sc_hd__buf_2
+xbuffer_dn8 dn8_drive 0 0 vdd vdd dn8 sky130_fd_sc_hd__buf_2
+xbuffer_dn7 dn7_drive 0 0 vdd vdd dn7 sky130_fd_sc_hd__buf_2
+xbuffer_dn6 dn6_drive 0 0 vdd vdd dn6 sky130_fd_sc_hd__buf_2
+xbuffer_dn5 dn5_drive 0 0 vdd vdd dn5 sky130_fd_sc_hd__buf_2
+xbuffer_dn4 dn4_drive 0 0 vdd vdd dn4 sky130_fd_sc_hd__buf_2
+xbuffer_dn3 dn3_drive 0 0 vdd vdd dn3 sky130_fd_sc_hd__buf_2
+xbuffer_dn2 dn2_drive 0 0 vdd vdd dn2 sky130_fd_sc_hd__buf_2
+xbuffer_dn1 dn1_drive 0 0 vdd vdd dn1 sky130_fd_sc_hd__buf_2
+xbuffer_dn0 dn0_drive 0 0 vdd vdd dn0 sky130_fd_sc_hd__buf_2
+
+* code and strobe for measurement
+aread_code [digital_code9 digital_code8 digital_code7 digital_code6 digital_code5
++ digital_code4 digital_code3 digital_code2 digital_code1 digital_code0 digital_done]
++ [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done] bridge_unit
+.model bridge_unit dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+
+.control
+save done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+tran 2n 23.4u
+
+* Take each code on the falling edge of done, a full cycle after it changed
+let code_value = 512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6)
++ + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)
+meas tran code1 find code_value when v(done)=0.5 fall=1
+meas tran code2 find code_value when v(done)=0.5 fall=2
+meas tran code3 find code_value when v(done)=0.5 fall=3
+meas tran code4 find code_value when v(done)=0.5 fall=4
+meas tran code5 find code_value when v(done)=0.5 fall=5
+meas tran code6 find code_value when v(done)=0.5 fall=6
+meas tran code7 find code_value when v(done)=0.5 fall=7
+meas tran code8 find code_value when v(done)=0.5 fall=8
+meas tran code9 find code_value when v(done)=0.5 fall=9
+meas tran code10 find code_value when v(done)=0.5 fall=10
+meas tran code11 find code_value when v(done)=0.5 fall=11
+
+* Write the codes for the fit
+print code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 > codes.txt
+.endc
+
+.end

@@ -1,0 +1,125 @@
+sampler bench
+
+* supplies
+vdd vdd 0 {vdd}
+vref_source vref_source 0 {vref}
+rref vref_source vref 10
+
+* input through the source impedance
+* Ron steps 0 to 1.2 V every 150 ns from 20 ns, then one pedestal level every 433 ns from 1070 ns.
+* The Ron levels sit 40 mV high, so that the probe current leaves the input pin on them.
+vsource source 0 pwl(0 0 20n 0 25n 0.04
++ 170n 0.04 175n 0.24 320n 0.24 325n 0.44 470n 0.44 475n 0.64 620n 0.64 625n 0.84
++ 770n 0.84 775n 1.04 920n 1.04 925n 1.24 1070n 1.24 1075n 1.2
++ 1513n 1.2 1518n 0.9 1946n 0.9 1951n 0.6 2379n 0.6 2384n 0.3
++ 2812n 0.3 2817n 0)
+rsource source in 2k
+
+* switch clocks through kit cells
+vcontrol control 0 pwl(0 0 20n 0 21n {vdd}
++ 1070n {vdd} 1071n 0 1170n 0 1171n {vdd}
++ 1503n {vdd} 1504n 0 1603n 0 1604n {vdd}
++ 1936n {vdd} 1937n 0 2036n 0 2037n {vdd}
++ 2369n {vdd} 2370n 0 2469n 0 2470n {vdd}
++ 2802n {vdd} 2803n 0 2902n 0 2903n {vdd}
++ 3235n {vdd} 3236n 0)
+xsample_buffer control 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+xsample_inverter control 0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_2
+
+* MSB step after the last hold
+vmsb msb_control 0 pwl(0 {vdd} 3300n {vdd} 3301n 0)
+xmsb_buffer msb_control 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_2
+
+* Ron probe current, off before the first pedestal
+iprobe top 0 pwl(0 0 20n 0 25n 20u 1065n 20u 1070n 0)
+
+* unit capacitance of the corner, read back from the kit
+vunit unit 0 {1e15 * sw_cap_mim_ca * (1 + 1e6 * sw_cap_mim_dw) ** 2}
+
+* device under test
+xdut in top sample sample_b vdd 0 sampler
+xdac top d9 0 0 0 0 0 0 0 0 0 vref vdd 0 cdac
+
+.control
+save v(source) v(in) v(top) v(sample_b) v(d9) v(xdac.bottom9)
++ v(unit) v(xdut.gate) v(xdut.boot_top) v(xdut.boot_bottom) v(xdut.pull) v(xdut.guard) v(sample) v(vdd)
+* Tighten the step control, because at the default tolerances the pedestal moves by 3 mV with the time step.
+option reltol=1e-4 trtol=1
+tran 0.2n 3450n
+
+* Ron at the end of each step
+let idrop = (v(source) - v(in)) / 2k
+let vdrop = v(in) - v(top)
+let ron_list = vector(7)
+let step = 0
+foreach name 0v0 0v2 0v4 0v6 0v8 1v0 1v2
+  let t_from = 155n + step * 150n
+  let t_to = 168n + step * 150n
+  meas tran current_avg avg idrop from=$&t_from to=$&t_to
+  meas tran drop_avg avg vdrop from=$&t_from to=$&t_to
+  let ron_$name = drop_avg / current_avg
+  print ron_$name
+  let ron_list[step] = ron_$name
+  let step = step + 1
+end
+let ron_max_ohm = vecmax(ron_list)
+let ron_spread_ohm = vecmax(ron_list) - vecmin(ron_list)
+print ron_max_ohm ron_spread_ohm
+
+* boosted gate drive at 0.6 V
+let gate_drive = v(xdut.gate) - v(in)
+meas tran boost_v avg gate_drive from=605n to=618n
+print boost_v
+
+* pedestal when the switch opens
+let pedestal_list = vector(5)
+let level_list = vector(5)
+let step = 0
+foreach name pedestal_1v2_mv pedestal_0v9_mv pedestal_0v6_mv pedestal_0v3_mv pedestal_0v0_mv
+  let t_open = 1503n + step * 433n
+  let t_before = t_open - 3n
+  let t_after = t_open + 8n
+  meas tran top_before find v(top) at=$&t_before
+  meas tran top_after find v(top) at=$&t_after
+  let $name = (top_after - top_before) * 1000
+  print $name
+  let pedestal_list[step] = top_after - top_before
+  let level_list[step] = top_before
+  let step = step + 1
+end
+let pedestal_gain_pct = 100 * (pedestal_list[0] - pedestal_list[4]) / (level_list[0] - level_list[4])
+print pedestal_gain_pct
+
+* MSB step gives settling and top-plate parasitic
+meas tran bottom_start find v(xdac.bottom9) at=3295n
+meas tran bottom_end find v(xdac.bottom9) at=3450n
+meas tran top_start find v(top) at=3295n
+meas tran top_end find v(top) at=3450n
+let settle_level = top_end - bottom_end / 2048
+meas tran dac_settle trig at=3300.5n targ v(top) val=$&settle_level td=3300n rise=1
+let dac_settle_ns = dac_settle * 1e9
+let cp_ratio = (bottom_end - bottom_start) / (2 * (top_end - top_start)) - 1
+let cp_ff = cp_ratio * 1024 * v(unit)[0]
+let dac_range_v = 1.2 / (1 + cp_ratio)
+print dac_settle_ns cp_ff dac_range_v
+
+* worst terminal pair
+* Only pairs on gate, boot_top or pull can pass VDD, because every other node stays within the rails.
+let pair = vector(12)
+let pair[0] = vecmax(abs(v(xdut.gate) - v(in)))
+let pair[1] = vecmax(abs(v(xdut.gate) - v(top)))
+let pair[2] = vecmax(abs(v(xdut.gate) - v(xdut.boot_bottom)))
+let pair[3] = vecmax(abs(v(xdut.gate) - v(vdd)))
+let pair[4] = vecmax(abs(v(xdut.gate) - v(xdut.boot_top)))
+let pair[5] = vecmax(abs(v(xdut.gate) - v(xdut.pull)))
+let pair[6] = vecmax(abs(v(xdut.gate) - v(xdut.guard)))
+let pair[7] = vecmax(abs(v(xdut.boot_top) - v(xdut.boot_bottom)))
+let pair[8] = vecmax(abs(v(xdut.boot_top) - v(vdd)))
+let pair[9] = vecmax(abs(v(xdut.boot_top) - v(xdut.pull)))
+let pair[10] = vecmax(abs(v(xdut.pull) - v(xdut.boot_bottom)))
+let pair[11] = vecmax(abs(v(xdut.pull) - v(sample)))
+let stress_v = vecmax(pair)
+let stress_ratio = stress_v / v(vdd)[0]
+print stress_v stress_ratio
+.endc
+.end

@@ -1,0 +1,22 @@
+* sar core
+.subckt sar_core inp inn vref ibias sample sample_b clk_b
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ decp decn vdd vss
+
+* samplers
+xsample_p inp top_p sample sample_b vdd vss sampler
+xsample_n inn top_n sample sample_b vdd vss sampler
+
+* arrays
+xdac_p top_p dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vref vdd vss cdac
+xdac_n top_n dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vref vdd vss cdac
+
+* comparator
+xcompare top_p top_n clk_b decp decn ibias vdd vss comparator
+
+* wire estimates
+* Top-plate route from array edge to the comparator input, 60 um of met3.
+cw_top_p top_p vss 8f
+cw_top_n top_n vss 8f
+.ends sar_core

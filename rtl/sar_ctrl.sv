@@ -1,0 +1,74 @@
+// SAR controller
+
+module sar_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       comp,
+    output logic       sample,
+    output logic [9:0] dp,
+    output logic [9:0] dn,
+    output logic [9:0] code,
+    output logic       done
+);
+
+    localparam logic [9:0] MID_CODE = 10'b10_0000_0000;
+    localparam logic [3:0] LAST_CYCLE = 4'd11;
+    localparam logic [2:0] WARMUP_CYCLES = 3'd4;
+
+    logic [9:0] register;
+    logic [3:0] cycle;
+    logic [2:0] warmup;
+    logic       running;
+
+    assign dp = register;
+    assign dn = ~register;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            register <= MID_CODE;
+            cycle    <= '0;
+            warmup   <= '0;
+            running  <= 1'b0;
+            sample   <= 1'b0;
+            code     <= '0;
+            done     <= 1'b0;
+        end else if (!running) begin
+            // Hold the sampler open while the bootstrap capacitor charges
+            warmup <= warmup + 3'd1;
+            if (warmup == WARMUP_CYCLES) begin
+                running <= 1'b1;
+                cycle   <= '0;
+                sample  <= 1'b1;
+            end
+        end else begin
+            done <= 1'b0;
+
+            case (cycle)
+                // Capture bit 0, publish the code and start tracking
+                LAST_CYCLE: begin
+                    cycle    <= '0;
+                    sample   <= 1'b1;
+                    code     <= {register[9:1], comp};
+                    done     <= 1'b1;
+                    register <= MID_CODE;
+                end
+
+                4'd0: cycle <= 4'd1;
+
+                // Open the sampler for the bit 9 decision
+                4'd1: begin
+                    cycle  <= 4'd2;
+                    sample <= 1'b0;
+                end
+
+                // Keep or clear bit k, then try bit k-1
+                default: begin
+                    cycle <= cycle + 4'd1;
+                    register[4'd11 - cycle] <= comp;
+                    register[4'd10 - cycle] <= 1'b1;
+                end
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,46 @@
+import importlib.util
+import pathlib
+import re
+
+CIRCUIT = pathlib.Path(__file__).resolve().parents[1] / "circuit"
+
+
+def load_writer():
+    spec = importlib.util.spec_from_file_location("make_cdac", CIRCUIT / "make_cdac.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_committed_netlist_matches_writer():
+    print("comparing circuit/cdac.spice with a fresh run of make_cdac")
+    assert (CIRCUIT / "cdac.spice").read_text() == load_writer().netlist()
+
+
+def test_every_bit_has_its_own_units():
+    text = load_writer().netlist()
+    print("counting unit capacitors per bit")
+    for bit in range(10):
+        units = re.findall(rf"^xunit{bit}_\d+ top bottom{bit} sky130_fd_pr__cap_mim_m3_1 w=1 l=1$",
+                           text, re.MULTILINE)
+        assert len(units) == 2 ** bit
+    assert re.search(r"^xdummy top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1$", text, re.MULTILINE)
+    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 1024
+
+
+def test_no_copies_and_header():
+    text = load_writer().netlist()
+    print("checking header and copy-free instances")
+    lines = text.splitlines()
+    assert lines[0] == "* cdac"
+    assert "make_cdac.py" in lines[1] and "not edit" in lines[1]
+    assert not re.search(r"\bm=", text)
+    assert not re.search(r"\bmult=", text)
+
+
+def test_driver_widths_halve_to_the_minimum():
+    writer = load_writer()
+    print("checking driver scaling")
+    assert writer.driver_width(8.0, 9) == 8.0
+    assert writer.driver_width(8.0, 8) == 4.0
+    assert writer.driver_width(8.0, 0) == writer.MIN_W

@@ -1,0 +1,123 @@
+# sizing against ngspice
+import os
+import re
+import subprocess
+
+import pytest
+
+from sizing import budget, kit, preamp
+
+TOLERANCE = 0.25
+LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/missing"), "sky130A/libs.tech/combined/sky130.lib.spice")
+PAIR = "sky130_fd_pr__nfet_01v8_lvt"
+LOAD = "sky130_fd_pr__pfet_01v8_lvt"
+MIRROR = "sky130_fd_pr__nfet_01v8"
+
+DECK = """* preamp and bias operating point
+.lib {library} tt
+.include {root}/circuit/preamp.spice
+.include {root}/circuit/bias.spice
+vsupply vdd 0 1.8
+ibias vdd ibias 1u
+vinp drive_p 0 dc 0.6 ac 0.5
+vinn drive_n 0 dc 0.6 ac -0.5
+rsource_p drive_p inp 2k
+rsource_n drive_n inn 2k
+xbias ibias tail_bias vdd 0 bias
+xpre inp inn outp outn tail_bias vdd 0 preamp
+.control
+set num_threads=1
+op
+{prints}
+ac lin 1 1meg 1meg
+let gain = vm(outp, outn)
+print gain
+.endc
+.end
+"""
+
+
+def device(name, model, key):
+    return f"@m.xpre.{name}.m{model}[{key}]"
+
+
+@pytest.fixture(scope="module")
+def design():
+    print("characterising tt and ss_cold for the sizing")
+    kits = kit.characterise(("tt", "ss_cold"))
+    floors = budget.stage_floors()
+    sizes = preamp.size(kits, floors)
+    return {"sizes": sizes, "tt": preamp.evaluate(kits["tt"], sizes)}
+
+
+@pytest.fixture(scope="module")
+def operating_point():
+    print("running the preamp and bias operating point at tt")
+    quantities = [device(f"xmt{k}", MIRROR, "id") for k in range(1, 11)]
+    quantities += [device(f"xmp{k}", PAIR, key) for k in range(1, 5) for key in ("id", "gm")]
+    quantities += [device("xlp", LOAD, "gm"), "v(outp)", "v(outn)", "v(xpre.tail)"]
+    prints = "\n".join(f"print {quantity}" for quantity in quantities)
+    folder = kit.BUILD / "test_op"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "op.spice").write_text(DECK.format(library=LIBRARY, root=kit.ROOT, prints=prints))
+    result = subprocess.run(["ngspice", "-b", "op.spice"], cwd=folder, capture_output=True, text=True, timeout=120)
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    missing = [quantity for quantity in quantities + ["gain"] if quantity not in values]
+    assert result.returncode == 0 and not missing, f"ngspice gave no {missing}"
+    return {
+        "tail_current": sum(values[device(f"xmt{k}", MIRROR, "id")] for k in range(1, 11)),
+        "pair_current": sum(values[device(f"xmp{k}", PAIR, "id")] for k in range(1, 5)),
+        "gm_pair": sum(values[device(f"xmp{k}", PAIR, "gm")] for k in range(1, 5)),
+        "gm_load": values[device("xlp", LOAD, "gm")],
+        "output_common_mode": (values["v(outp)"] + values["v(outn)"]) / 2,
+        "tail_vds": values["v(xpre.tail)"],
+        "gain": values["gain"],
+    }
+
+
+@pytest.mark.parametrize("name", ["tail_current", "pair_current", "gm_pair", "gm_load",
+                                  "output_common_mode", "tail_vds", "gain"])
+def test_prediction_matches_ngspice(design, operating_point, name):
+    predicted = design["tt"][name]
+    simulated = operating_point[name]
+    print(f"{name}: predicted {predicted:.4g}, ngspice {simulated:.4g}")
+    assert predicted == pytest.approx(simulated, rel=TOLERANCE)
+
+
+def netlist_devices(path, model):
+    """Width, length and count of each model in a subcircuit file."""
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if len(fields) > 5 and fields[5] == model or len(fields) > 3 and fields[3] == model:
+            sizes = dict(field.split("=") for field in fields if "=" in field)
+            key = (float(sizes["w"]), float(sizes["l"]))
+            found[key] = found.get(key, 0) + 1
+    return found
+
+
+def test_netlists_carry_the_printed_sizes(design):
+    print("sizes in circuit/preamp.spice and circuit/bias.spice")
+    expected = preamp.netlist_sizes(design["sizes"])
+    circuit = kit.ROOT / "circuit"
+    pair = netlist_devices(circuit / "preamp.spice", PAIR)
+    load = netlist_devices(circuit / "preamp.spice", LOAD)
+    tail = netlist_devices(circuit / "preamp.spice", MIRROR)
+    bias = netlist_devices(circuit / "bias.spice", MIRROR)
+    capacitor = netlist_devices(circuit / "preamp.spice", "sky130_fd_pr__cap_mim_m3_1")
+
+    def entry(name, sides=1):
+        item = expected[name]
+        return {(item["w"], item["l"]): item["count"] * sides}
+
+    dummy = expected["dummy"]
+    assert (dummy["w"], dummy["l"]) == (expected["pair"]["w"], expected["pair"]["l"])
+    assert pair == {(dummy["w"], dummy["l"]): 2 * (expected["pair"]["count"] + dummy["count"])}
+    assert load == entry("load", 2)
+    assert tail == entry("tail")
+    assert bias == entry("bias")
+    assert capacitor == entry("capacitor", 2)
