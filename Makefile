@@ -2,12 +2,22 @@
 
 BUILD := build
 COSIM_SOURCES := rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIG := signoff/backstay_sar.toml
 
-.PHONY: all cosim test clean
+.PHONY: all build cosim netlist deps convert pytest signoff test sizing clean
 
-all: cosim
+all: build
+
+build: cosim netlist
+
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 cosim: $(BUILD)/sar_ctrl_cosim.so
+
+netlist: $(BUILD)/sar_ctrl_cells.spice
 
 # vlnggen takes the library's name from a .v source only, so a build from .sv
 # files comes out as a bare .so and is renamed.
@@ -18,8 +28,31 @@ $(BUILD)/sar_ctrl_cosim.so: $(COSIM_SOURCES)
 	test -f $(BUILD)/cosim/.so || (cat $(BUILD)/cosim/vlnggen.log; false)
 	mv $(BUILD)/cosim/.so $@
 
-test: cosim
+$(BUILD)/sar_ctrl_cells.v: rtl/sar_ctrl.sv flow/synth.tcl
+	mkdir -p $(BUILD)
+	LIBERTY=$(LIBERTY) yosys -q -l $(BUILD)/synth.log -c flow/synth.tcl
+	@grep -A3 "Chip area" $(BUILD)/sar_ctrl_cells.stat || true
+
+$(BUILD)/sar_ctrl_cells.spice: $(BUILD)/sar_ctrl_cells.v flow/cells_to_spice.py
+	python3 flow/cells_to_spice.py $< $@
+
+# one conversion run at typical, printing the codes
+convert: deps build
+	signoff sim $(CONFIG) conversion --corner tt
+
+sizing:
+	python3 -m sizing
+
+pytest: build
 	python3 -m pytest -v tests
 
+signoff: build
+	signoff run $(CONFIG)
+
+# the test command: unit tests, then the whole sign-off
+test: deps
+	$(MAKE) pytest
+	$(MAKE) signoff
+
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/sar_ctrl_cosim.so
+	rm -rf $(BUILD)

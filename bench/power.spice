@@ -47,7 +47,8 @@ xcontrol clk rst_n decp sample
 
 .control
 save vdd vref_source vsupply#branch vreference#branch sample done
-tran 1n 5.3u
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+tran 1n 5.4u
 
 * Average over two whole conversions, from the first track phase
 let supply_level = v(vdd)
@@ -61,6 +62,12 @@ let vref_uw = -reference_current*reference_level[0]*1e6
 let supply_uw = -supply_current*supply_level[0]*1e6
 let total_uw = vref_uw + supply_uw
 print total_uw vref_uw supply_uw
+
+* Check that the cells convert, +0.3 V gives about code 645
+let code_value = (512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6) + 32*v(code5)
++ + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / supply_level[0]
+meas tran second_code find code_value when v(done)=$&half fall=2
+print second_code
 .endc
 
 .end

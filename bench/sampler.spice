@@ -38,11 +38,11 @@ vunit unit 0 {1e15 * sw_cap_mim_ca * (1 + 1e6 * sw_cap_mim_dw) ** 2}
 
 * device under test
 xdut in top sample sample_b vdd 0 sampler
-xdac top d9 0 0 0 0 0 0 0 0 0 vref vdd 0 cdac
+xdac top top d9 0 0 0 0 0 0 0 0 0 vref vdd 0 cdac
 
 .control
-save v(source) v(in) v(top) v(sample_b) v(d9) v(xdac.bottom9)
-+ v(unit) v(xdut.gate) v(xdut.boot_top) v(xdut.boot_bottom) v(xdut.pull) v(xdut.guard) v(sample) v(vdd)
+save v(source) v(in) v(top) v(d9) v(xdac.bottom9) v(unit) v(vdd)
++ v(xdut.gate) v(xdut.boot_top) v(xdut.boot_bottom) v(xdut.pull) v(xdut.guard) v(xdut.kick) v(xdut.start)
 * Tighten the step control, because at the default tolerances the pedestal moves by 3 mV with the time step.
 option reltol=1e-4 trtol=1
 tran 0.2n 3450n
@@ -65,11 +65,6 @@ end
 let ron_max_ohm = vecmax(ron_list)
 let ron_spread_ohm = vecmax(ron_list) - vecmin(ron_list)
 print ron_max_ohm ron_spread_ohm
-
-* boosted gate drive at 0.6 V
-let gate_drive = v(xdut.gate) - v(in)
-meas tran boost_v avg gate_drive from=605n to=618n
-print boost_v
 
 * pedestal when the switch opens
 let pedestal_list = vector(5)
@@ -104,20 +99,36 @@ let dac_range_v = 1.2 / (1 + cp_ratio)
 print dac_settle_ns cp_ff dac_range_v
 
 * worst terminal pair
-* Only pairs on gate, boot_top or pull can pass VDD, because every other node stays within the rails.
-let pair = vector(12)
+* Take every pair of terminals of each device on gate, boot_top or pull. The wire
+* estimates to vss stand for field oxide, so they are left out.
+let pair = vector(20)
+* xmain_n and xinput_n
 let pair[0] = vecmax(abs(v(xdut.gate) - v(in)))
 let pair[1] = vecmax(abs(v(xdut.gate) - v(top)))
 let pair[2] = vecmax(abs(v(xdut.gate) - v(xdut.boot_bottom)))
-let pair[3] = vecmax(abs(v(xdut.gate) - v(vdd)))
-let pair[4] = vecmax(abs(v(xdut.gate) - v(xdut.boot_top)))
-let pair[5] = vecmax(abs(v(xdut.gate) - v(xdut.pull)))
-let pair[6] = vecmax(abs(v(xdut.gate) - v(xdut.guard)))
-let pair[7] = vecmax(abs(v(xdut.boot_top) - v(xdut.boot_bottom)))
-let pair[8] = vecmax(abs(v(xdut.boot_top) - v(vdd)))
-let pair[9] = vecmax(abs(v(xdut.boot_top) - v(xdut.pull)))
-let pair[10] = vecmax(abs(v(xdut.pull) - v(xdut.boot_bottom)))
-let pair[11] = vecmax(abs(v(xdut.pull) - v(sample)))
+let pair[3] = vecmax(abs(v(in) - v(top)))
+let pair[4] = vecmax(abs(v(in) - v(xdut.boot_bottom)))
+let pair[5] = vecmax(abs(v(top) - v(xdut.boot_bottom)))
+* xboost
+let pair[6] = vecmax(abs(v(xdut.boot_top) - v(xdut.boot_bottom)))
+* xcharge_p
+let pair[7] = vecmax(abs(v(vdd) - v(xdut.gate)))
+let pair[8] = vecmax(abs(v(vdd) - v(xdut.boot_top)))
+let pair[9] = vecmax(abs(v(xdut.gate) - v(xdut.boot_top)))
+* xgate_p, xoff_n, xpull_on_n and xpull_off_p
+let pair[10] = vecmax(abs(v(xdut.gate) - v(xdut.pull)))
+let pair[11] = vecmax(abs(v(xdut.pull) - v(xdut.boot_top)))
+let pair[12] = vecmax(abs(v(xdut.pull) - v(xdut.boot_bottom)))
+* xpull_start_n
+let pair[13] = vecmax(abs(v(xdut.pull) - v(xdut.start)))
+let pair[14] = vecmax(abs(v(xdut.start) - v(xdut.boot_bottom)))
+* xkick
+let pair[15] = vecmax(abs(v(xdut.pull) - v(xdut.kick)))
+* xguard_n
+let pair[16] = vecmax(abs(v(xdut.gate) - v(xdut.guard)))
+let pair[17] = vecmax(abs(v(vdd) - v(xdut.guard)))
+let pair[18] = vecmax(abs(v(vdd) - v(xdut.boot_bottom)))
+let pair[19] = vecmax(abs(v(xdut.guard) - v(xdut.boot_bottom)))
 let stress_v = vecmax(pair)
 let stress_ratio = stress_v / v(vdd)[0]
 print stress_v stress_ratio

@@ -21,10 +21,18 @@ def test_every_bit_has_its_own_units():
     text = load_writer().netlist()
     print("counting unit capacitors per bit")
     for bit in range(10):
-        units = re.findall(rf"^xunit{bit}_\d+ top bottom{bit} sky130_fd_pr__cap_mim_m3_1 w=1 l=1$",
+        plate = "top" if bit >= 7 else "top_lsb"
+        units = re.findall(rf"^xunit{bit}_\d+ {plate} bottom{bit} sky130_fd_pr__cap_mim_m3_1 w=1 l=1$",
                            text, re.MULTILINE)
         assert len(units) == 2 ** bit
-    assert re.search(r"^xdummy top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1$", text, re.MULTILINE)
+    assert re.search(r"^xdummy top_lsb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1$", text, re.MULTILINE)
+
+
+def test_split_group_is_one_eighth():
+    text = load_writer().netlist()
+    print("counting units on top and top_lsb")
+    assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top ", text, re.MULTILINE)) == 896
+    assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top_lsb ", text, re.MULTILINE)) == 128
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 1024
 
 

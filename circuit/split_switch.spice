@@ -1,0 +1,56 @@
+* split switch
+.subckt split_switch top_p top_n lsb_p lsb_n sample vdd vss
+
+* delay chain
+* Long channels make each stage slow enough that the sampler has opened before the
+* short lets go of the LSB plates, and that the short is off before the join closes.
+xearly_b_p early_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+xearly_b_n early_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+xearly_p early early_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+xearly_n early early_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+xlate_b_p late_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the non-overlap time
+xlate_b_n late_b early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the non-overlap time
+xlate_p late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the non-overlap time
+xlate_n late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the non-overlap time
+
+* join phase, high while holding once late has fallen
+xjoin_upper_p join_stack early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum for the series pair
+xjoin_lower_p join late join_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum for the series pair
+xjoin_early_n join early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, opens the join at once on the tracking edge
+xjoin_late_n join late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
+xjoin_b_p join_b join vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two small gates in well under a nanosecond
+xjoin_b_n join_b join vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
+
+* short phase, high while tracking once late has risen
+xshort_b_early_p short_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, releases the short at once on the hold edge
+xshort_b_late_p short_b late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
+xshort_b_upper_n short_b early short_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum for the series pair
+xshort_b_lower_n short_stack late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum for the series pair
+xshort_p short short_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one small gate
+xshort_n short short_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
+
+* join switches
+* The NMOS and PMOS gates swing in opposite directions and both sides are equal, so
+* the injected charge stays common mode. The gate has a dead band near 0.8 to 1.0 V
+* at 1.5 V, which only delays the first large decisions, because every small residue
+* leaves both top plates near the 0.6 V common mode where the NMOS conducts.
+xjoin_p_n top_p join lsb_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 kOhm near 0.6 V at ss_cold, under 1 ns into the LSB group
+xjoin_p_p top_p join_b lsb_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ covers top plates above 1 V, small to keep the top-plate parasitic low
+xjoin_n_n top_n join lsb_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the P side
+xjoin_n_p top_n join_b lsb_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the P side
+
+* short switch
+* An NMOS alone is enough, because both LSB plates settle to the input common mode
+* while tracking, and its channel charge splits equally between them on release.
+xshort lsb_p short lsb_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, the whole track is left to settle
+
+* wire estimates
+cw_early_b early_b vss 0.4f $ 5 um of met1
+cw_early early vss 0.8f $ 10 um of met1 to the next stage and both gates
+cw_late_b late_b vss 0.4f $ 5 um of met1
+cw_late late vss 0.8f $ 10 um of met1 to both gates
+cw_join join vss 1.6f $ 20 um of met1 to the NMOS of both join switches
+cw_join_b join_b vss 1.6f $ 20 um of met1 to the PMOS of both join switches
+cw_short_b short_b vss 0.4f $ 5 um of met1
+cw_short short vss 0.8f $ 10 um of met1
+.ends split_switch
