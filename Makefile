@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/backstay_sar.toml
 
-.PHONY: all build cosim netlist deps convert pytest signoff test sizing clean
+.PHONY: all build cosim netlist deps convert pytest signoff test sizing results clean
 
 all: build
 
@@ -56,3 +56,7 @@ test: deps
 
 clean:
 	rm -rf $(BUILD)
+
+# datasheet tables and plots from the last sign-off run
+results:
+	python3 doc/make_results.py

@@ -105,20 +105,28 @@ Second round
      - comparator and noise benches on the schematic with wire estimates
    * - R2-2
      - The DAC's range is VREF x Ctot/(Ctot + Cp), so any top-plate parasitic
-       clips the converter inside its +-1.2 V full scale, worst at ff_hot.
-     - serious
-     - Still open and listed. The conversion bench converts +-1.19 V as well
-       and the project's row full_scale_codes holds those end codes to the
+       clips the converter inside its +-1.2 V full scale. With about 0.17 pF a
+       side the +-1.19 V inputs converted to 1023 and 0, 22 to 41 LSB off the
        fitted line.
-     - conversion bench, row full_scale_codes
+     - serious
+     - Fixed. The split switch keeps the 128 lightest units of each array off
+       the sampled node while tracking and shorts them P to N, then joins them
+       after the sampler opens. The full scale is now about VREF x 1024 Cu /
+       (896 Cu + Cp), 1.25 V at ff_hot and 1.30 V at the slow corners.
+     - conversion bench at every corner (row full_scale_codes), split_switch
+       bench (phase order and join time)
    * - R2-3
      - The preamplifier pair's gate-drain charge changes with the input, a
-       distortion that one linear Cp in the model hides.
+       distortion that one linear Cp in the model hides. At tt the pair moved
+       9.7 fC differentially between a full-scale and a balanced input, about
+       1.4 LSB.
      - serious
-     - The model, when built, takes the top-plate charge against differential
-       input at each corner with the biased preamplifier connected, and the
-       budget gets a line for it. Not built yet, and listed as open.
-     - model_sndr, once the model is built
+     - Cross-coupled dummy devices now cancel the pair's overlap charge
+       (0.03 fC left in the same operating points). The model, when built,
+       takes the top-plate charge against differential input at each corner
+       with the biased preamplifier connected, and the budget gets a line for
+       it. The model part is not built yet and is listed as open.
+     - dc_codes at every corner, model_sndr once the model is built
    * - R2-4
      - The first conversion after reset could track through an uncharged
        bootstrap capacitor and report a wrong code.
@@ -128,3 +136,17 @@ Second round
        its first track phase.
      - the conversion bench, whose first conversion after reset is one of the
        eight fitted inputs
+
+Checked and found sound
+-----------------------
+
+At the tracking edge the register returns to mid-code while the LSB group is
+still joined, so the top plates dip to -0.19 V and the LSB plates to -0.35 V
+at tt for a few nanoseconds (conversion bench, tt, schematic, with the top and
+LSB plates saved). The junctions on those nodes stay below forward conduction.
+
+Design failures
+---------------
+
+Each design failure met while building has a short note with its cause and fix
+in doc/failures/.

@@ -1,0 +1,122 @@
+# backstay-sar
+
+backstay-sar is a 10-bit, 500 kS/s differential SAR ADC, delivered as hard IP
+in SKY130 for a wearable patch chip. It digitises multiplexed biopotential and
+PPG channels from a supply of 1.5 to 1.9 V over 0 to 70 C. The inputs are
+sampled on the top plates of two binary MIM arrays through bootstrapped
+transmission gates. A static preamplifier and a StrongARM latch compare the two
+top plates, and a synchronous controller in SystemVerilog runs the binary
+search over ten clock cycles. The preamplifier and its bias are sized by a
+Python program that builds the design equations hierarchically, from devices
+through structures and stage subblocks to the stage.
+
+```
+         2k                  sample
+ inp ──/\/\──[ TG + boost ]──┬── top_p ───────────────┬──────────────────┐
+                             │                        │    ┌─────────────┴─────┐
+                      ┌──────┴──────┐   ┌──────────┐  │    │ comparator        │
+         dp[9:0] ────►│ cdac P      ├───┤  split   ├──┘    │ preamp, StrongARM ├── decp ─┐
+                      │ 896 + 128   │   │  switch  │       │ SR latch, bias    │         │
+         dn[9:0] ────►│ cdac N      ├───┤          ├──┐    └─────────────┬─────┘         │
+                      └──────┬──────┘   └──────────┘  │     clk_b, ibias │               │
+         2k                  │                        │                  │               │
+ inn ──/\/\──[ TG + boost ]──┴── top_n ───────────────┴──────────────────┘               │
+                                                                                          │
+ clk, rst_n ──► sar_ctrl ──► sample, dp[9:0], dn[9:0], code[9:0], done ◄──── comp ◄───────┘
+```
+
+## Using the converter
+
+Drive the converter as the table gives. A conversion takes twelve periods of
+the 6 MHz clock. The first two track the input with the DAC at mid-code, and
+the next ten decide bits 9 to 0. The code is offset binary, so code 512 is near
+0 V differential. `done` is high for the clock cycle after each new code.
+
+| Pin | Direction | Use |
+|---|---|---|
+| inp, inn | input | differential input, +-1.2 V full scale at 0.6 V common mode, driven through up to 2 kOhm |
+| vref | input | 1.2 V reference; it supplies only the DAC's bottom-plate drivers |
+| ibias | input | 1 uA into the pin |
+| clk | input | 6 MHz clock; outputs change on its rising edge and the latch decides on its falling edge |
+| rst_n | input | asynchronous reset, active low |
+| code[9:0] | output | last conversion result |
+| done | output | high for one cycle after each update of code |
+| vdd, vss | supply | 1.5 to 1.9 V |
+
+While `rst_n` is low the sampler is held open, so that its bootstrap capacitor
+charges. After release the controller waits four cycles before its first track
+phase, so the first conversion after reset is valid. There is no trim, so the
+offset is untrimmed.
+
+## Results
+
+Each figure is the worst over the corners it is judged at (tt 1.8 V 27 C,
+ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from `signoff run
+signoff/backstay_sar.toml` on the schematic netlists in ngspice, with junction
+areas on every device and estimated wire loads. No block is drawn yet, so no
+figure is extracted, and the model is not built yet. doc/results.md has every
+figure at every corner.
+
+| Figure | Limit | Result | Netlist |
+|---|---|---|---|
+| DC code error after a two-point fit, eight inputs, every corner | at most 3 LSB | 1.57 LSB (ff_hot) | schematic |
+| DC code error at typical | at most 3 LSB | 1.29 LSB | schematic |
+| +-1.19 V end cases against the fitted line | at most 3 LSB | 0.53 LSB (ff_hot) | schematic |
+| Comparator delay, 1.2 mV after a large opposite decision | at most 20 ns | 0.89 ns (ss_cold) | schematic, the extracted row is open |
+| Comparator input noise, .noise estimate, typical | at most 600 uV rms | 218 uV rms | schematic, the extracted row is open |
+| Total power at typical, reference included | at most 250 uW | 28.1 uW (VREF 2.26 uW) | schematic, controller as kit cells |
+| Sampler Ron, 0 to 1.2 V, slow | at most 500 ohm | 240 ohm (ss_hot) | schematic |
+| Largest bootstrap terminal voltage over VDD | at most 1.0 | 1.014 (ss_cold), not met | schematic |
+| DNL yield, SNDR, model agreement | | not measured, the model is not built | |
+
+The open items are listed in signoff/pending, which CI prints.
+
+## Getting started
+
+You need the tools of the machine image: ngspice 45 with XSPICE and vlnggen,
+Verilator, Yosys (with read_slang), Icarus Verilog, GNU make, Python 3 with
+numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff
+run`, is signed off. `SIGNOFF OPEN` means that every failure is on the pending
+list.
+
+Run one conversion at typical, which prints the eleven codes:
+
+    make convert
+
+Run the tests, which are the unit tests and then `signoff run` on every
+configuration in signoff/:
+
+    make test
+
+Both commands install the Python packages and build the controller for d_cosim
+and as kit cells first.
+
+## Benches
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| conversion | sar_core with the controller in d_cosim, eight DC inputs at (2i-9)/8 of full scale, then +0.3 V and +-1.19 V, about 100 s for four corners | dc_codes_tt, dc_codes, dc_sign_case, full_scale_codes |
+| power | sar_core with the synthesised controller as kit cells, two conversions, VREF power apart, about 4 minutes | power |
+| sampler | one sampler on one cdac: Ron from 0 to 1.2 V, pedestal, MSB settling, top-plate parasitic, terminal voltages | sampler_conduction, sampler_flatness, sampler_pedestal_gain, sampler_stress, top_plate_parasitic, dac_msb_settling |
+| split_switch | the front end across two hold edges: phase order of the split switch and the charge it keeps | split_hold_order, split_join_order, split_track_order, split_join_time |
+| comparator | 1.2 mV at 0.6 V common mode after a 100 mV opposite decision | comparator_delay, comparator_decision |
+| noise | .noise of the preamplifier loaded by the latch, and of the latch at its trip point | comparator_noise, latch_noise |
+
+`python3 -m sizing` runs the error budget and the sizing program, and prints the
+predicted gain, bandwidth and headroom at 1.5 V, slow, 0 C and at typical.
+`make results` writes doc/results.md and the plots in doc/plots/ from the last
+sign-off run.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| circuit/ | one subcircuit a file, and make_cdac.py, which writes cdac.spice |
+| rtl/ | sar_ctrl.sv and its d_cosim wrapper |
+| bench/ | ngspice decks, and the kit characterisation deck of the sizing program |
+| sizing/ | error budget, equations, kit characterisation, preamplifier sizing, the DC fit and the conversion post-processing |
+| flow/ | synthesis of the controller to kit cells and its SPICE netlist writer |
+| signoff/ | the configuration, the copied limits file and the pending list |
+| tests/ | pytest, with cases/ |
+| doc/ | datasheet, design review, design failure notes, results and plots |

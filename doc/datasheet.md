@@ -1,0 +1,81 @@
+# backstay-sar datasheet
+
+backstay-sar is a 10-bit, 500 kS/s differential SAR ADC in SKY130. It converts
+a +-1.2 V differential input at a 0.6 V common mode, driven through up to
+2 kOhm, against a 1.2 V reference, from a supply of 1.5 to 1.9 V over 0 to
+70 C. Every figure below is from the schematic netlists in ngspice, with
+junction areas on every transistor and estimated wire loads, as run by `signoff
+run signoff/backstay_sar.toml`. The core is not drawn yet, so no figure is
+extracted, and the behavioural model is not built yet. The full table by corner
+is in doc/results.md, which `make results` writes from the last sign-off run.
+
+## Operation
+
+The controller changes its outputs on the rising edge of the 6 MHz clock. The
+latch clock is the inverted clock, so the comparator resets while the clock is
+high and decides on its falling edge.
+
+| Cycle | Sampler | DAC register | Comparator |
+|---|---|---|---|
+| 0, 1 | tracking | mid-code (1000000000) | ignored |
+| 2 | holding | mid-code | decides bit 9 |
+| 3 to 11 | holding | bit k kept or cleared, bit k-1 set | decides bits 8 to 0 |
+| 0 of the next | tracking | mid-code | bit 0 captured, code and done updated |
+
+The bottom plates of bit k are at VREF in the P array when register bit k is 0
+and in the N array when it is 1, so the top-plate common mode stays at the
+input common mode. While the sampler tracks, the 128 lightest units of each
+array (bits 0 to 6 and the dummy) are kept off the sampled node by the split
+switch and shorted P to N. They rejoin the top plate after the sampler has
+opened. The input is therefore sampled on 896 units plus the top-plate
+parasitic, while the DAC steps with all 1024 units, so the full scale reaches
+past +-1.2 V at every corner (about +-1.25 V at ff_hot, where the unit
+capacitor is smallest). The gain is 395 to 410 codes/V instead of the 426.7 of
+an ideal converter, because the range is wider than the full scale.
+
+## Blocks
+
+| Block | Contents |
+|---|---|
+| sampler | nfet_01v8_lvt (6/0.15) beside pfet_01v8 (2/0.15). The NMOS gate is boosted from a 10 x 10 um MIM that is charged to VDD while holding, and the boosted devices sit in a p-well whose body follows the input |
+| cdac | 1024 unit cap_mim_m3_1 of 1 x 1 um a side, each its own instance, bit k as 2^k units, and one inverter per bit between vref and vss (the MSB driver is pfet_01v8 8/0.15 and nfet_01v8 3/0.15) |
+| split_switch | transmission gates joining the LSB group to each top plate, an nfet_01v8_lvt short between the two LSB groups, and long-channel inverters that give the break-before-make phases |
+| preamp | nfet_01v8_lvt pair (4 x 13/0.5 a side) in weak inversion, pfet_01v8_lvt diode loads (1.24/0.5), cross-coupled dummies that cancel the pair's gate-drain charge, and a tail of ten nfet_01v8 1/1 units from the 1 uA bias |
+| latch | StrongARM with an nfet_01v8_lvt input pair (4/0.5), buffered into a NAND SR latch that holds the decision through the reset |
+| bias | nfet_01v8 1/1 diode, the same length as the tail |
+| sar_ctrl | register R and a 12-state cycle counter, 124 kit cells after synthesis |
+
+## Results
+
+| Figure | Limit | tt | Worst corner | Netlist |
+|---|---|---|---|---|
+| DC code error after a two-point fit | at most 3 LSB | 1.29 | 1.57 (ff_hot) | schematic |
+| +-1.19 V against the fitted line | at most 3 LSB | 0.20 | 0.53 (ff_hot) | schematic |
+| +0.3 V against the fitted line | at most 3 LSB | 1.07 | 1.21 (ff_hot) | schematic |
+| comparator delay | at most 20 ns | 0.33 | 0.89 (ss_cold) | schematic |
+| comparator noise at the input | at most 600 uV rms | 218 | | schematic, .noise estimate |
+| latch noise over preamplifier gain | at most 150 uV rms | 75 | | schematic, .noise estimate |
+| total power, reference included | at most 250 uW | 28.1 | | schematic, controller as kit cells |
+| VREF power | | 2.26 | | schematic |
+| sampler Ron, 0 to 1.2 V | at most 500 ohm | 144 | 240 (ss_hot) | schematic |
+| sampler Ron spread | at most 240 ohm | 3.7 | 9.6 (ss_hot) | schematic |
+| pedestal slope against input | within +-0.25% | -0.12 | -0.12 (tt) | schematic |
+| top-plate parasitic, sampler and array | at most 81 fF | 68.4 | 68.9 (ss_hot) | schematic |
+| largest bootstrap terminal voltage over VDD | at most 1.0 | 1.012 | 1.014 (ss_cold) | schematic, not met |
+
+The figures are from the sign-off run recorded in doc/results.md.
+
+![Sampler on-resistance](plots/sampler_ron.png)
+
+![DC code error](plots/conversion_error.png)
+
+## Limitations
+
+- The comparator rows of the specification hold on the extracted comparator,
+  and the core is not drawn yet. They are met on the schematic only.
+- The bootstrap's devices see up to 1.4% more than VDD for a few tens of
+  picoseconds at the hold edge.
+- Linearity yield, SNDR and the agreement of model and transistors need the
+  behavioural model, which is not built yet.
+- Noise figures are estimates from .noise, because ngspice devices make no
+  noise in a transient run.
