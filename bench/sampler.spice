@@ -42,7 +42,8 @@ xdac top top d9 0 0 0 0 0 0 0 0 0 vref vdd 0 cdac
 
 .control
 save v(source) v(in) v(top) v(d9) v(xdac.bottom9) v(unit) v(vdd)
-+ v(xdut.gate) v(xdut.boot_top) v(xdut.boot_bottom) v(xdut.pull) v(xdut.guard) v(xdut.kick) v(xdut.start)
++ v(sample) v(sample_b)
++ v(xdut.boot_bottom) v(xdut.boot_top) v(xdut.bottom_hold) v(xdut.delay) v(xdut.gate) v(xdut.guard) v(xdut.hold) v(xdut.kick) v(xdut.kick_b) v(xdut.pull) v(xdut.rail) v(xdut.stack) v(xdut.start) v(xdut.start_series)
 * Tighten the step control, because at the default tolerances the pedestal moves by 3 mV with the time step.
 option reltol=1e-4 trtol=1
 tran 0.2n 3450n
@@ -99,38 +100,83 @@ let dac_range_v = 1.2 / (1 + cp_ratio)
 print dac_settle_ns cp_ff dac_range_v
 
 * worst terminal pair
-* Take every pair of terminals of each device on gate, boot_top or pull. The wire
-* estimates to vss stand for field oxide, so they are left out.
-let pair = vector(20)
-* xmain_n and xinput_n
-let pair[0] = vecmax(abs(v(xdut.gate) - v(in)))
-let pair[1] = vecmax(abs(v(xdut.gate) - v(top)))
-let pair[2] = vecmax(abs(v(xdut.gate) - v(xdut.boot_bottom)))
-let pair[3] = vecmax(abs(v(in) - v(top)))
-let pair[4] = vecmax(abs(v(in) - v(xdut.boot_bottom)))
-let pair[5] = vecmax(abs(v(top) - v(xdut.boot_bottom)))
-* xboost
-let pair[6] = vecmax(abs(v(xdut.boot_top) - v(xdut.boot_bottom)))
-* xcharge_p
-let pair[7] = vecmax(abs(v(vdd) - v(xdut.gate)))
-let pair[8] = vecmax(abs(v(vdd) - v(xdut.boot_top)))
-let pair[9] = vecmax(abs(v(xdut.gate) - v(xdut.boot_top)))
-* xgate_p, xoff_n, xpull_on_n and xpull_off_p
-let pair[10] = vecmax(abs(v(xdut.gate) - v(xdut.pull)))
-let pair[11] = vecmax(abs(v(xdut.pull) - v(xdut.boot_top)))
-let pair[12] = vecmax(abs(v(xdut.pull) - v(xdut.boot_bottom)))
-* xpull_start_n
-let pair[13] = vecmax(abs(v(xdut.pull) - v(xdut.start)))
-let pair[14] = vecmax(abs(v(xdut.start) - v(xdut.boot_bottom)))
-* xkick
-let pair[15] = vecmax(abs(v(xdut.pull) - v(xdut.kick)))
-* xguard_n
-let pair[16] = vecmax(abs(v(xdut.gate) - v(xdut.guard)))
-let pair[17] = vecmax(abs(v(vdd) - v(xdut.guard)))
-let pair[18] = vecmax(abs(v(vdd) - v(xdut.boot_bottom)))
-let pair[19] = vecmax(abs(v(xdut.guard) - v(xdut.boot_bottom)))
+* Take every pair of terminals of every device in the sampler, transistors and
+* capacitors alike, except vdd against vss. The wire estimates to vss stand for field
+* oxide, so they are left out. The first pairs belong to the devices on gate, boot_top
+* or pull, and boost_stress_ratio is taken over those alone.
+let pair = vector(66)
+* devices on the boosted nodes
+let pair[0] = vecmax(abs(v(xdut.boot_bottom) - v(xdut.boot_top)))
+let pair[1] = vecmax(abs(v(xdut.boot_bottom) - v(xdut.gate)))
+let pair[2] = vecmax(abs(v(xdut.boot_bottom) - v(xdut.guard)))
+let pair[3] = vecmax(abs(v(xdut.boot_bottom) - v(in)))
+let pair[4] = vecmax(abs(v(xdut.boot_bottom) - v(top)))
+let pair[5] = vecmax(abs(v(xdut.boot_bottom) - v(xdut.pull)))
+let pair[6] = vecmax(abs(v(xdut.boot_bottom) - v(xdut.rail)))
+let pair[7] = vecmax(abs(v(xdut.boot_bottom) - v(xdut.start)))
+let pair[8] = vecmax(abs(v(xdut.boot_top) - v(xdut.gate)))
+let pair[9] = vecmax(abs(v(xdut.boot_top) - v(xdut.pull)))
+let pair[10] = vecmax(abs(v(xdut.boot_top) - v(xdut.rail)))
+let pair[11] = vecmax(abs(v(xdut.gate) - v(xdut.guard)))
+let pair[12] = vecmax(abs(v(xdut.gate) - v(in)))
+let pair[13] = vecmax(abs(v(xdut.gate) - v(top)))
+let pair[14] = vecmax(abs(v(xdut.gate) - v(xdut.pull)))
+let pair[15] = vecmax(abs(v(xdut.gate) - v(xdut.rail)))
+let pair[16] = vecmax(abs(v(xdut.guard) - v(xdut.rail)))
+let pair[17] = vecmax(abs(v(in) - v(top)))
+let pair[18] = vecmax(abs(v(xdut.kick) - v(xdut.pull)))
+let pair[19] = vecmax(abs(v(xdut.pull) - v(xdut.start)))
+* other devices
+let pair[20] = vecmax(abs(v(xdut.boot_bottom) - v(xdut.bottom_hold)))
+let pair[21] = vecmax(abs(v(xdut.boot_bottom) - v(xdut.hold)))
+let pair[22] = vecmax(abs(v(xdut.boot_bottom) - v(xdut.kick)))
+let pair[23] = vecmax(abs(v(xdut.boot_bottom)))
+let pair[24] = vecmax(abs(v(xdut.bottom_hold) - v(xdut.delay)))
+let pair[25] = vecmax(abs(v(xdut.bottom_hold) - v(xdut.guard)))
+let pair[26] = vecmax(abs(v(xdut.bottom_hold) - v(xdut.rail)))
+let pair[27] = vecmax(abs(v(xdut.bottom_hold) - v(xdut.stack)))
+let pair[28] = vecmax(abs(v(xdut.bottom_hold) - v(vdd)))
+let pair[29] = vecmax(abs(v(xdut.bottom_hold)))
+let pair[30] = vecmax(abs(v(xdut.delay) - v(xdut.hold)))
+let pair[31] = vecmax(abs(v(xdut.delay) - v(vdd)))
+let pair[32] = vecmax(abs(v(xdut.delay)))
+let pair[33] = vecmax(abs(v(xdut.guard) - v(xdut.hold)))
+let pair[34] = vecmax(abs(v(xdut.guard) - v(xdut.stack)))
+let pair[35] = vecmax(abs(v(xdut.guard) - v(vdd)))
+let pair[36] = vecmax(abs(v(xdut.guard)))
+let pair[37] = vecmax(abs(v(xdut.hold) - v(xdut.kick_b)))
+let pair[38] = vecmax(abs(v(xdut.hold) - v(xdut.rail)))
+let pair[39] = vecmax(abs(v(xdut.hold) - v(sample)))
+let pair[40] = vecmax(abs(v(xdut.hold) - v(xdut.stack)))
+let pair[41] = vecmax(abs(v(xdut.hold) - v(xdut.start)))
+let pair[42] = vecmax(abs(v(xdut.hold) - v(xdut.start_series)))
+let pair[43] = vecmax(abs(v(xdut.hold) - v(vdd)))
+let pair[44] = vecmax(abs(v(xdut.hold)))
+let pair[45] = vecmax(abs(v(in) - v(sample_b)))
+let pair[46] = vecmax(abs(v(in) - v(vdd)))
+let pair[47] = vecmax(abs(v(xdut.kick) - v(xdut.kick_b)))
+let pair[48] = vecmax(abs(v(xdut.kick) - v(xdut.start)))
+let pair[49] = vecmax(abs(v(xdut.kick) - v(xdut.start_series)))
+let pair[50] = vecmax(abs(v(xdut.kick) - v(vdd)))
+let pair[51] = vecmax(abs(v(xdut.kick)))
+let pair[52] = vecmax(abs(v(xdut.kick_b) - v(vdd)))
+let pair[53] = vecmax(abs(v(xdut.kick_b)))
+let pair[54] = vecmax(abs(v(top) - v(sample_b)))
+let pair[55] = vecmax(abs(v(top) - v(vdd)))
+let pair[56] = vecmax(abs(v(xdut.rail) - v(xdut.start_series)))
+let pair[57] = vecmax(abs(v(xdut.rail) - v(vdd)))
+let pair[58] = vecmax(abs(v(xdut.rail)))
+let pair[59] = vecmax(abs(v(sample) - v(vdd)))
+let pair[60] = vecmax(abs(v(sample)))
+let pair[61] = vecmax(abs(v(sample_b) - v(vdd)))
+let pair[62] = vecmax(abs(v(xdut.stack)))
+let pair[63] = vecmax(abs(v(xdut.start) - v(xdut.start_series)))
+let pair[64] = vecmax(abs(v(xdut.start) - v(vdd)))
+let pair[65] = vecmax(abs(v(xdut.start_series) - v(vdd)))
 let stress_v = vecmax(pair)
 let stress_ratio = stress_v / v(vdd)[0]
-print stress_v stress_ratio
+let boost_pair = pair[0,19]
+let boost_stress_ratio = vecmax(boost_pair) / v(vdd)[0]
+print stress_v stress_ratio boost_stress_ratio
 .endc
 .end

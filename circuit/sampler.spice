@@ -8,12 +8,20 @@
 xmain_n in gate out boot_bottom sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 190 ohm at ss_cold with the boosted gate, far below the settling need
 xmain_p in sample_b out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, only trims Ron near 1.2 V and keeps its charge low
 
+* boost rail
+* The charge device, the start NOR and the guard NAND draw from a rail about 3% below
+* VDD. The pairs that sit at the full swing then have room for the few tens of
+* millivolts that the hold edges couple onto them.
+xrail_drop vdd rail vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ about 22 kOhm, 2.9% of the divider, and recharges the boost capacitor in about 75 ns
+xrail_bleed rail vss vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ about 740 kOhm, so the divider draws about 2 uA
+xrail_hold rail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ supplies the start and guard edges, so the boost capacitor loses little to them
+
 * bootstrap capacitor
-xboost boot_top boot_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about ten times the gate net, so the boost keeps about 90% of VDD
+xboost boot_top boot_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about ten times the gate net, so the boost keeps about three quarters of VDD
 xanchor boot_bottom vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ holds the floating latch still while the kick flips it
 
 * charge while holding
-xcharge_p vdd gate boot_top boot_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges 0.2 pF within one hold cycle
+xcharge_p rail gate boot_top boot_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges 0.2 pF within one hold cycle
 xbottom_n boot_bottom bottom_hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel, so pull can follow the plates down
 
 * local hold phases
@@ -36,7 +44,7 @@ xkick_n kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * Start is a NOR of hold and kick whose pull-down returns to boot_bottom, so it is never
 * more than VDD below pull. Near the top of the input range it stays high while holding,
 * and xpull_start_n is then off anyway. It rises only after kick has fallen.
-xstart_up_p start_series hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum, as it is stacked
+xstart_up_p start_series hold rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum, as it is stacked
 xstart_late_p start kick start_series vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum, as it is stacked
 xstart_down_n start hold boot_bottom boot_bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls start to the bottom plate before the kick arrives
 xstart_kick_n start kick boot_bottom boot_bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds start at the bottom plate while kick is high
@@ -57,12 +65,12 @@ xkick pull kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ four times the pull net, so
 xinput_n in gate boot_bottom boot_bottom sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts the bottom plate over a few ns, so pull keeps up
 
 * hold the gate low
-* The guard source is a NAND output, so it sits at VDD while tracking and keeps the guard
-* device within VDD from drain to source.
+* The guard source is a NAND output, so it sits at the rail while tracking and keeps the
+* guard device within VDD from drain to source.
 xguard_hold guard vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ damps the edge bump of hold on guard
-xguard_n gate vdd guard boot_bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the boosted gate off the NAND
-xrelease_p guard hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bin minimum, only has to lift the guard node
-xrelease_late_p guard bottom_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bin minimum, only has to lift the guard node
+xguard_n gate rail guard boot_bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the boosted gate off the NAND
+xrelease_p guard hold rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bin minimum, only has to lift the guard node
+xrelease_late_p guard bottom_hold rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bin minimum, only has to lift the guard node
 xdischarge_n guard hold stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate at vss through the tracking-edge kick
 xdischarge_late_n stack bottom_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate at vss through the tracking-edge kick
 
@@ -80,4 +88,5 @@ cw_start start vss 0.4f $ 5 um of met1
 cw_start_series start_series vss 0.1f $ 1 um of met1
 cw_delay delay vss 0.3f $ 4 um of met1
 cw_bottom_hold bottom_hold vss 0.6f $ 8 um of met1
+cw_rail rail vss 1f $ 12 um of met1 to the charge, start and guard devices
 .ends sampler

@@ -3,6 +3,8 @@
 
 import argparse
 import json
+
+import matplotlib
 import re
 import sys
 from pathlib import Path
@@ -70,8 +72,18 @@ def tables(run, report):
     return "\n".join(lines) + "\n"
 
 
+def finish(figure, axis, path, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    matplotlib.pyplot.close(figure)
+
+
 def plots(run, folder):
-    import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
@@ -82,14 +94,8 @@ def plots(run, folder):
         if all(f"ron_{point}" in values for point in RON_POINTS):
             axis.plot([float(point.replace("v", ".")) for point in RON_POINTS],
                       [values[f"ron_{point}"] for point in RON_POINTS], marker="o", label=corner)
-    axis.set_xlabel("input (V)")
-    axis.set_ylabel("Ron (ohm)")
-    axis.set_title("Sampler on-resistance, schematic")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(folder / "sampler_ron.png")
-    plt.close(figure)
+    finish(figure, axis, folder / "sampler_ron.png", "input (V)", "Ron (ohm)",
+           "Sampler on-resistance, schematic")
 
     # conversion error against input
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -105,14 +111,8 @@ def plots(run, folder):
         axis.plot([INPUTS[k] for k in order], [errors[k] for k in order], marker="o", label=corner)
     axis.axhline(3, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(-3, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("differential input (V)")
-    axis.set_ylabel("code error after fit (LSB)")
-    axis.set_title("DC conversion, schematic")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(folder / "conversion_error.png")
-    plt.close(figure)
+    finish(figure, axis, folder / "conversion_error.png", "differential input (V)",
+           "code error after fit (LSB)", "DC conversion, schematic")
 
 
 def main():

@@ -64,9 +64,10 @@ figure at every corner.
 | +-1.19 V end cases against the fitted line | at most 3 LSB | 0.53 LSB (ff_hot) | schematic |
 | Comparator delay, 1.2 mV after a large opposite decision | at most 20 ns | 0.89 ns (ss_cold) | schematic, the extracted row is open |
 | Comparator input noise, .noise estimate, typical | at most 600 uV rms | 218 uV rms | schematic, the extracted row is open |
-| Total power at typical, reference included | at most 250 uW | 28.1 uW (VREF 2.26 uW) | schematic, controller as kit cells |
-| Sampler Ron, 0 to 1.2 V, slow | at most 500 ohm | 240 ohm (ss_hot) | schematic |
-| Largest bootstrap terminal voltage over VDD | at most 1.0 | 1.014 (ss_cold), not met | schematic |
+| Total power at typical, reference included | at most 250 uW | 36.6 uW (VREF 2.15 uW) | schematic, controller as kit cells |
+| Sampler Ron, 0 to 1.2 V, slow | at most 500 ohm | 288 ohm (ss_hot) | schematic |
+| Largest terminal voltage of a boosted device over VDD | at most 1.0 | 0.985 (ss_cold) | schematic |
+| Largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.145 (ss_cold), not met | schematic |
 | DNL yield, SNDR, model agreement | | not measured, the model is not built | |
 
 The open items are listed in signoff/pending, which CI prints.
@@ -98,7 +99,8 @@ and as kit cells first.
 |---|---|---|
 | conversion | sar_core with the controller in d_cosim, eight DC inputs at (2i-9)/8 of full scale, then +0.3 V and +-1.19 V, about 100 s for four corners | dc_codes_tt, dc_codes, dc_sign_case, full_scale_codes |
 | power | sar_core with the synthesised controller as kit cells, two conversions, VREF power apart, about 4 minutes | power |
-| sampler | one sampler on one cdac: Ron from 0 to 1.2 V, pedestal, MSB settling, top-plate parasitic, terminal voltages | sampler_conduction, sampler_flatness, sampler_pedestal_gain, sampler_stress, top_plate_parasitic, dac_msb_settling |
+| sampler | one sampler on one cdac: Ron from 0 to 1.2 V, pedestal, MSB settling, top-plate parasitic, terminal voltages of every device | sampler_conduction, sampler_flatness, sampler_pedestal_gain, sampler_stress, bootstrap_stress, top_plate_parasitic, dac_msb_settling |
+| sampler_start | one sampler from an empty bootstrap capacitor, four hold cycles, then its first track phase at 0.9 V | sampler_start_charge, sampler_first_track |
 | split_switch | the front end across two hold edges: phase order of the split switch and the charge it keeps | split_hold_order, split_join_order, split_track_order, split_join_time |
 | comparator | 1.2 mV at 0.6 V common mode after a 100 mV opposite decision | comparator_delay, comparator_decision |
 | noise | .noise of the preamplifier loaded by the latch, and of the latch at its trip point | comparator_noise, latch_noise |
@@ -106,7 +108,7 @@ and as kit cells first.
 `python3 -m sizing` runs the error budget and the sizing program, and prints the
 predicted gain, bandwidth and headroom at 1.5 V, slow, 0 C and at typical.
 `make results` writes doc/results.md and the plots in doc/plots/ from the last
-sign-off run.
+sign-off run, and needs matplotlib.
 
 ## Layout of the repository
 

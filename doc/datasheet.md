@@ -37,7 +37,7 @@ an ideal converter, because the range is wider than the full scale.
 
 | Block | Contents |
 |---|---|
-| sampler | nfet_01v8_lvt (6/0.15) beside pfet_01v8 (2/0.15). The NMOS gate is boosted from a 10 x 10 um MIM that is charged to VDD while holding, and the boosted devices sit in a p-well whose body follows the input |
+| sampler | nfet_01v8_lvt (6/0.15) beside pfet_01v8 (2/0.15). The NMOS gate is boosted from a 10 x 10 um MIM that is charged while holding from a local rail about 3% below VDD. A small latch between the plates of the boost capacitor takes the gate down to the bottom plate at the hold edge, and the boosted devices sit in a p-well whose body follows the input |
 | cdac | 1024 unit cap_mim_m3_1 of 1 x 1 um a side, each its own instance, bit k as 2^k units, and one inverter per bit between vref and vss (the MSB driver is pfet_01v8 8/0.15 and nfet_01v8 3/0.15) |
 | split_switch | transmission gates joining the LSB group to each top plate, an nfet_01v8_lvt short between the two LSB groups, and long-channel inverters that give the break-before-make phases |
 | preamp | nfet_01v8_lvt pair (4 x 13/0.5 a side) in weak inversion, pfet_01v8_lvt diode loads (1.24/0.5), cross-coupled dummies that cancel the pair's gate-drain charge, and a tail of ten nfet_01v8 1/1 units from the 1 uA bias |
@@ -55,13 +55,15 @@ an ideal converter, because the range is wider than the full scale.
 | comparator delay | at most 20 ns | 0.33 | 0.89 (ss_cold) | schematic |
 | comparator noise at the input | at most 600 uV rms | 218 | | schematic, .noise estimate |
 | latch noise over preamplifier gain | at most 150 uV rms | 75 | | schematic, .noise estimate |
-| total power, reference included | at most 250 uW | 28.1 | | schematic, controller as kit cells |
-| VREF power | | 2.26 | | schematic |
-| sampler Ron, 0 to 1.2 V | at most 500 ohm | 144 | 240 (ss_hot) | schematic |
-| sampler Ron spread | at most 240 ohm | 3.7 | 9.6 (ss_hot) | schematic |
-| pedestal slope against input | within +-0.25% | -0.12 | -0.12 (tt) | schematic |
+| total power, reference included | at most 250 uW | 36.6 | | schematic, controller as kit cells |
+| VREF power | | 2.15 | | schematic |
+| sampler Ron, 0 to 1.2 V | at most 500 ohm | 159 | 288 (ss_hot) | schematic |
+| sampler Ron spread | at most 240 ohm | 4.3 | 13.3 (ss_hot) | schematic |
+| pedestal slope against input | within +-0.25% | -0.093 | -0.105 (ss_cold) | schematic |
 | top-plate parasitic, sampler and array | at most 81 fF | 68.4 | 68.9 (ss_hot) | schematic |
-| largest bootstrap terminal voltage over VDD | at most 1.0 | 1.012 | 1.014 (ss_cold) | schematic, not met |
+| largest terminal voltage of a boosted device over VDD | at most 1.0 | 0.983 | 0.985 (ss_cold) | schematic |
+| largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.120 | 1.145 (ss_cold) | schematic, not met |
+| bootstrap charge from empty to 95% | at most 166.7 ns | 38.7 | 53.9 (ss_cold) | schematic |
 
 The figures are from the sign-off run recorded in doc/results.md.
 
@@ -73,8 +75,9 @@ The figures are from the sign-off run recorded in doc/results.md.
 
 - The comparator rows of the specification hold on the extracted comparator,
   and the core is not drawn yet. They are met on the schematic only.
-- The bootstrap's devices see up to 1.4% more than VDD for a few tens of
-  picoseconds at the hold edge.
+- The devices on the boosted nodes stay within 0.985 of VDD, but edge
+  overshoot of the sampler's local logic puts up to 1.145 of VDD across some
+  of its other devices for tens of picoseconds.
 - Linearity yield, SNDR and the agreement of model and transistors need the
   behavioural model, which is not built yet.
 - Noise figures are estimates from .noise, because ngspice devices make no
