@@ -48,7 +48,9 @@ xcontrol clk rst_n decp sample
 .control
 save vdd vref_source vsupply#branch vreference#branch sample done
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-tran 1n 5.4u
+* Keep the step at 0.25 ns, because at 0.5 ns and above the kit cells and the
+* latch resolve the late bits wrongly and the code drifts by up to 13 LSB.
+tran 0.25n 5.4u
 
 * Average over two whole conversions, from the first track phase
 let supply_level = v(vdd)
@@ -63,7 +65,7 @@ let supply_uw = -supply_current*supply_level[0]*1e6
 let total_uw = vref_uw + supply_uw
 print total_uw vref_uw supply_uw
 
-* Check that the cells convert, +0.3 V gives about code 645
+* Check that the cells convert, +0.3 V gives code 633 in the conversion bench at tt
 let code_value = (512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6) + 32*v(code5)
 + + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / supply_level[0]
 meas tran second_code find code_value when v(done)=$&half fall=2

@@ -26,8 +26,9 @@ First round
      - serious
      - The NMOS gate is bootstrapped to VDD above the input while tracking,
        from a kit MIM charged while holding. The pfet_01v8 stays in parallel.
-     - sampler bench at ss_cold and ss_hot (rows sampler_ron and
-       sampler_ron_spread), sndr rows once the model is built
+     - sampler bench at ss_cold and ss_hot (rows sampler_conduction and
+       sampler_flatness), terminal voltages at every corner (rows
+       bootstrap_stress and sampler_stress), sndr rows once the model is built
    * - DR-2
      - A pfet_01v8 diode load sets the preamplifier output near 0.5 V at
        ss_cold, below the threshold of the latch's input pair, so the latch
@@ -134,8 +135,11 @@ Second round
      - Reset holds the sampler open, so the bootstrap capacitor charges during
        reset, and the controller holds four more cycles after release before
        its first track phase.
-     - the conversion bench, whose first conversion after reset is one of the
-       eight fitted inputs
+     - sampler_start bench (an empty bootstrap capacitor charges within one
+       hold cycle, and the first track phase settles to half an LSB), and the
+       conversion bench, whose first conversion after reset is one of the
+       eight fitted inputs. A long reset keeps the sampler in the same charging
+       state, so it was not simulated apart.
 
 Checked and found sound
 -----------------------

@@ -64,7 +64,7 @@ figure at every corner.
 | +-1.19 V end cases against the fitted line | at most 3 LSB | 0.53 LSB (ff_hot) | schematic |
 | Comparator delay, 1.2 mV after a large opposite decision | at most 20 ns | 0.89 ns (ss_cold) | schematic, the extracted row is open |
 | Comparator input noise, .noise estimate, typical | at most 600 uV rms | 218 uV rms | schematic, the extracted row is open |
-| Total power at typical, reference included | at most 250 uW | 36.6 uW (VREF 2.15 uW) | schematic, controller as kit cells |
+| Total power at typical, reference included | at most 250 uW | 36.1 uW (VREF 2.17 uW) | schematic, controller as kit cells |
 | Sampler Ron, 0 to 1.2 V, slow | at most 500 ohm | 288 ohm (ss_hot) | schematic |
 | Largest terminal voltage of a boosted device over VDD | at most 1.0 | 0.985 (ss_cold) | schematic |
 | Largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.145 (ss_cold), not met | schematic |
@@ -98,7 +98,7 @@ and as kit cells first.
 | Bench | What it runs | Rows |
 |---|---|---|
 | conversion | sar_core with the controller in d_cosim, eight DC inputs at (2i-9)/8 of full scale, then +0.3 V and +-1.19 V, about 100 s for four corners | dc_codes_tt, dc_codes, dc_sign_case, full_scale_codes |
-| power | sar_core with the synthesised controller as kit cells, two conversions, VREF power apart, about 4 minutes | power |
+| power | sar_core with the synthesised controller as kit cells, two conversions of +0.3 V, VREF power apart, about 5 minutes | power, power_code |
 | sampler | one sampler on one cdac: Ron from 0 to 1.2 V, pedestal, MSB settling, top-plate parasitic, terminal voltages of every device | sampler_conduction, sampler_flatness, sampler_pedestal_gain, sampler_stress, bootstrap_stress, top_plate_parasitic, dac_msb_settling |
 | sampler_start | one sampler from an empty bootstrap capacitor, four hold cycles, then its first track phase at 0.9 V | sampler_start_charge, sampler_first_track |
 | split_switch | the front end across two hold edges: phase order of the split switch and the charge it keeps | split_hold_order, split_join_order, split_track_order, split_join_time |

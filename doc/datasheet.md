@@ -55,8 +55,8 @@ an ideal converter, because the range is wider than the full scale.
 | comparator delay | at most 20 ns | 0.33 | 0.89 (ss_cold) | schematic |
 | comparator noise at the input | at most 600 uV rms | 218 | | schematic, .noise estimate |
 | latch noise over preamplifier gain | at most 150 uV rms | 75 | | schematic, .noise estimate |
-| total power, reference included | at most 250 uW | 36.6 | | schematic, controller as kit cells |
-| VREF power | | 2.15 | | schematic |
+| total power, reference included | at most 250 uW | 36.1 | | schematic, controller as kit cells |
+| VREF power | | 2.17 | | schematic |
 | sampler Ron, 0 to 1.2 V | at most 500 ohm | 159 | 288 (ss_hot) | schematic |
 | sampler Ron spread | at most 240 ohm | 4.3 | 13.3 (ss_hot) | schematic |
 | pedestal slope against input | within +-0.25% | -0.093 | -0.105 (ss_cold) | schematic |
