@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan of backstay-sar was reviewed before any design work, and again in a
-second round that worked cases through the plan and the requirements. Each
+The architecture of backstay-sar was reviewed before any design work, and again in a
+second round that worked cases through the architecture and the requirements. Each
 finding below gives the failing case, its severity, the fix or the reason for
-none, and the test or run that covers it. Thresholds were read from the kit's
-models at ss, 0 C. No limit of the specification was eased for any fix.
+none, and the test or run that covers it. Thresholds quoted come from the
+sizing program's characterisation of the kit at ss, 0 C. No limit of the
+specification was eased for any fix.
 
 First round
 -----------
