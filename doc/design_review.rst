@@ -109,7 +109,7 @@ Second round
      - The DAC's range is VREF x Ctot/(Ctot + Cp), so any top-plate parasitic
        clips the converter inside its +-1.2 V full scale. With about 0.17 pF a
        side the +-1.19 V inputs converted to 1023 and 0, 22 to 41 LSB off the
-       fitted line.
+       fitted line (conversion bench, schematic, before the fix).
      - serious
      - Fixed. The split switch keeps the 128 lightest units of each array off
        the sampled node while tracking and shorts them P to N, then joins them
@@ -121,7 +121,7 @@ Second round
      - The preamplifier pair's gate-drain charge changes with the input, a
        distortion that one linear Cp in the model hides. At tt the pair moved
        9.7 fC differentially between a full-scale and a balanced input, about
-       1.4 LSB.
+       1.4 LSB (operating points of the preamplifier at tt, schematic).
      - serious
      - Cross-coupled dummy devices now cancel the pair's overlap charge
        (0.03 fC left in the same operating points). The model, when built,
