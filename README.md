@@ -51,9 +51,10 @@ offset is untrimmed.
 ## Results
 
 Each figure is the worst over the corners it is judged at (tt 1.8 V 27 C,
-ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from `signoff run
-signoff/backstay_sar.toml` on the schematic netlists in ngspice, with junction
-areas on every device and estimated wire loads. No block is drawn yet, so no
+ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from the `signoff run
+signoff/backstay_sar.toml` of a clean-clone CI run of commit a377d75, on the
+schematic netlists in ngspice, with junction areas on every device and
+estimated wire loads. No block is drawn yet, so no
 figure is extracted, and the model is not built yet. doc/results.md has every
 figure at every corner.
 
