@@ -14,13 +14,13 @@ MET2_AF_PER_UM = 80.0
 TOP_STRAP_UM = 830.0
 MET4_AF_PER_UM = 76.0
 
-# Size the bit 9 driver, then halve it per bit down to the bin minimum.
-# The PMOS body is on vref, because an n-well on vdd would raise its threshold.
 # Bits below SPLIT_BIT and the dummy share the top plate node top_lsb, which a
 # split switch can keep off the input while tracking. Tie top_lsb to top for a
 # plain array.
 SPLIT_BIT = 7
 
+# Size the bit 9 driver, then halve it per bit down to the bin minimum.
+# The PMOS body is on vref, because an n-well on vdd would raise its threshold.
 MSB_PMOS_W = 8.0
 MSB_NMOS_W = 3.0
 MIN_W = 0.42
