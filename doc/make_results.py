@@ -3,11 +3,11 @@
 
 import argparse
 import json
-
-import matplotlib
 import re
 import sys
 from pathlib import Path
+
+import matplotlib
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
