@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing import conversion_post
+from measure import conversion_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -22,7 +22,7 @@ def write_codes(folder, codes):
 
 def run(folder):
     environment = os.environ | {"SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, "-m", "sizing.conversion_post"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", "measure.conversion_post"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
@@ -144,7 +144,7 @@ def test_falling_codes(tmp_path):
 
 def test_no_run_folder():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, "-m", "sizing.conversion_post"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", "measure.conversion_post"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert not figures(done.stdout)

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from sizing import fit
+from measure import fit
 
 INPUTS = [(2 * index - 9) / 8 * 1.2 for index in range(1, 9)]
 IDEAL_GAIN = 1024 / 2.4

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from sizing import fit
+from measure import fit
 
 FULL_SCALE = 1.2
 LINEAR_INPUTS = [(2 * index - 9) / 8 * FULL_SCALE for index in range(1, 9)]
