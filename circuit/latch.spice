@@ -42,14 +42,4 @@ xrp2 decn decp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xrn1 decn reset_b rp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsn1
 xrn2 rp decp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsn2
 
-* wire estimates
-cw_tail tail vss 0.5f $ 5 um met1 at the tail
-cw_dn dn vss 0.5f $ 5 um met1 pair drain
-cw_dp dp vss 0.5f $ 5 um met1 pair drain
-cw_ln ln vss 0.5f $ 5 um met1 to the buffer
-cw_lp lp vss 0.5f $ 5 um met1 to the buffer
-cw_set_b set_b vss 1f $ 10 um met1 to the SR latch
-cw_reset_b reset_b vss 1f $ 10 um met1 to the SR latch
-cw_sp sp vss 0.2f $ 2 um li1 in the NAND stack
-cw_rp rp vss 0.2f $ 2 um li1 in the NAND stack
 .ends latch

@@ -39,6 +39,4 @@ xmt10 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM, parasitics already meet the 52 fF floor
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ matches xcp
 
-* wire estimates
-cw_tail tail vss 1f $ 10 um met1 joining the pair sources and the tail
 .ends preamp
