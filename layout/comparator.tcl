@@ -18,8 +18,7 @@ set strap_length 1
 # latch sizes
 set latch_pair_width 2
 set latch_pair_length 0.5
-set latch_pair_fingers 2
-set latch_tail_width 2
+set latch_tail_width 1
 set cross_width 1
 set reset_width 0.5
 set buffer1_pwidth 0.84
@@ -29,10 +28,9 @@ set buffer2_nwidth 0.5
 set nand_width 1
 set short_length 0.15
 
-# capacitors: name, top net, bottom net, channel below, w, l
+# capacitors: left name, right name, top net (left), bottom net, channel below, w, l
 set capacitors {
-    xcp outp vss latch_gates 1 1
-    xcn outn vss latch_gates 1 1
+    xcp xcn outp vss latch_gates 1 1
 }
 
 # drawing rules
@@ -46,10 +44,30 @@ set ring_width 0.17
 set row_margin 0.9
 set spine_pitch 0.6
 set spine_width 0.3
+set capacitor_offset 5.0
+
+# Mirrored nets: the right half of the core is the left half with each pair swapped.
+set mirror_pairs {outp outn inp inn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp}
+
+# Spine slots from the core outwards, the same on both sides.
+set spine_order {vss vdd tail ibias tail_latch clk outp outn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
 # helpers
+foreach {a b} $mirror_pairs {
+    set mirror($a) $b
+    set mirror($b) $a
+}
+
+proc swap {net} {
+    global mirror
+    if {[info exists mirror($net)]} {
+        return $mirror($net)
+    }
+    return $net
+}
+
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -63,42 +81,25 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc via1 {x y} {
+proc contact {kind half x y} {
     set x [grid $x]
     set y [grid $y]
-    set_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    sky130::via1_draw
+    set_box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
 }
 
-proc via2 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    set_box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    set_box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    sky130::via3_draw
-}
-
-proc mcon {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    set_box [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    sky130::mcon_draw
-}
+proc via1 {x y} { contact via1 0.13 $x $y }
+proc via2 {x y} { contact via2 0.14 $x $y }
+proc via3 {x y} { contact via3 0.16 $x $y }
+proc mcon {x y} { contact mcon 0.085 $x $y }
 
 proc instance_box {name} {
     select cell $name
-    set values [box values]
-    select clear
     set result {}
-    foreach value $values {
+    foreach value [box values] {
         lappend result [magic::i2u $value]
     }
+    select clear
     return $result
 }
 
@@ -109,28 +110,65 @@ proc generate {name model parameters x y} {
     return [instance_box $name]
 }
 
-proc mos_parameters {model w l gate_side} {
+proc shift {name dx} {
+    select cell $name
+    set steps [expr {round($dx / 0.005)}]
+    if {$steps > 0} {
+        move e ${steps}i
+    } elseif {$steps < 0} {
+        move w [expr {-$steps}]i
+    }
+    select clear
+    return [instance_box $name]
+}
+
+proc device_parameters {model w l gate_side} {
     set parameters [sky130::sky130_fd_pr__${model}_defaults]
     dict set parameters w $w
     dict set parameters l $l
-    dict set parameters nf 1
     dict set parameters guard 0
-    dict set parameters topc [expr {$gate_side eq "up"}]
-    dict set parameters botc [expr {$gate_side eq "down"}]
+    if {$model eq "res_generic_po"} {
+        dict set parameters lmin $l
+    } else {
+        dict set parameters nf 1
+        dict set parameters topc [expr {$gate_side eq "up"}]
+        dict set parameters botc [expr {$gate_side eq "down"}]
+    }
     return $parameters
 }
 
 # channels
+# A track is a net across the core, or "a|b" for net a on the left half and net b on the right; "-" leaves a track free.
 set y_cursor 0
-proc channel {name nets} {
+proc channel {name entries} {
     global y_cursor track_pitch track channel_top
     set y [expr {$y_cursor + 0.4}]
-    foreach net $nets {
-        set track($name,$net) $y
+    foreach entry $entries {
+        if {$entry eq "-"} {
+            # spacer
+        } elseif {[string first | $entry] >= 0} {
+            lassign [split $entry |] left right
+            set track($name,$left,left) $y
+            set track($name,$right,right) $y
+        } else {
+            set track($name,$entry,full) $y
+        }
         set y [expr {$y + $track_pitch}]
     }
     set channel_top($name) [expr {$y - $track_pitch + 0.4}]
     set y_cursor $channel_top($name)
+}
+
+proc side {x} {
+    return [expr {$x < 0 ? "left" : "right"}]
+}
+
+proc track_key {channel net x} {
+    global track
+    if {[info exists track($channel,$net,full)]} {
+        return $channel,$net,full
+    }
+    return $channel,$net,[side $x]
 }
 
 # Terminals wait in a list until every channel has its tracks.
@@ -140,52 +178,103 @@ proc terminal {x y channel net} {
     lappend terminals [list $x $y $channel $net]
 }
 
-# A row takes entries of name, model, w, l, source, gate, drain (a resistor: top and bottom net).
-proc row {name entries gate_side below above} {
-    global y_cursor row_margin device_gap implant_gap row_box
-    set y0 [expr {$y_cursor + $row_margin}]
-    set x 0
-    set top $y0
-    set previous ""
-    foreach entry $entries {
-        lassign $entry device model w l source gate drain
-        if {$previous ne "" && $previous ne $model} {
-            set x [expr {$x + $implant_gap - $device_gap}]
-        }
-        set previous $model
-        if {$model eq "res_generic_po"} {
-            set parameters [sky130::sky130_fd_pr__res_generic_po_defaults]
-            dict set parameters w $w
-            dict set parameters l $l
-            dict set parameters lmin $l
-            dict set parameters guard 0
-            lassign [generate $device $model $parameters $x $y0] bx0 by0 bx1 by1
-            set center [expr {($bx0 + $bx1) / 2}]
-            terminal $center [expr {$by1 - 0.3}] $above $source
-            terminal $center [expr {$by0 + 0.3}] $below $gate
-        } else {
-            lassign [generate $device $model [mos_parameters $model $w $l $gate_side] $x $y0] bx0 by0 bx1 by1
-            # generator offsets: a pfet box is its nwell, 0.18 um beyond the diffusion
-            set well [expr {[string match pfet* $model] ? 0.18 : 0}]
-            set left [expr {$bx0 + $well + 0.145}]
-            set right [expr {$bx1 - $well - 0.145}]
-            set center [expr {($bx0 + $bx1) / 2}]
-            if {$gate_side eq "up"} {
-                set strip [expr {$by0 + 0.13}]
-                terminal $center [expr {$by1 - 0.165}] $above $gate
-                terminal $left $strip $below $source
-                terminal $right $strip $below $drain
-            } else {
-                set strip [expr {$by0 + $well + 0.32 + $w}]
-                terminal $center [expr {$by0 + 0.18}] $below $gate
-                terminal $left $strip $above $source
-                terminal $right $strip $above $drain
-            }
-        }
-        set top [expr {max($top, $by1)}]
-        set x [expr {$bx1 + $device_gap}]
+# Record the terminals of a placed device: source on the left strip, drain on the right.
+proc terminals_of {model w box gate_side below above source gate drain} {
+    lassign $box x0 y0 x1 y1
+    set center [expr {($x0 + $x1) / 2}]
+    if {$model eq "res_generic_po"} {
+        terminal $center [expr {$y1 - 0.3}] $above $source
+        terminal $center [expr {$y0 + 0.3}] $below $gate
+        return
     }
-    set row_box($name) [list 0 $y0 [expr {$x - $device_gap}] $top]
+    # generator offsets: a pfet box is its nwell, 0.18 um beyond the diffusion
+    set well [expr {[string match pfet* $model] ? 0.18 : 0}]
+    set left [expr {$x0 + $well + 0.145}]
+    set right [expr {$x1 - $well - 0.145}]
+    if {$gate_side eq "up"} {
+        terminal $center [expr {$y1 - 0.165}] $above $gate
+        terminal $left [expr {$y0 + 0.13}] $below $source
+        terminal $right [expr {$y0 + 0.13}] $below $drain
+    } else {
+        set pad [expr {$well > 0 ? 0.18 : 0.165}]
+        set strip [expr {$well > 0 ? 0.31 : 0.13}]
+        terminal $center [expr {$y0 + $pad}] $below $gate
+        terminal $left [expr {$y1 - $strip}] $above $source
+        terminal $right [expr {$y1 - $strip}] $above $drain
+    }
+}
+
+proc gap_between {previous model} {
+    global device_gap implant_gap
+    if {$previous ne "" && $previous ne $model} {
+        return $implant_gap
+    }
+    return $device_gap
+}
+
+# A row holds centre entries (name model w l source gate drain), placed left to right about x = 0,
+# and half entries (left name, right name, model w l source gate drain), placed from the centre out.
+# Each right device mirrors its left one, with source and drain exchanged and every net swapped.
+proc row {name centre halves gate_side below above} {
+    global y_cursor row_margin row_box
+    set y0 [expr {$y_cursor + $row_margin}]
+    set boxes {}
+    set x 0
+    set previous ""
+    foreach entry $centre {
+        lassign $entry device model w l source gate drain
+        set x [expr {$x + [gap_between $previous $model]}]
+        if {$previous eq ""} {
+            set x 0
+        }
+        set box [generate $device $model [device_parameters $model $w $l $gate_side] $x $y0]
+        lappend boxes [list $device $model $w $source $gate $drain]
+        set x [lindex $box 2]
+        set previous $model
+    }
+
+    # centre the middle group on the axis
+    set shift_by [expr {-$x / 2}]
+    set inner_right [expr {$x / 2}]
+    set placed {}
+    foreach item $boxes {
+        lassign $item device model w source gate drain
+        set box [shift $device $shift_by]
+        terminals_of $model $w $box $gate_side $below $above $source $gate $drain
+        lappend placed $box
+    }
+    set left_model [expr {[llength $centre] ? [lindex $centre 0 1] : ""}]
+    set right_model [expr {[llength $centre] ? [lindex $centre end 1] : ""}]
+    set inner_left [expr {-$inner_right}]
+
+    foreach entry $halves {
+        lassign $entry left_name right_name model w l source gate drain
+        set right_gap [gap_between $right_model $model]
+        if {$inner_right == 0 && $right_model eq ""} {
+            set right_gap [expr {[gap_between "" $model] / 2}]
+        }
+        set parameters [device_parameters $model $w $l $gate_side]
+        set box [generate $right_name $model $parameters [expr {$inner_right + $right_gap}] $y0]
+        terminals_of $model $w $box $gate_side $below $above [swap $drain] [swap $gate] [swap $source]
+        lappend placed $box
+        lassign $box bx0 by0 bx1 by1
+        set box [generate $left_name $model $parameters [expr {-$bx1}] $y0]
+        terminals_of $model $w $box $gate_side $below $above $source $gate $drain
+        lappend placed $box
+        set inner_right $bx1
+        set right_model $model
+    }
+
+    set x0 0
+    set x1 0
+    set top $y0
+    foreach box $placed {
+        lassign $box bx0 by0 bx1 by1
+        set x0 [expr {min($x0, $bx0)}]
+        set x1 [expr {max($x1, $bx1)}]
+        set top [expr {max($top, $by1)}]
+    }
+    set row_box($name) [list $x0 $y0 $x1 $top]
     set y_cursor [expr {$top + $row_margin}]
 }
 
@@ -231,140 +320,108 @@ proc repeat {count items} {
 load comparator -force
 box 0um 0um 0um 0um
 
-# tail and bias row
-set half_tail [expr {$tail_units / 2}]
-set entries [list [list xtail_dummy_left nfet_01v8 $unit_width $unit_length vss vss vss]]
+# tail and bias row, the bias diode in the middle
+set entries [list [list xtail_dummy1 nfet_01v8 $unit_width $unit_length vss vss vss]]
 for {set i 1} {$i <= $tail_units} {incr i} {
-    if {$i == $half_tail + 1} {
+    if {$i == $tail_units / 2 + 1} {
         lappend entries [list xmb nfet_01v8 $unit_width $unit_length vss ibias ibias]
     }
     lappend entries [list xmt$i nfet_01v8 $unit_width $unit_length vss tail_bias tail]
 }
-lappend entries [list xtail_dummy_right nfet_01v8 $unit_width $unit_length vss vss vss]
+lappend entries [list xtail_dummy2 nfet_01v8 $unit_width $unit_length vss vss vss]
 lappend entries [list xstrap res_generic_po $strap_width $strap_length tail_bias ibias {}]
 channel tail_drains {vss tail ibias}
-row tail $entries up tail_drains tail_gates
+row tail $entries {} up tail_drains tail_gates
 channel tail_gates {vss tail_bias ibias}
 
-# input pair row
+# input pair row, common centroid with the neutralisation and end dummies outside
 set neutral_half {}
 for {set i 0} {$i < $neutral_fingers} {incr i} {
     lappend neutral_half [expr {$i % 2 ? "n" : "p"}]
 }
-set pair_half [repeat [expr {$pair_fingers / 2}] {a b b a}]
-set order [concat x $neutral_half $pair_half [lreverse $neutral_half] x]
+set order [concat x $neutral_half [repeat [expr {$pair_fingers / 2}] {a b b a}] [lreverse $neutral_half] x]
 set entries {}
-set count(a) 0
-set count(b) 0
-set count(p) 0
-set count(n) 0
-set dummies 0
+array set count {a 0 b 0 p 0 n 0 x 0}
 foreach finger $order {
+    set index [incr count($finger)]
     switch $finger {
-        a { lappend entries [list xmp[incr count(a)] $pair_model $pair_width $pair_length tail inp outn] }
-        b { lappend entries [list xmn[incr count(b)] $pair_model $pair_width $pair_length tail inn outp] }
-        p { lappend entries [list xdp[incr count(p)] $pair_model $pair_width $pair_length outp inp outp] }
-        n { lappend entries [list xdn[incr count(n)] $pair_model $pair_width $pair_length outn inn outn] }
-        x { lappend entries [list xpair_dummy[incr dummies] $pair_model $pair_width $pair_length vss vss vss] }
+        a { lappend entries [list xmp$index $pair_model $pair_width $pair_length tail inp outn] }
+        b { lappend entries [list xmn$index $pair_model $pair_width $pair_length tail inn outp] }
+        p { lappend entries [list xdp$index $pair_model $pair_width $pair_length outp inp outp] }
+        n { lappend entries [list xdn$index $pair_model $pair_width $pair_length outn inn outn] }
+        x { lappend entries [list xpair_dummy$index $pair_model $pair_width $pair_length vss vss vss] }
     }
 }
-row pair $entries up pair_drains pair_gates
+row pair $entries {} up pair_drains pair_gates
 
 # The pair's drain tracks cross its own fingers, spread evenly over the strips.
-lassign $row_box(pair) px0 py0 px1 py1
-set strip_bottom [expr {$py0 + 0.13 + 0.5}]
-set strip_span [expr {$pair_width - 1.0}]
+set strip_bottom [expr {[lindex $row_box(pair) 1] + 0.13 + 0.5}]
 set pair_tracks {vss outp tail outn}
-set step [expr {$strip_span / ([llength $pair_tracks] - 1)}]
+set step [expr {($pair_width - 1.0) / ([llength $pair_tracks] - 1)}]
 set i 0
 foreach net $pair_tracks {
-    set track(pair_drains,$net) [expr {$strip_bottom + $i * $step}]
+    set track(pair_drains,$net,full) [expr {$strip_bottom + $i * $step}]
     incr i
 }
 channel pair_gates {vss inp inn}
 
-# latch rows
-set short_n nfet_01v8
-set short_p pfet_01v8
-set latch_half [repeat [expr {$latch_pair_fingers / 2}] {a b}]
-set latch_order [concat x $latch_half [lreverse $latch_half] x]
-set entries {}
-set count(a) 0
-set count(b) 0
-set dummies 0
-foreach finger $latch_order {
-    switch $finger {
-        a { lappend entries [list xm1_[incr count(a)] nfet_01v8_lvt $latch_pair_width $latch_pair_length tail_latch outp dn] }
-        b { lappend entries [list xm2_[incr count(b)] nfet_01v8_lvt $latch_pair_width $latch_pair_length tail_latch outn dp] }
-        x { lappend entries [list xlatch_dummy[incr dummies] nfet_01v8_lvt $latch_pair_width $latch_pair_length vss vss vss] }
-    }
-}
-lappend entries \
-    [list xlt $short_n $latch_tail_width $short_length vss clk tail_latch] \
-    [list xm3 $short_n $cross_width $short_length dn lp ln] \
-    [list xm4 $short_n $cross_width $short_length dp ln lp] \
-    [list xbn1 $short_n $buffer1_nwidth $short_length vss ln lnb] \
-    [list xbn2 $short_n $buffer1_nwidth $short_length vss lp lpb] \
-    [list xbn3 $short_n $buffer2_nwidth $short_length vss lnb set_b] \
-    [list xbn4 $short_n $buffer2_nwidth $short_length vss lpb reset_b] \
-    [list xsn1 $short_n $nand_width $short_length sp set_b decp] \
-    [list xsn2 $short_n $nand_width $short_length vss decn sp] \
-    [list xrn1 $short_n $nand_width $short_length rp reset_b decn] \
-    [list xrn2 $short_n $nand_width $short_length vss decp rp]
-channel latch_drains {vss tail_latch dn dp sp rp ln lp lnb lpb set_b reset_b decp decn}
-row latch_n $entries up latch_drains latch_gates
+# crossings of the nets that reach both halves
+set crossings {dn dp ln lp decp decn}
+set cross_bottom $y_cursor
+# A spacer between pairs keeps the metal3 bridges apart.
+channel cross {dn|dp dp|dn - ln|lp lp|ln - decp|decn decn|decp}
 
-# Each row keeps a gate channel of its own, because gate stubs of the two rows share columns.
-channel latch_gates {vss outp outn clk ln lp lnb lpb set_b reset_b decp decn}
-channel latch_p_gates {outp outn clk ln lp lnb lpb set_b reset_b decp decn}
+# latch, the input pair as a cross-coupled quad over two rows
+channel latch_drains {vss tail_latch dn|dp sp|rp ln|lp lnb|lpb set_b|reset_b decp|decn}
+set centre [list [list xlt1 nfet_01v8 $latch_tail_width $short_length vss clk tail_latch]]
+set halves [list \
+    [list xm1_1 xm2_1 nfet_01v8_lvt $latch_pair_width $latch_pair_length tail_latch outp dn] \
+    [list xlatch_dummy1 xlatch_dummy2 nfet_01v8_lvt $latch_pair_width $latch_pair_length vss vss vss] \
+    [list xm3 xm4 nfet_01v8 $cross_width $short_length dn lp ln] \
+    [list xbn1 xbn2 nfet_01v8 $buffer1_nwidth $short_length vss ln lnb] \
+    [list xbn3 xbn4 nfet_01v8 $buffer2_nwidth $short_length vss lnb set_b] \
+    [list xsn1 xrn1 nfet_01v8 $nand_width $short_length sp set_b decp] \
+    [list xsn2 xrn2 nfet_01v8 $nand_width $short_length vss decn sp]]
+row latch_n $centre $halves up latch_drains latch_gates
+channel latch_gates {vss clk outp|outn lp|ln ln|lp lnb|lpb set_b|reset_b decn|decp}
 
-set entries [list \
-    [list xlp $load_model $load_width $load_length vdd outp outp] \
-    [list xln $load_model $load_width $load_length vdd outn outn] \
-    [list xm5 $short_p $cross_width $short_length vdd lp ln] \
-    [list xm6 $short_p $cross_width $short_length vdd ln lp] \
-    [list xr1 $short_p $reset_width $short_length vdd clk ln] \
-    [list xr2 $short_p $reset_width $short_length vdd clk lp] \
-    [list xr3 $short_p $reset_width $short_length vdd clk dn] \
-    [list xr4 $short_p $reset_width $short_length vdd clk dp] \
-    [list xbp1 $short_p $buffer1_pwidth $short_length vdd ln lnb] \
-    [list xbp2 $short_p $buffer1_pwidth $short_length vdd lp lpb] \
-    [list xbp3 $short_p $buffer2_pwidth $short_length vdd lnb set_b] \
-    [list xbp4 $short_p $buffer2_pwidth $short_length vdd lpb reset_b] \
-    [list xsp1 $short_p $nand_width $short_length vdd set_b decp] \
-    [list xsp2 $short_p $nand_width $short_length vdd decn decp] \
-    [list xrp1 $short_p $nand_width $short_length vdd reset_b decn] \
-    [list xrp2 $short_p $nand_width $short_length vdd decp decn]]
-row latch_p $entries down latch_p_gates latch_sources
-channel latch_sources {vdd outp outn ln lp dn dp lnb lpb set_b reset_b decp decn}
+# Each row keeps a gate channel of its own, because the gate stubs of two rows share columns.
+channel quad_gates {vss clk outn|outp}
+set centre [list [list xlt2 nfet_01v8 $latch_tail_width $short_length vss clk tail_latch]]
+set halves [list \
+    [list xm2_2 xm1_2 nfet_01v8_lvt $latch_pair_width $latch_pair_length tail_latch outn dp] \
+    [list xlatch_dummy3 xlatch_dummy4 nfet_01v8_lvt $latch_pair_width $latch_pair_length vss vss vss]]
+row quad $centre $halves down quad_gates quad_drains
+channel quad_drains {vss tail_latch dp|dn}
+
+channel latch_p_gates {clk outp|outn lp|ln ln|lp lnb|lpb set_b|reset_b decn|decp}
+set halves [list \
+    [list xm5 xm6 pfet_01v8 $cross_width $short_length vdd lp ln] \
+    [list xr1 xr2 pfet_01v8 $reset_width $short_length vdd clk ln] \
+    [list xr3 xr4 pfet_01v8 $reset_width $short_length vdd clk dn] \
+    [list xbp1 xbp2 pfet_01v8 $buffer1_pwidth $short_length vdd ln lnb] \
+    [list xbp3 xbp4 pfet_01v8 $buffer2_pwidth $short_length vdd lnb set_b] \
+    [list xsp1 xrp1 pfet_01v8 $nand_width $short_length vdd set_b decp] \
+    [list xsp2 xrp2 pfet_01v8 $nand_width $short_length vdd decn decp] \
+    [list xlp xln $load_model $load_width $load_length vdd outp outp]]
+row latch_p {} $halves down latch_p_gates latch_sources
+channel latch_sources {vdd outp|outn ln|lp dn|dp lnb|lpb set_b|reset_b decp|decn}
 
 # guard rings
-foreach name {tail pair latch_n} {
+foreach name {tail pair latch_n quad} {
     set rings($name) [ring $name p]
 }
 set rings(latch_p) [ring latch_p n]
 
-# spines
-set right 0
-foreach name [array names rings] {
-    set right [expr {max($right, [lindex $rings($name) 2])}]
-}
-set spine_nets {vss tail ibias outp outn clk ln lp dn dp lnb lpb set_b reset_b decp decn}
-set x [expr {$right + 1.0}]
-foreach net $spine_nets {
-    set spine($net) $x
-    set x [expr {$x + $spine_pitch}]
-}
-set spine(vdd) [expr {[lindex $rings(latch_p) 0] - 1.0}]
-
 # stubs from every terminal to its track
-proc reach {channel net x} {
+proc reach {key x} {
     global track_reach
-    lappend track_reach($channel,$net) $x
+    lappend track_reach($key) $x
 }
 foreach item $terminals {
     lassign $item x y channel net
-    set y_track $track($channel,$net)
+    set key [track_key $channel $net $x]
+    set y_track $track($key)
     set half [expr {$stub_width / 2}]
     if {$y_track < $y} {
         rect metal1 [expr {$x - $half}] [expr {$y_track - 0.13}] [expr {$x + $half}] [expr {$y + 0.1}]
@@ -372,54 +429,107 @@ foreach item $terminals {
         rect metal1 [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y_track + 0.13}]
     }
     via1 $x $y_track
-    reach $channel $net $x
+    reach $key $x
 }
 
-# capacitors above their channels
-set capacitor_x 2.0
-foreach {name top bottom channel w l} $capacitors {
+# capacitors above their channel, mirrored
+foreach {left_name right_name top bottom channel w l} $capacitors {
     set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set parameters w $w
     dict set parameters l $l
     dict set parameters wmin $w
     dict set parameters lmin $l
     set y0 [expr {$channel_top($channel) + 1.0}]
-    lassign [generate $name cap_mim_m3_1 $parameters $capacitor_x $y0] cx0 cy0 cx1 cy1
-    set plate_x [expr {$cx0 + 0.2 + $w / 2.0}]
-    set plate_y [expr {($cy0 + $cy1) / 2}]
+    set right_box [generate $right_name cap_mim_m3_1 $parameters $capacitor_offset $y0]
+    set width [expr {[lindex $right_box 2] - [lindex $right_box 0]}]
+    set left_box [generate $left_name cap_mim_m3_1 $parameters [expr {-$capacitor_offset - $width}] $y0]
+    foreach box [list $left_box $right_box] net [list $top [swap $top]] {
+        lassign $box cx0 cy0 cx1 cy1
+        set plate_x [expr {$cx0 + 0.2 + $w / 2.0}]
+        set plate_y [expr {($cy0 + $cy1) / 2}]
 
-    # take the top plate out to the left on metal4, then down to its track
-    set drop [expr {$cx0 - 1.0}]
-    set y_top $track($channel,$top)
-    rect metal4 $drop [expr {$plate_y - 0.2}] $plate_x [expr {$plate_y + 0.2}]
-    rect metal4 [expr {$drop - 0.2}] [expr {$y_top - 0.2}] [expr {$drop + 0.2}] [expr {$plate_y + 0.2}]
-    via3 $drop $y_top
-    rect metal3 [expr {$drop - 0.75}] [expr {$y_top - 0.2}] [expr {$drop + 0.2}] [expr {$y_top + 0.2}]
-    via2 [expr {$drop - 0.6}] $y_top
-    reach $channel $top [expr {$drop - 0.6}]
+        # drop the top plate straight down on metal4, clear of the bottom plate contact
+        set key [track_key $channel $net $plate_x]
+        set y_top $track($key)
+        rect metal4 [expr {$plate_x - 0.2}] [expr {$y_top - 0.2}] [expr {$plate_x + 0.2}] $plate_y
+        via3 $plate_x $y_top
+        set landing [expr {$plate_x - 0.6}]
+        rect metal3 [expr {$plate_x + 0.2}] [expr {$y_top - 0.2}] [expr {$landing - 0.2}] [expr {$y_top + 0.2}]
+        via2 $landing $y_top
+        reach $key $landing
 
-    # extend the bottom plate down to its track
-    set y_bottom $track($channel,$bottom)
-    rect metal3 [expr {$cx1 - 0.4}] [expr {$y_bottom - 0.2}] $cx1 [expr {$cy0 + 0.1}]
-    via2 [expr {$cx1 - 0.2}] $y_bottom
-    reach $channel $bottom [expr {$cx1 - 0.2}]
-    set capacitor_x [expr {$cx1 + 3.0}]
+        # extend the bottom plate down to its track
+        set key [track_key $channel $bottom $cx1]
+        set y_bottom $track($key)
+        rect metal3 [expr {$cx1 - 0.4}] [expr {$y_bottom - 0.2}] $cx1 [expr {$cy0 + 0.1}]
+        via2 [expr {$cx1 - 0.2}] $y_bottom
+        reach $key [expr {$cx1 - 0.2}]
+    }
 }
 
-# tracks, joined to the spines
+# spine slots on both sides
+set reach_right 0
+foreach name [array names rings] {
+    lassign $rings($name) x0 y0 x1 y1
+    set reach_right [expr {max($reach_right, -$x0, $x1)}]
+}
+set slot 0
+foreach net $spine_order {
+    set spine_slot($net) $slot
+    incr slot
+}
+proc spine_x {net side} {
+    global spine_slot spine_pitch reach_right
+    set distance [expr {$reach_right + 1.0 + $spine_slot([expr {$side eq "left" ? $net : [swap $net]}]) * $spine_pitch}]
+    return [expr {$side eq "left" ? -$distance : $distance}]
+}
+
+# A net gets a spine on a side where two or more of its pieces meet.
+proc add_piece {net side y} {
+    global pieces
+    lappend pieces($net,$side) $y
+}
+foreach key [array names track_reach] {
+    lassign [split $key ,] channel net side
+    foreach s [expr {$side eq "full" ? {left right} : [list $side]}] {
+        add_piece $net $s $track($key)
+    }
+}
+foreach key [array names track] {
+    lassign [split $key ,] channel net side
+    if {$channel eq "cross"} {
+        add_piece $net $side $track($key)
+    }
+}
+set ring_nets {tail vss pair vss latch_n vss quad vss latch_p vdd}
+foreach {name net} $ring_nets {
+    lassign $rings($name) x0 y0 x1 y1
+    set y [expr {($y0 + $y1) / 2}]
+    add_piece $net left $y
+    add_piece $net right $y
+}
+foreach key [array names pieces] {
+    if {[llength $pieces($key)] > 1} {
+        set has_spine($key) 1
+    }
+}
+
+# tracks, out to their spines
 set port_nets {inp inn clk decp decn ibias vdd vss}
 foreach key [array names track_reach] {
-    lassign [split $key ,] channel net
+    lassign [split $key ,] channel net side
     set xs $track_reach($key)
-    set y $track($channel,$net)
-    if {[info exists spine($net)]} {
-        via1 $spine($net) $y
-        lappend xs $spine($net)
-        lappend spine_points($net) $y
+    foreach s [expr {$side eq "full" ? {left right} : [list $side]}] {
+        if {[info exists has_spine($net,$s)]} {
+            set x [spine_x $net $s]
+            via1 $x $track($key)
+            lappend xs $x
+        }
     }
+    set y $track($key)
+    set half [expr {$track_width / 2}]
     set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
     set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
-    set half [expr {$track_width / 2}]
     rect metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
     if {$net ni $port_nets} {
         set_box $x0 [expr {$y - $half}] [expr {$x0 + 0.3}] [expr {$y + $half}]
@@ -427,51 +537,74 @@ foreach key [array names track_reach] {
     }
 }
 
-# tie the rings to the supplies
-foreach name {tail pair latch_n latch_p} {
-    lassign $rings($name) x0 y0 x1 y1
-    set y [expr {($y0 + $y1) / 2}]
-    if {$name eq "latch_p"} {
-        set net vdd
-        set x $x0
-    } else {
-        set net vss
-        set x $x1
-    }
-    mcon $x $y
-    rect metal1 $x [expr {$y - 0.15}] $spine($net) [expr {$y + 0.15}]
-    lappend spine_points($net) $y
+# Each crossing pair jogs on metal2 for its first net and bridges on metal3 for its second.
+set half [expr {$track_width / 2}]
+foreach {first second} $crossings {
+    set low $track(cross,$first,left)
+    set high $track(cross,$first,right)
+    set left_x [spine_x $first left]
+    set right_x [spine_x $first right]
+    rect metal2 [expr {$left_x - 0.18}] [expr {$low - $half}] -0.12 [expr {$low + $half}]
+    rect metal2 -0.48 [expr {$low - $half}] -0.12 [expr {$high + $half}]
+    rect metal2 -0.48 [expr {$high - $half}] [expr {$right_x + 0.18}] [expr {$high + $half}]
+    via1 $left_x $low
+    via1 $right_x $high
+
+    set left_x [spine_x $second left]
+    set right_x [spine_x $second right]
+    rect metal2 [expr {$left_x - 0.18}] [expr {$high - $half}] -1.0 [expr {$high + $half}]
+    via2 -1.0 $high
+    rect metal3 -1.2 [expr {$high - 0.2}] 1.2 [expr {$high + 0.2}]
+    rect metal3 0.8 [expr {$low - 0.2}] 1.2 [expr {$high + 0.2}]
+    via2 1.0 $low
+    rect metal2 1.0 [expr {$low - $half}] [expr {$right_x + 0.18}] [expr {$low + $half}]
+    via1 $left_x $high
+    via1 $right_x $low
 }
 
-foreach net [array names spine_points] {
-    set ys $spine_points($net)
+# tie the rings to the supplies on both sides
+foreach {name net} $ring_nets {
+    lassign $rings($name) x0 y0 x1 y1
+    set y [expr {($y0 + $y1) / 2}]
+    foreach x [list $x0 $x1] s {left right} {
+        mcon $x $y
+        rect metal1 $x [expr {$y - 0.15}] [spine_x $net $s] [expr {$y + 0.15}]
+    }
+}
+
+# spines
+foreach key [array names has_spine] {
+    lassign [split $key ,] net side
+    set x [spine_x $net $side]
     set half [expr {$spine_width / 2}]
-    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    rect metal1 [expr {$spine($net) - $half}] $y0 [expr {$spine($net) + $half}] $y1
+    set y0 [expr {[tcl::mathfunc::min {*}$pieces($key)] - 0.2}]
+    set y1 [expr {[tcl::mathfunc::max {*}$pieces($key)] + 0.2}]
+    rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
 # ports in the subcircuit's order
 set index 0
-foreach {net channel} {inp pair_gates inn pair_gates clk - decp - decn - ibias - vdd - vss -} {
+foreach {net side} {inp left inn left clk left decp left decn right ibias left vdd left vss left} {
     incr index
-    if {$channel eq "-"} {
-        set x $spine($net)
-        set y [tcl::mathfunc::max {*}$spine_points($net)]
-        set_box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        label $net c metal1
+    if {[info exists has_spine($net,$side)]} {
+        set x [spine_x $net $side]
+        set y [tcl::mathfunc::max {*}$pieces($net,$side)]
+        set layer metal1
     } else {
-        set x [tcl::mathfunc::max {*}$track_reach($channel,$net)]
-        set y $track($channel,$net)
-        set_box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        label $net c metal2
+        set key [track_key pair_gates $net 0]
+        set x [tcl::mathfunc::max {*}$track_reach($key)]
+        set y $track($key)
+        set layer metal2
     }
+    set_box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $net c $layer
     port make $index
 }
 
 # write the cell
 select top cell
-puts "comparator: [box size] (internal units), [llength $terminals] terminals"
+lassign [instance_box comparator] x0 y0 x1 y1
+puts [format "comparator: %.2f x %.2f um, %d terminals" [expr {$x1 - $x0}] [expr {$y1 - $y0}] [llength $terminals]]
 file mkdir $out_dir
 gds write $out_dir/comparator.gds
 quit -noprompt
