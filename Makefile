@@ -6,11 +6,11 @@ PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/backstay_sar.toml
 
-.PHONY: all build cosim netlist deps convert pytest signoff test sizing results clean
+.PHONY: all build cosim netlist layout layout-plot deps convert pytest signoff test sizing results clean
 
 all: build
 
-build: cosim netlist
+build: cosim netlist layout
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,6 +18,19 @@ deps:
 cosim: $(BUILD)/sar_ctrl_cosim.so
 
 netlist: $(BUILD)/sar_ctrl_cells.spice
+
+layout: $(BUILD)/layout/comparator.gds
+
+$(BUILD)/layout/comparator.gds: layout/comparator.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl > $(BUILD)/layout/magic.log 2>&1 || (cat $(BUILD)/layout/magic.log; false)
+	@grep "^comparator:" $(BUILD)/layout/magic.log
+	test -f $@
+
+# layout picture for the datasheet
+layout-plot: layout
+	klayout -zz -r layout/plot.py
 
 # vlnggen takes the library's name from a .v source only, so a build from .sv
 # files comes out as a bare .so and is renamed.
