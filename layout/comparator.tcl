@@ -28,7 +28,7 @@ set buffer2_nwidth 0.5
 set nand_width 1
 set short_length 0.15
 
-# capacitors: left name, right name, top net (left), bottom net, channel below, w, l
+# capacitors: left name, right name ("-" for a single one), top net (left), bottom net, channel below, w, l
 set capacitors {
     xcp xcn outp vss latch_gates 1 1
 }
@@ -440,10 +440,19 @@ foreach {left_name right_name top bottom channel w l} $capacitors {
     dict set parameters wmin $w
     dict set parameters lmin $l
     set y0 [expr {$channel_top($channel) + 1.0}]
-    set right_box [generate $right_name cap_mim_m3_1 $parameters $capacitor_offset $y0]
-    set width [expr {[lindex $right_box 2] - [lindex $right_box 0]}]
-    set left_box [generate $left_name cap_mim_m3_1 $parameters [expr {-$capacitor_offset - $width}] $y0]
-    foreach box [list $left_box $right_box] net [list $top [swap $top]] {
+    set boxes {}
+    set nets {}
+    if {$right_name ne "-"} {
+        set right_box [generate $right_name cap_mim_m3_1 $parameters $capacitor_offset $y0]
+        lappend boxes $right_box
+        lappend nets [swap $top]
+        set width [expr {[lindex $right_box 2] - [lindex $right_box 0]}]
+    } else {
+        set width [expr {$w + 1.86}]
+    }
+    lappend boxes [generate $left_name cap_mim_m3_1 $parameters [expr {-$capacitor_offset - $width}] $y0]
+    lappend nets $top
+    foreach box $boxes net $nets {
         lassign $box cx0 cy0 cx1 cy1
         set plate_x [expr {$cx0 + 0.2 + $w / 2.0}]
         set plate_y [expr {($cy0 + $cy1) / 2}]
