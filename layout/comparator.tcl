@@ -15,10 +15,10 @@ set unit_length 1
 set strap_width 1
 set strap_length 1
 
-# latch sizes
-set latch_pair_width 2
+# latch sizes, the input pair drawn as two fingers a side and the tail as two halves
+set latch_finger_width 2
 set latch_pair_length 0.5
-set latch_tail_width 1
+set latch_tail_half_width 1
 set cross_width 1
 set reset_width 0.5
 set buffer1_pwidth 0.84
@@ -373,10 +373,10 @@ channel cross {dn|dp dp|dn - ln|lp lp|ln - decp|decn decn|decp}
 
 # latch, the input pair as a cross-coupled quad over two rows
 channel latch_drains {vss tail_latch dn|dp sp|rp ln|lp lnb|lpb set_b|reset_b decp|decn}
-set centre [list [list xlt1 nfet_01v8 $latch_tail_width $short_length vss clk tail_latch]]
+set centre [list [list xlt1 nfet_01v8 $latch_tail_half_width $short_length vss clk tail_latch]]
 set halves [list \
-    [list xm1_1 xm2_1 nfet_01v8_lvt $latch_pair_width $latch_pair_length tail_latch outp dn] \
-    [list xlatch_dummy1 xlatch_dummy2 nfet_01v8_lvt $latch_pair_width $latch_pair_length vss vss vss] \
+    [list xm1_1 xm2_1 nfet_01v8_lvt $latch_finger_width $latch_pair_length tail_latch outp dn] \
+    [list xlatch_dummy1 xlatch_dummy2 nfet_01v8_lvt $latch_finger_width $latch_pair_length vss vss vss] \
     [list xm3 xm4 nfet_01v8 $cross_width $short_length dn lp ln] \
     [list xbn1 xbn2 nfet_01v8 $buffer1_nwidth $short_length vss ln lnb] \
     [list xbn3 xbn4 nfet_01v8 $buffer2_nwidth $short_length vss lnb set_b] \
@@ -387,10 +387,10 @@ channel latch_gates {vss clk outp|outn lp|ln ln|lp lnb|lpb set_b|reset_b decn|de
 
 # Each row keeps a gate channel of its own, because the gate stubs of two rows share columns.
 channel quad_gates {vss clk outn|outp}
-set centre [list [list xlt2 nfet_01v8 $latch_tail_width $short_length vss clk tail_latch]]
+set centre [list [list xlt2 nfet_01v8 $latch_tail_half_width $short_length vss clk tail_latch]]
 set halves [list \
-    [list xm2_2 xm1_2 nfet_01v8_lvt $latch_pair_width $latch_pair_length tail_latch outn dp] \
-    [list xlatch_dummy3 xlatch_dummy4 nfet_01v8_lvt $latch_pair_width $latch_pair_length vss vss vss]]
+    [list xm2_2 xm1_2 nfet_01v8_lvt $latch_finger_width $latch_pair_length tail_latch outn dp] \
+    [list xlatch_dummy3 xlatch_dummy4 nfet_01v8_lvt $latch_finger_width $latch_pair_length vss vss vss]]
 row quad $centre $halves down quad_gates quad_drains
 channel quad_drains {vss tail_latch dp|dn}
 
