@@ -243,9 +243,7 @@ proc row {name centre halves gate_side below above} {
         terminals_of $model $w $box $gate_side $below $above $source $gate $drain
         lappend placed $box
     }
-    set left_model [expr {[llength $centre] ? [lindex $centre 0 1] : ""}]
     set right_model [expr {[llength $centre] ? [lindex $centre end 1] : ""}]
-    set inner_left [expr {-$inner_right}]
 
     foreach entry $halves {
         lassign $entry left_name right_name model w l source gate drain
@@ -367,7 +365,6 @@ channel pair_gates {vss inp inn}
 
 # crossings of the nets that reach both halves
 set crossings {dn dp ln lp decp decn}
-set cross_bottom $y_cursor
 # A spacer between pairs keeps the metal3 bridges apart.
 channel cross {dn|dp dp|dn - ln|lp lp|ln - decp|decn decn|decp}
 
