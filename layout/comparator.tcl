@@ -44,13 +44,15 @@ set ring_width 0.17
 set row_margin 0.9
 set spine_pitch 0.6
 set spine_width 0.3
+set crossing_clearance 1.6
 set capacitor_offset 5.0
 
 # Mirrored nets: the right half of the core is the left half with each pair swapped.
 set mirror_pairs {outp outn inp inn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp}
 
-# Spine slots from the core outwards, the same on both sides.
-set spine_order {vss vdd tail ibias tail_latch clk outp outn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp}
+# Spine slots from the core outwards, the same on both sides ("-" leaves a slot free). Switching
+# nets sit apart, because a spine couples along its whole height.
+set spine_order {vss vdd outp tail dn ibias ln - lnb - set_b - decp - sp clk outn tail_latch dp - lp - lpb - reset_b - decn - rp}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -138,14 +140,19 @@ proc device_parameters {model w l gate_side} {
 }
 
 # channels
-# A track is a net across the core, or "a|b" for net a on the left half and net b on the right; "-" leaves a track free.
+# A track is a net across the core, or "a|b" for net a on the left half and net b on the right.
+# "-" leaves a track free, "=net" draws a shield of that net from spine to spine, and "~net" a shield
+# that stops short of the axis, where the crossings jog.
 set y_cursor 0
+set shields {}
 proc channel {name entries} {
-    global y_cursor track_pitch track channel_top
+    global y_cursor track_pitch track channel_top shields
     set y [expr {$y_cursor + 0.4}]
     foreach entry $entries {
         if {$entry eq "-"} {
             # spacer
+        } elseif {[string index $entry 0] in {= ~}} {
+            lappend shields [list [string range $entry 1 end] $y [expr {[string index $entry 0] eq "~"}]]
         } elseif {[string first | $entry] >= 0} {
             lassign [split $entry |] left right
             set track($name,$left,left) $y
@@ -361,12 +368,13 @@ foreach net $pair_tracks {
     set track(pair_drains,$net,full) [expr {$strip_bottom + $i * $step}]
     incr i
 }
-channel pair_gates {vss inp inn}
+# Shield the inputs from the latch crossings above, so that kickback reaches both alike.
+channel pair_gates {vss inp inn =vss}
 
 # crossings of the nets that reach both halves
 set crossings {dn dp ln lp decp decn}
-# A spacer between pairs keeps the metal3 bridges apart.
-channel cross {dn|dp dp|dn - ln|lp lp|ln - decp|decn decn|decp}
+# A shield inside each pair keeps its two nets apart, and a spacer between pairs the metal3 bridges.
+channel cross {dn|dp ~vss dp|dn - ln|lp ~vss lp|ln - decp|decn ~vss decn|decp}
 
 # latch, the input pair as a cross-coupled quad over two rows
 channel latch_drains {vss tail_latch dn|dp sp|rp ln|lp lnb|lpb set_b|reset_b decp|decn}
@@ -380,7 +388,7 @@ set halves [list \
     [list xsn1 xrn1 nfet_01v8 $nand_width $short_length sp set_b decp] \
     [list xsn2 xrn2 nfet_01v8 $nand_width $short_length vss decn sp]]
 row latch_n $centre $halves up latch_drains latch_gates
-channel latch_gates {vss clk outp|outn lp|ln ln|lp lnb|lpb set_b|reset_b decn|decp}
+channel latch_gates {vss clk lp|ln outp|outn ln|lp lnb|lpb set_b|reset_b decn|decp}
 
 # Each row keeps a gate channel of its own, because the gate stubs of two rows share columns.
 channel quad_gates {vss clk outn|outp}
@@ -391,7 +399,7 @@ set halves [list \
 row quad $centre $halves down quad_gates quad_drains
 channel quad_drains {vss tail_latch dp|dn}
 
-channel latch_p_gates {clk outp|outn lp|ln ln|lp lnb|lpb set_b|reset_b decn|decp}
+channel latch_p_gates {lp|ln clk ln|lp outp|outn lnb|lpb set_b|reset_b decn|decp}
 set halves [list \
     [list xm5 xm6 pfet_01v8 $cross_width $short_length vdd lp ln] \
     [list xr1 xr2 pfet_01v8 $reset_width $short_length vdd clk ln] \
@@ -402,7 +410,7 @@ set halves [list \
     [list xsp2 xrp2 pfet_01v8 $nand_width $short_length vdd decn decp] \
     [list xlp xln $load_model $load_width $load_length vdd outp outp]]
 row latch_p {} $halves down latch_p_gates latch_sources
-channel latch_sources {vdd outp|outn ln|lp dn|dp lnb|lpb set_b|reset_b decp|decn}
+channel latch_sources {ln|lp vdd dn|dp outp|outn lnb|lpb set_b|reset_b decp|decn}
 
 # guard rings
 foreach name {tail pair latch_n quad} {
@@ -507,6 +515,11 @@ foreach key [array names track] {
         add_piece $net $side $track($key)
     }
 }
+foreach shield $shields {
+    lassign $shield net y
+    add_piece $net left $y
+    add_piece $net right $y
+}
 set ring_nets {tail vss pair vss latch_n vss quad vss latch_p vdd}
 foreach {name net} $ring_nets {
     lassign $rings($name) x0 y0 x1 y1
@@ -541,6 +554,23 @@ foreach key [array names track_reach] {
         set_box $x0 [expr {$y - $half}] [expr {$x0 + 0.3}] [expr {$y + $half}]
         label $net c metal2
     }
+}
+
+# shields
+foreach shield $shields {
+    lassign $shield net y split
+    set left_x [spine_x $net left]
+    set right_x [spine_x $net right]
+    set low [expr {$y - $track_width / 2}]
+    set high [expr {$y + $track_width / 2}]
+    if {$split} {
+        rect metal2 [expr {$left_x - 0.18}] $low -$crossing_clearance $high
+        rect metal2 $crossing_clearance $low [expr {$right_x + 0.18}] $high
+    } else {
+        rect metal2 [expr {$left_x - 0.18}] $low [expr {$right_x + 0.18}] $high
+    }
+    via1 $left_x $y
+    via1 $right_x $y
 }
 
 # Each crossing pair jogs on metal2 for its first net and bridges on metal3 for its second.
