@@ -533,6 +533,16 @@ foreach key [array names pieces] {
     }
 }
 
+# Bring each input down to the lower edge on metal3, outside the rings and inside the spines.
+set input_x [expr {$reach_right + 0.5}]
+foreach net {inp inn} x [list -$input_x $input_x] {
+    set key [track_key pair_gates $net $x]
+    reach $key $x
+    via2 $x $track($key)
+    rect metal3 [expr {$x - 0.2}] -0.6 [expr {$x + 0.2}] [expr {$track($key) + 0.2}]
+    set input_pin($net) [list $x -0.4]
+}
+
 # tracks, out to their spines
 set port_nets {inp inn clk decp decn ibias vdd vss}
 foreach key [array names track_reach] {
@@ -627,10 +637,8 @@ foreach {net side} {inp left inn left clk left decp left decn right ibias left v
         set y [tcl::mathfunc::max {*}$pieces($net,$side)]
         set layer metal1
     } else {
-        set key [track_key pair_gates $net 0]
-        set x [tcl::mathfunc::max {*}$track_reach($key)]
-        set y $track($key)
-        set layer metal2
+        lassign $input_pin($net) x y
+        set layer metal3
     }
     set_box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     label $net c $layer
