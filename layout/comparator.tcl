@@ -4,6 +4,7 @@
 set pair_model nfet_01v8_lvt
 set pair_width 13
 set pair_length 0.5
+# fingers a side, even, because the pair repeats the order a b b a
 set pair_fingers 4
 set neutral_fingers 2
 set load_model pfet_01v8_lvt
