@@ -51,9 +51,9 @@ set capacitor_offset 5.0
 # Mirrored nets: the right half of the core is the left half with each pair swapped.
 set mirror_pairs {outp outn inp inn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp}
 
-# Spine slots from the core outwards, the same on both sides ("-" leaves a slot free). Switching
-# nets sit apart, because a spine couples along its whole height.
-set spine_order {vss vdd outp tail dn ibias ln - lnb - set_b - decp - sp clk outn tail_latch dp - lp - lpb - reset_b - decn - rp}
+# Spine slots from the core outwards, the same on both sides ("-" leaves a slot free). The latch
+# nets come first, to keep their tracks short, and dn, ln and their mirrors sit a slot apart.
+set spine_order {vss vdd dn - ln - lnb set_b decp sp clk dp - lp - lpb reset_b decn rp tail_latch outp outn tail ibias}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
