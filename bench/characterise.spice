@@ -43,12 +43,14 @@ option numdgt=7
 save @m.xpair.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[gds]
 + @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cgdo]
 + @m.xpair.msky130_fd_pr__nfet_01v8_lvt[capbd] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cdd]
++ @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cgso]
++ @m.xpair.msky130_fd_pr__nfet_01v8_lvt[capbs] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[qg]
 + @m.xlatch.msky130_fd_pr__nfet_01v8_lvt[id] @m.xlatch.msky130_fd_pr__nfet_01v8_lvt[cgg]
 + @m.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xload.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xload.msky130_fd_pr__pfet_01v8_lvt[gds]
 + @m.xload.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xload.msky130_fd_pr__pfet_01v8_lvt[capbd] @m.xload.msky130_fd_pr__pfet_01v8_lvt[cgdo]
 + @m.xdiode.msky130_fd_pr__nfet_01v8[id] @m.xdiode.msky130_fd_pr__nfet_01v8[gm] @m.xdiode.msky130_fd_pr__nfet_01v8[cgg]
 + @m.xtail.msky130_fd_pr__nfet_01v8[id] @m.xtail.msky130_fd_pr__nfet_01v8[gds] @m.xtail.msky130_fd_pr__nfet_01v8[capbd]
-dc vg 0.1 1.2 0.01 vb 0 -0.3 -0.1
+dc vg -0.8 1.2 0.01 vb 0 -0.8 -0.1
 wrdata gate_sweep.txt all
 
 * sweep tail gate and drain

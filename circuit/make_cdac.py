@@ -6,23 +6,38 @@ import pathlib
 import sys
 
 BITS = 10
-PITCH_UM = 2.5
-MET3_AF_PER_UM = 86.0
-PLATE_FRINGE_FF = 0.23
-TRUNK_UM = 40.0
+UNIT_UM = 2.0
+
+# array floorplan
+# The units sit in 32 columns of 32. Along a column they are spaced at the capm
+# spacing rule (0.84 um); between columns a 1.22 um channel carries the met3
+# bottom-plate routes. The met3 bottom plate encloses the capm by 0.14 um.
+COLUMNS = 32
+ROWS = 32
+CAPM_SPACING_UM = 0.84
+PLATE_ENCLOSURE_UM = 0.14
+CHANNEL_UM = 1.22
+PLATE_UM = UNIT_UM + 2 * PLATE_ENCLOSURE_UM
+ROW_PITCH_UM = UNIT_UM + CAPM_SPACING_UM
+COLUMN_PITCH_UM = PLATE_UM + CHANNEL_UM
+
+# wire capacitance of the kit's extraction rules, minimum-width lines over field
 MET2_AF_PER_UM = 80.0
-TOP_STRAP_UM = 830.0
+MET3_AF_PER_UM = 86.0
 MET4_AF_PER_UM = 76.0
+MET3_AREA_AF_PER_UM2 = 12.37
+MET3_FRINGE_AF_PER_UM = 40.99
+TRUNK_UM = 40.0
 
 # Bits below SPLIT_BIT and the dummy share the top plate node top_lsb, which a
 # split switch can keep off the input while tracking. Tie top_lsb to top for a
-# plain array.
-SPLIT_BIT = 7
+# plain array. The split group fills exactly one column.
+SPLIT_BIT = 5
 
 # Size the bit 9 driver, then halve it per bit down to the bin minimum.
 # The PMOS body is on vref, because an n-well on vdd would raise its threshold.
-MSB_PMOS_W = 8.0
-MSB_NMOS_W = 3.0
+MSB_PMOS_W = 24.0
+MSB_NMOS_W = 9.0
 MIN_W = 0.42
 DIFFUSION_UM = 0.29
 
@@ -38,10 +53,36 @@ def driver_width(msb_width, bit):
     return max(MIN_W, round(msb_width / 2 ** (BITS - 1 - bit), 2))
 
 
+def split_units():
+    return 2 ** SPLIT_BIT
+
+
+def plate_fringe_ff():
+    """Bottom plate to substrate, area and edge of one met3 plate."""
+    return (PLATE_UM ** 2 * MET3_AREA_AF_PER_UM2 + 4 * PLATE_UM * MET3_FRINGE_AF_PER_UM) / 1000
+
+
 def bottom_wire_ff(units):
-    route_um = units * PITCH_UM
-    return (units * PLATE_FRINGE_FF + route_um * MET3_AF_PER_UM / 1000
+    """Plates, one column pitch of met3 a unit for the channel run and jogs, and the met2 trunk."""
+    route_um = units * COLUMN_PITCH_UM
+    return (units * plate_fringe_ff() + route_um * MET3_AF_PER_UM / 1000
             + TRUNK_UM * MET2_AF_PER_UM / 1000), route_um
+
+
+def strap_um(columns):
+    """Met4 top-plate strap that lies between plates, where it sees the substrate.
+
+    Over a unit the strap lies on that unit's own top plate. Each column strap
+    crosses ROWS - 1 capm gaps, and a spine along the array edge joins the columns.
+    """
+    gaps = columns * (ROWS - 1) * CAPM_SPACING_UM
+    spine = (columns - 1) * COLUMN_PITCH_UM
+    return gaps, spine
+
+
+def top_wire_ff(columns):
+    gaps, spine = strap_um(columns)
+    return (gaps + spine) * MET4_AF_PER_UM / 1000, gaps, spine
 
 
 def netlist():
@@ -56,9 +97,9 @@ def netlist():
         units = 2 ** bit
         pmos = driver_width(MSB_PMOS_W, bit)
         nmos = driver_width(MSB_NMOS_W, bit)
-        pmos_reason = (f"pulls {units} units to vref within 20 ns at ss_cold"
+        pmos_reason = (f"pulls {units} units of 11.2 fF to vref within 15 ns at ss_cold"
                        if pmos > MIN_W else "bin minimum, far faster than needed")
-        nmos_reason = ("full VDD on its gate, so a third of the PMOS width keeps pace"
+        nmos_reason = ("full VDD on its gate, so about a third of the PMOS width keeps pace"
                        if nmos > MIN_W else "bin minimum")
         lines += [
             "",
@@ -70,17 +111,22 @@ def netlist():
             f"* bit {bit} units",
         ]
         plate = "top" if bit >= SPLIT_BIT else "top_lsb"
-        lines += [f"xunit{bit}_{index} {plate} bottom{bit} sky130_fd_pr__cap_mim_m3_1 w=1 l=1"
-                  for index in range(units)]
+        lines += [f"xunit{bit}_{index} {plate} bottom{bit} sky130_fd_pr__cap_mim_m3_1 "
+                  f"w={UNIT_UM:g} l={UNIT_UM:g}" for index in range(units)]
 
+    split_columns = split_units() // ROWS
+    top_ff, top_gaps, top_spine = top_wire_ff(COLUMNS - split_columns)
+    lsb_ff, lsb_gaps, _ = top_wire_ff(split_columns)
     lines += [
         "",
         "* dummy unit",
-        "xdummy top_lsb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1",
+        f"xdummy top_lsb vss sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM:g} l={UNIT_UM:g}",
         "",
         "* wire estimates",
-        f"cw_top top vss {TOP_STRAP_UM * MET4_AF_PER_UM / 1000:.1f}f "
-        f"$ met4 straps on 32 columns, {TOP_STRAP_UM:g} um between the plates",
+        f"cw_top top vss {top_ff:.1f}f $ met4 straps on {COLUMNS - split_columns} columns, "
+        f"{top_gaps:g} um across capm gaps and a {top_spine:g} um spine",
+        f"cw_top_lsb top_lsb vss {lsb_ff:.1f}f $ met4 strap on the split column, "
+        f"{lsb_gaps:g} um across capm gaps",
     ]
     for bit in reversed(range(BITS)):
         units = 2 ** bit

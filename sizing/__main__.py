@@ -1,7 +1,7 @@
 # preamplifier sizing run
 import sys
 
-from . import budget, kit, preamp
+from . import budget, frontend, kit, preamp
 from .equations import ConstraintError
 
 
@@ -28,6 +28,9 @@ def main():
     print(f"  gain_ff_hot = {fast['gain']:.2f}")
     if fast["output_common_mode"] > fast["vdd"] - fast["latch_threshold"] / 2:
         failures.append("ff_hot: latch input too close to the supply")
+
+    # front end over each corner's code span
+    failures += frontend.report(kits, sizes)
 
     for text in failures:
         print(f"FAIL {text}")

@@ -11,16 +11,19 @@ SNDR_FLOOR_DB = 56.0
 HOT_CELSIUS = 70.0
 
 # differential rms errors in volts, grouped as quantisation, noise, DNL and settling
+# The last field says where a line arises. A top-plate line is referred to the input
+# by Ctot / Cs at each corner.
 LINES = [
-    ("quantisation", "quantisation", None),
-    ("noise", "kT/C, both arrays", 0.06e-3),
-    ("noise", "preamplifier noise", 0.25e-3),
-    ("noise", "latch noise over preamplifier gain", 0.15e-3),
-    ("noise", "tracking distortion at 240 kHz", 0.25e-3),
-    ("noise", "sampler pedestal", 0.10e-3),
-    ("dnl", "DAC mismatch", 0.15e-3),
-    ("settling", "settling of DAC and preamplifier", 0.15e-3),
-    ("settling", "kickback and reference ripple", 0.10e-3),
+    ("quantisation", "quantisation", None, "input"),
+    ("noise", "kT/C, both arrays", 0.06e-3, "input"),
+    ("noise", "preamplifier noise", 0.25e-3, "top plate"),
+    ("noise", "latch noise over preamplifier gain", 0.15e-3, "top plate"),
+    ("noise", "tracking distortion at 240 kHz", 0.25e-3, "input"),
+    ("noise", "sampler pedestal", 0.10e-3, "input"),
+    ("dnl", "DAC mismatch", 0.15e-3, "top plate"),
+    ("dnl", "comparator input charge, static INL", 0.15e-3, "input"),
+    ("settling", "settling of DAC and preamplifier", 0.15e-3, "top plate"),
+    ("settling", "kickback and reference ripple", 0.10e-3, "top plate"),
 ]
 
 # preamplifier noise model
@@ -59,7 +62,7 @@ def rss(values):
 
 def error_budget():
     lines = []
-    for group, name, value in LINES:
+    for group, name, value, _ in LINES:
         lines.append((group, name, quantisation_noise() if value is None else value))
     others = rss([value for group, name, value in lines if group != "quantisation"])
     groups = {}
@@ -75,7 +78,7 @@ def error_budget():
 
 
 def line(name):
-    for group, entry, value in LINES:
+    for group, entry, value, _ in LINES:
         if entry == name:
             return value
     raise KeyError(name)
@@ -94,7 +97,7 @@ def stage_floors():
 
 def report(log=print):
     budget = error_budget()
-    log("error budget (mV rms, differential)")
+    log("error budget (mV rms, differential, 1024 codes over +-1.2 V)")
     for group, name, value in budget["lines"]:
         log(f"  {group:12s} {name:38s} {value * 1e3:6.3f}")
     for group, value in budget["groups"].items():

@@ -130,3 +130,53 @@ def capacitance_for_noise(temp_celsius, gain, noise_rms, gamma_pair, gamma_load)
 
 def settling_constants(step, error):
     return math.log(step / error)
+
+
+def filter_corner(conductance, capacitance):
+    """Corner of a first-order RC low-pass, the node form of eq. (26) applied to a bias line."""
+    return pole(conductance, capacitance)
+
+
+def tail_pole_ratio(gain, c_out, c_tail):
+    """Tail pole over the dominant pole of a diode-loaded pair, about 2 A C_out / C_tail.
+
+    The tail node is driven by both pair sources (2 gm) and the output by one diode
+    (gm / A), so their ratio is 2 A times the inverse capacitance ratio.
+    """
+    return 2 * gain * c_out / c_tail
+
+
+# front end (sampled array, top plate and comparator input)
+
+def bisect(function, low, high, steps=60):
+    """Root of a function that changes sign once between low and high, bounded by a step count."""
+    low_value = function(low)
+    if low_value * function(high) > 0:
+        raise ConstraintError("no sign change in the search interval")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        value = function(middle)
+        if (value > 0) == (low_value > 0):
+            low, low_value = middle, value
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def code_span(sampled_units, parasitic, unit):
+    """Codes spanned by the full scale: the sampled capacitance over one unit.
+
+    The DAC step is 2 VREF Cu / Ctot and the sampled signal Cs / Ctot, so Ctot cancels
+    and a full scale of 2 VREF spans Cs / Cu codes.
+    """
+    return sampled_units + parasitic / unit
+
+
+def top_plate_referral(total_units, sampled_units, top_parasitic, lsb_parasitic, unit):
+    """Factor that refers a top-plate error to the input, Ctot / Cs."""
+    sampled = sampled_units * unit + top_parasitic
+    return (total_units * unit + top_parasitic + lsb_parasitic) / sampled
+
+
+def sndr_db(signal_rms, errors):
+    return 20 * math.log10(signal_rms / math.sqrt(sum(error * error for error in errors)))

@@ -1,6 +1,7 @@
 # kit characterisation
 import os
 import pathlib
+import re
 import subprocess
 
 import numpy as np
@@ -11,15 +12,19 @@ BUILD = ROOT / "build" / "sizing"
 
 # corners of the characterisation
 CORNERS = {
-    "tt": {"process": "tt", "temp": 27.0, "vdd": 1.8},
-    "ss_cold": {"process": "ss", "temp": 0.0, "vdd": 1.5},
-    "ff_hot": {"process": "ff", "temp": 70.0, "vdd": 1.9},
+    "tt": {"process": "tt", "temp": 27.0, "vdd": 1.8, "cap": "nom"},
+    "ss_cold": {"process": "ss", "temp": 0.0, "vdd": 1.5, "cap": "high"},
+    "ss_hot": {"process": "ss", "temp": 70.0, "vdd": 1.5, "cap": "high"},
+    "ff_hot": {"process": "ff", "temp": 70.0, "vdd": 1.9, "cap": "low"},
 }
 
 # reference devices of the deck
 REFERENCE_WIDTH = {"pair": 10.0, "latch": 10.0, "load": 1.0, "diode": 1.0, "tail": 1.0}
 LENGTHS = {"pair": 0.5, "latch": 0.5, "load": 0.5, "mirror": 1.0}
-BODY_STEPS = [0.0, 0.1, 0.2, 0.3]
+# Body steps reach 0.8 V and the gate sweep goes below zero, because a fully steered
+# pair lifts its source to about 0.7 V and leaves the off side's gate well below it.
+BODY_STEPS = [0.1 * k for k in range(9)]
+DENSITY_FLOOR_VGS = 0.1
 TAIL_DRAIN_STEPS = [0.05 + 0.05 * k for k in range(12)]
 INSTANCE = {
     "pair": "m.xpair.msky130_fd_pr__nfet_01v8_lvt",
@@ -32,6 +37,29 @@ INSTANCE = {
 
 class CharacterisationError(RuntimeError):
     pass
+
+
+def mim_parameters(cap_corner):
+    """Area density (F/um^2) and width bias (um) of cap_mim_m3_1 from the kit's corner file."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise CharacterisationError("PDK_ROOT is not set")
+    path = pathlib.Path(pdk) / f"sky130A/libs.tech/combined/continuous/parameters_cap_{cap_corner}.spice"
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\.param\s+(sw_cap_mim_(?:ca|dw))\s*=\s*\{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}",
+                         line.strip())
+        if match:
+            values[match[1]] = float(match[2]) + float(match[3])
+    if set(values) != {"sw_cap_mim_ca", "sw_cap_mim_dw"}:
+        raise CharacterisationError(f"{path}: MIM parameters missing")
+    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
+
+
+def mim_unit(side, cap_corner):
+    """Capacitance of one square cap_mim_m3_1 of the given drawn side (um)."""
+    density, bias = mim_parameters(cap_corner)
+    return density * (side + bias) ** 2
 
 
 def read_table(path):
@@ -95,10 +123,11 @@ class Curves:
 
     def vgs_for_density(self, density):
         """Gate voltage that gives density (A per um of width)."""
-        current = self.data["id"]
+        above = self.vgs >= DENSITY_FLOOR_VGS
+        current = self.data["id"][above]
         if not current[0] < density < current[-1]:
             raise ValueError(f"current density {density:.3g} A/um is off the characterised range")
-        return float(np.interp(np.log(density), np.log(current), self.vgs))
+        return float(np.interp(np.log(density), np.log(current), self.vgs[above]))
 
     def at_density(self, key, density):
         return self.at_vgs(key, self.vgs_for_density(density))
@@ -111,6 +140,7 @@ class Kit:
         self.corner = corner
         self.vdd = CORNERS[corner]["vdd"]
         self.temp = CORNERS[corner]["temp"]
+        self.cap = CORNERS[corner]["cap"]
         gate = read_table(folder / "gate_sweep.txt")
         tail = read_table(folder / "tail_sweep.txt")
         points = len(gate["v-sweep"]) // len(BODY_STEPS)
@@ -125,7 +155,8 @@ class Kit:
         self.pair = []
         for step in range(len(BODY_STEPS)):
             rows = slice(step * points, (step + 1) * points)
-            self.pair.append(Curves(vgs, columns("pair", ["id", "gm", "gds", "cgg", "cgd", "cgdo", "capbd"], rows),
+            self.pair.append(Curves(vgs, columns("pair", ["id", "gm", "gds", "cgg", "cgd", "cgs", "cgdo", "cgso",
+                                                          "capbd", "capbs", "qg"], rows),
                                     LENGTHS["pair"], REFERENCE_WIDTH["pair"]))
         self.latch = Curves(vgs, columns("latch", ["id", "cgg"], first), LENGTHS["latch"],
                             REFERENCE_WIDTH["latch"])
@@ -147,7 +178,7 @@ class Kit:
     def pair_curves(self, vsb):
         """Pair curves at source-to-body voltage vsb, interpolated between body steps."""
         vsb = min(max(vsb, BODY_STEPS[0]), BODY_STEPS[-1])
-        low = min(int(vsb / 0.1), len(BODY_STEPS) - 2)
+        low = min(int(round(vsb / 0.1, 9)), len(BODY_STEPS) - 2)
         share = (vsb - BODY_STEPS[low]) / (BODY_STEPS[low + 1] - BODY_STEPS[low])
         return self.pair[low], self.pair[low + 1], share
 
@@ -160,7 +191,7 @@ class Kit:
         return float(np.interp(vds, TAIL_DRAIN_STEPS, row))
 
 
-def characterise(corners=("tt", "ss_cold", "ff_hot"), log=print):
+def characterise(corners=("tt", "ss_cold", "ss_hot", "ff_hot"), log=print):
     kits = {}
     for corner in corners:
         log(f"characterising the kit at {corner}")

@@ -6,14 +6,25 @@ from .kit import LENGTHS
 
 INPUT_COMMON_MODE = 0.6
 BIAS_CURRENT = 1e-6
-TAIL_INSTANCES = 10
+TAIL_UNIT_COUNTS = list(range(2, 11))
 TAIL_FLOOR = 0.1
 TAIL_KEEP = 0.8
 LATCH_MARGIN = 0.1
 GAIN_MARGIN = 1.1
+RATIO_MARGIN = 1.1
+BANDWIDTH_MARGIN = 1.2
 POLE_RATIO = 10.0
+FILTER_FRACTION = 0.1
 PAIR_INSTANCES = 4
 DUMMY_INSTANCES = PAIR_INSTANCES // 2
+
+# shared diffusions of the drawn fingers, against one finger drawn alone
+# A side's four pair fingers are drawn as S D S D S, so the sources hold three
+# diffusions and the drains two. The two dummy fingers of a side are D S D, all
+# three on one output. Area and perimeter scale alike.
+PAIR_SOURCE_SHARE = 0.75
+PAIR_DRAIN_SHARE = 0.5
+DUMMY_SHARE = 0.75
 
 # hand-sized latch and wiring that load the preamplifier outputs
 LATCH_PAIR_WIDTH = 4.0
@@ -22,14 +33,16 @@ TAIL_WIRE = 1e-15
 
 # size grids (um)
 BIAS_WIDTHS = [0.5 * k for k in range(1, 17)]
-PAIR_FINGER_WIDTHS = [0.5 * k for k in range(2, 41)]
+PAIR_FINGER_WIDTHS = [0.25 * k for k in range(4, 81)]
 LOAD_WIDTHS = [round(0.42 + 0.02 * k, 2) for k in range(0, 180)]
 MIM_SIDES = [0.5 * k for k in range(2, 21)]
+FILTER_SIDES = [2.0 * k for k in range(1, 26)]
 
 
-def junction(width):
-    """Single-finger drain or source area and perimeter, 0.29 um diffusion."""
-    return round(width * 0.29, 4), round(2 * width + 0.58, 4)
+def junction(width, share=1.0):
+    """Drain or source area and perimeter of one finger, 0.29 um diffusion, with its share
+    of the diffusions that it has in common with its neighbours."""
+    return round(share * width * 0.29, 4), round(share * (2 * width + 0.58), 4)
 
 
 def pair_value(kit, key, density, vsb):
@@ -49,11 +62,11 @@ def bias_point(kit, bias_width):
     return {"vgs": vgs, "density": density, "gm": kit.diode.at_vgs("gm", vgs) * bias_width}
 
 
-def tail_current(kit, bias_width, vds):
+def tail_current(kit, sizes, vds):
     """Structure level: tail mirrored from the bias diode, equal lengths."""
-    bias = bias_point(kit, bias_width)
+    bias = bias_point(kit, sizes["bias"])
     factor = kit.tail_density(bias["vgs"], vds) / bias["density"]
-    return eq.mirror_current(BIAS_CURRENT, TAIL_INSTANCES * bias_width, bias_width, factor)
+    return eq.mirror_current(BIAS_CURRENT, sizes["tail_units"] * sizes["bias"], sizes["bias"], factor)
 
 
 def solve_pair(kit, sizes):
@@ -61,7 +74,7 @@ def solve_pair(kit, sizes):
     pair_width = sizes["pair_finger"] * PAIR_INSTANCES
     vds_tail = 0.15
     for _ in range(40):
-        tail = tail_current(kit, sizes["bias"], vds_tail)
+        tail = tail_current(kit, sizes, vds_tail)
         density = tail / 2 / pair_width
         vgs = pair_vgs(kit, density, vds_tail)
         updated = INPUT_COMMON_MODE - vgs
@@ -98,15 +111,19 @@ def evaluate(kit, sizes):
     # output net
     vout = eq.output_common_mode(kit.vdd, vsg)
     latch_vgs = vout
+    shared = sizes.get("shared_diffusions", True)
+    drain_share = PAIR_DRAIN_SHARE if shared else 1.0
+    dummy_share = DUMMY_SHARE if shared else 1.0
+    source_share = PAIR_SOURCE_SHARE if shared else 1.0
+    capbd = pair_value(kit, "capbd", pair["density"], vsb)
     pins = {
         "latch pair gate": kit.pair[0].at_vgs("cgg", latch_vgs) * LATCH_PAIR_WIDTH,
-        "pair drain junction": pair_value(kit, "capbd", pair["density"], vsb) * pair["width"],
+        "pair drain junction": drain_share * capbd * pair["width"],
         "pair gate-drain": (pair_value(kit, "cgdo", pair["density"], vsb)
                             + pair_value(kit, "cgd", pair["density"], vsb)) * pair["width"],
         "neutralisation dummy": 2 * pair_value(kit, "cgdo", pair["density"], vsb)
                                 * sizes["pair_finger"] * DUMMY_INSTANCES,
-        "dummy junctions": 2 * pair_value(kit, "capbd", pair["density"], vsb) / PAIR_INSTANCES
-                           * pair["width"] * DUMMY_INSTANCES,
+        "dummy junctions": 2 * dummy_share * capbd * sizes["pair_finger"] * DUMMY_INSTANCES,
         "load gate and drain": (kit.load.at_vgs("cgg", vsg) + kit.load.at_vgs("capbd", vsg)) * sizes["load"],
         "wire": OUTPUT_WIRE,
         "load capacitor": eq.mim_capacitance(sizes["mim"], kit.mim_area, kit.mim_perimeter),
@@ -114,23 +131,32 @@ def evaluate(kit, sizes):
     c_out = eq.net_capacitance(pins)
     dominant = eq.pole(sum(gout), c_out)
 
-    # non-dominant poles and zeros
+    # tail node: gate-source and source junction of both sides, and the tail drains
+    tail_pins = {
+        "pair gate-source": 2 * (pair_value(kit, "cgs", pair["density"], vsb)
+                                 + pair_value(kit, "cgso", pair["density"], vsb)) * pair["width"],
+        "pair source junction": 2 * source_share * pair_value(kit, "capbs", pair["density"], vsb) * pair["width"],
+        "tail drain junction": kit.tail_at(kit.tail_capbd, bias["vgs"], pair["vds_tail"]) * sizes["bias"]
+                               * sizes["tail_units"],
+        "wire": TAIL_WIRE,
+    }
+    c_tail = eq.net_capacitance(tail_pins)
+
+    # non-dominant poles and zeros, every one held to the ratio
     c_pair_gd = pins["pair gate-drain"]
-    c_tail = (2 * pair_value(kit, "cgg", pair["density"], vsb) * pair["width"]
-              + 2 * pair_value(kit, "capbd", pair["density"], vsb) * pair["width"]
-              + kit.tail_at(kit.tail_capbd, bias["vgs"], pair["vds_tail"]) * sizes["bias"] * TAIL_INSTANCES
-              + TAIL_WIRE)
-    # The tail and bias nodes see no differential signal, so they are shown and not held to the ratio.
     others = {
         "pair gate-drain zero": eq.pole(gm_pair, c_pair_gd),
-    }
-    common_mode = {
-        "tail node, common mode only": eq.pole(2 * gm_pair, c_tail),
-        "bias gate node, bias only": eq.pole(bias["gm"], kit.diode.at_vgs("cgg", bias["vgs"]) * sizes["bias"]
-                                             * (1 + TAIL_INSTANCES)),
+        "tail node": eq.pole(2 * gm_pair, c_tail),
     }
     ratios = eq.pole_ratios(dominant, others)
-    ratios.update(eq.pole_ratios(dominant, common_mode))
+
+    # bias line filter: the diode's 1/gm into the tail gates and the filter capacitor
+    bias_pins = {
+        "diode and tail gates": kit.diode.at_vgs("cgg", bias["vgs"]) * sizes["bias"] * (1 + sizes["tail_units"]),
+        "filter capacitor": (eq.mim_capacitance(sizes["filter"], kit.mim_area, kit.mim_perimeter)
+                             if sizes.get("filter") else 0.0),
+    }
+    bias_filter = eq.filter_corner(bias["gm"], eq.net_capacitance(bias_pins))
 
     # headroom
     vth_latch = kit.latch.vgs_for_density(100e-9 / LENGTHS["latch"])
@@ -144,7 +170,9 @@ def evaluate(kit, sizes):
         "gds_load": gds_load, "load_vsg": vsg, "gain": gain, "output_common_mode": vout,
         "pair_vds": vout - pair["vds_tail"], "latch_threshold": vth_latch,
         "latch_margin": vout - vth_latch, "c_out": c_out, "pins": pins, "bandwidth": dominant,
-        "gbw": gain * dominant, "other_poles": others, "common_mode_poles": common_mode, "pole_ratios": ratios, "noise_estimate": noise,
+        "gbw": gain * dominant, "other_poles": others, "pole_ratios": ratios, "noise_estimate": noise,
+        "c_tail": c_tail, "tail_pins": tail_pins, "bias_filter": bias_filter, "bias_pins": bias_pins,
+        "filter_fraction": bias_filter / dominant,
         "input_floor": eq.input_common_mode_floor(0.0, pair["vgs"], TAIL_FLOOR),
         "power": eq.quiescent_power(kit.vdd, [pair["tail"], BIAS_CURRENT]),
         "c_pair_gd": c_pair_gd,
@@ -169,23 +197,19 @@ def check(result, floors):
         ratio = result["pole_ratios"][name]
         if ratio < POLE_RATIO:
             failures.append(f"{name} only {ratio:.1f} times the dominant pole")
+    if result["filter_fraction"] > FILTER_FRACTION:
+        failures.append(f"bias filter corner at {result['filter_fraction']:.2f} of the dominant pole, "
+                        f"above {FILTER_FRACTION}")
+    if result["noise_estimate"] > floors["noise"]:
+        failures.append(f"noise estimate {result['noise_estimate'] * 1e6:.0f} uV above "
+                        f"{floors['noise'] * 1e6:.0f} uV")
     return failures
 
 
-def size(kits, floors, log=print):
-    """Choose bias, pair, load and load capacitor widths on their grids."""
+def size_stage(kits, floors, sizes):
+    """Pair, load, load capacitor and bias filter for one tail unit count, or None."""
     slow, typical = kits["ss_cold"], kits["tt"]
-    sizes = {"bias": None, "pair_finger": None, "load": None, "mim": MIM_SIDES[0]}
-
-    # bias diode: tail keeps its current at the tail floor
-    for width in BIAS_WIDTHS:
-        kept = tail_current(slow, width, TAIL_FLOOR) / (BIAS_CURRENT * TAIL_INSTANCES)
-        if kept >= TAIL_KEEP:
-            sizes["bias"] = width
-            break
-    if sizes["bias"] is None:
-        raise eq.ConstraintError("no bias width keeps the tail current at the tail floor")
-    log(f"  bias diode w = {sizes['bias']} um, tail keeps {kept * 100:.0f}% at {TAIL_FLOOR} V, ss_cold")
+    held = (slow, typical)
 
     # pair: narrowest that leaves the tail its headroom at ss_cold
     for width in PAIR_FINGER_WIDTHS:
@@ -193,31 +217,73 @@ def size(kits, floors, log=print):
         if solve_pair(slow, sizes)["vds_tail"] >= TAIL_FLOOR + 0.01:
             break
     else:
-        raise eq.ConstraintError("no pair width leaves the tail above its floor")
-    log(f"  pair w = {PAIR_INSTANCES} x {sizes['pair_finger']} um a side, "
-        f"tail at {solve_pair(slow, sizes)['vds_tail']:.3f} V, ss_cold")
+        return None
 
     # load: widest that still meets the gain floor at tt and ss_cold
     target = floors["gain"] * GAIN_MARGIN
     chosen = None
     for width in LOAD_WIDTHS:
         sizes["load"] = width
-        gains = [evaluate(kit, sizes)["gain"] for kit in (slow, typical)]
-        if min(gains) >= target:
+        if min(evaluate(kit, sizes)["gain"] for kit in held) >= target:
             chosen = width
     if chosen is None:
-        raise eq.ConstraintError("no load width meets the gain floor")
+        return None
     sizes["load"] = chosen
-    log(f"  load w = {chosen} um, gain at least {target:.2f} at tt and ss_cold")
 
-    # load capacitor: smallest square that meets the load floor at tt
+    # load capacitor: smallest square that meets the load floor and holds the tail pole
     for side in MIM_SIDES:
         sizes["mim"] = side
-        if evaluate(typical, sizes)["c_out"] >= floors["load"]:
+        results = [evaluate(kit, sizes) for kit in held]
+        if (results[1]["c_out"] >= floors["load"]
+                and min(result["pole_ratios"]["tail node"] for result in results) >= POLE_RATIO * RATIO_MARGIN):
             break
     else:
-        raise eq.ConstraintError("no load capacitor meets the load floor")
-    log(f"  load capacitor {side} x {side} um")
+        return None
+    if min(result["bandwidth"] for result in results) < floors["bandwidth"] * BANDWIDTH_MARGIN:
+        return None
+
+    # bias filter: smallest square that puts the corner below its share of the dominant pole
+    for side in FILTER_SIDES:
+        sizes["filter"] = side
+        if max(evaluate(kit, sizes)["filter_fraction"] for kit in kits.values()) <= FILTER_FRACTION:
+            break
+    else:
+        return None
+    if any(check(evaluate(kit, sizes), floors) for kit in held):
+        return None
+    return sizes
+
+
+def size(kits, floors, log=print):
+    """Choose the tail unit count and the bias, pair, load and capacitor sizes on their grids."""
+    slow = kits["ss_cold"]
+
+    # bias diode: one tail unit keeps its current at the tail floor
+    bias = None
+    for width in BIAS_WIDTHS:
+        kept = tail_current(slow, {"bias": width, "tail_units": 1}, TAIL_FLOOR) / BIAS_CURRENT
+        if kept >= TAIL_KEEP:
+            bias = width
+            break
+    if bias is None:
+        raise eq.ConstraintError("no bias width keeps the tail current at the tail floor")
+    log(f"  bias diode w = {bias} um, tail keeps {kept * 100:.0f}% at {TAIL_FLOOR} V, ss_cold")
+
+    # tail: fewest units, so the least pair current and gate charge, with a working stage
+    # The pair runs at the density that the headroom sets, so its width and gate charge
+    # follow the current.
+    for units in TAIL_UNIT_COUNTS:
+        sizes = size_stage(kits, floors, {"bias": bias, "tail_units": units, "mim": MIM_SIDES[0],
+                                          "filter": None})
+        if sizes:
+            break
+        log(f"  {units} tail units: no pair, load and capacitor meet every floor")
+    else:
+        raise eq.ConstraintError("no tail unit count gives a working stage")
+    log(f"  tail {units} units, pair w = {PAIR_INSTANCES} x {sizes['pair_finger']} um a side, "
+        f"tail at {solve_pair(slow, sizes)['vds_tail']:.3f} V, ss_cold")
+    log(f"  load w = {sizes['load']} um, gain at least {floors['gain'] * GAIN_MARGIN:.2f} at tt and ss_cold")
+    log(f"  load capacitor {sizes['mim']} x {sizes['mim']} um, bias filter {sizes['filter']} x {sizes['filter']} um")
     return sizes
 
 
@@ -225,11 +291,12 @@ def netlist_sizes(sizes):
     """Devices as they are written in circuit/preamp.spice and circuit/bias.spice."""
     return {
         "bias": {"w": sizes["bias"], "l": LENGTHS["mirror"], "count": 1},
-        "tail": {"w": sizes["bias"], "l": LENGTHS["mirror"], "count": TAIL_INSTANCES},
+        "tail": {"w": sizes["bias"], "l": LENGTHS["mirror"], "count": sizes["tail_units"]},
         "pair": {"w": sizes["pair_finger"], "l": LENGTHS["pair"], "count": PAIR_INSTANCES},
         "dummy": {"w": sizes["pair_finger"], "l": LENGTHS["pair"], "count": DUMMY_INSTANCES},
         "load": {"w": sizes["load"], "l": LENGTHS["load"], "count": 1},
         "capacitor": {"w": sizes["mim"], "l": sizes["mim"], "count": 1},
+        "filter": {"w": sizes["filter"], "l": sizes["filter"], "count": 1},
     }
 
 
@@ -269,8 +336,17 @@ def report_prediction(result, log=print):
         log(f"    {name:22s} {value * 1e15:6.2f} fF")
     log(f"  bandwidth_mhz = {result['bandwidth'] / 1e6:.1f}")
     log(f"  gain_bandwidth_mhz = {result['gbw'] / 1e6:.1f}")
-    for name, frequency in {**result["other_poles"], **result["common_mode_poles"]}.items():
+    for name, frequency in result["other_poles"].items():
         log(f"    {name:30s} {frequency / 1e6:9.1f} MHz, {result['pole_ratios'][name]:7.1f} x dominant")
+    log(f"  tail_node_ff = {result['c_tail'] * 1e15:.1f}")
+    for name, value in result["tail_pins"].items():
+        log(f"    {name:22s} {value * 1e15:6.2f} fF")
+    log(f"  tail_pole_identity = {eq.tail_pole_ratio(result['gain'], result['c_out'], result['c_tail']):.1f} "
+        f"(2 A C_out / C_tail)")
+    log(f"  bias_filter_corner_mhz = {result['bias_filter'] / 1e6:.2f}, "
+        f"{result['filter_fraction']:.3f} of the dominant pole (at most {FILTER_FRACTION})")
+    for name, value in result["bias_pins"].items():
+        log(f"    {name:22s} {value * 1e15:6.1f} fF")
     log(f"  thermal_noise_estimate_uv = {result['noise_estimate'] * 1e6:.0f}")
     log(f"  pair_gate_ff = {result['c_pair_gate'] * 1e15:.1f}, pair_gate_drain_ff = {result['c_pair_gd'] * 1e15:.2f}")
     log(f"  power_uw = {result['power'] * 1e6:.2f}")

@@ -2,6 +2,8 @@ import importlib.util
 import pathlib
 import re
 
+import pytest
+
 CIRCUIT = pathlib.Path(__file__).resolve().parents[1] / "circuit"
 
 
@@ -21,18 +23,18 @@ def test_every_bit_has_its_own_units():
     text = load_writer().netlist()
     print("counting unit capacitors per bit")
     for bit in range(10):
-        plate = "top" if bit >= 7 else "top_lsb"
-        units = re.findall(rf"^xunit{bit}_\d+ {plate} bottom{bit} sky130_fd_pr__cap_mim_m3_1 w=1 l=1$",
+        plate = "top" if bit >= 5 else "top_lsb"
+        units = re.findall(rf"^xunit{bit}_\d+ {plate} bottom{bit} sky130_fd_pr__cap_mim_m3_1 w=2 l=2$",
                            text, re.MULTILINE)
         assert len(units) == 2 ** bit
-    assert re.search(r"^xdummy top_lsb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1$", text, re.MULTILINE)
+    assert re.search(r"^xdummy top_lsb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2$", text, re.MULTILINE)
 
 
-def test_split_group_is_one_eighth():
+def test_split_group_is_one_column():
     text = load_writer().netlist()
     print("counting units on top and top_lsb")
-    assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top ", text, re.MULTILINE)) == 896
-    assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top_lsb ", text, re.MULTILINE)) == 128
+    assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top ", text, re.MULTILINE)) == 992
+    assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top_lsb ", text, re.MULTILINE)) == 32
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 1024
 
 
@@ -49,6 +51,18 @@ def test_no_copies_and_header():
 def test_driver_widths_halve_to_the_minimum():
     writer = load_writer()
     print("checking driver scaling")
-    assert writer.driver_width(8.0, 9) == 8.0
-    assert writer.driver_width(8.0, 8) == 4.0
-    assert writer.driver_width(8.0, 0) == writer.MIN_W
+    assert writer.driver_width(24.0, 9) == 24.0
+    assert writer.driver_width(24.0, 8) == 12.0
+    assert writer.driver_width(24.0, 0) == writer.MIN_W
+
+
+def test_wire_estimates_follow_the_floorplan():
+    writer = load_writer()
+    print("checking the strap and plate estimates")
+    gaps, spine = writer.strap_um(32)
+    assert gaps == pytest.approx(32 * 31 * 0.84)
+    assert spine == pytest.approx(31 * 3.5)
+    assert writer.plate_fringe_ff() == pytest.approx((2.28 ** 2 * 12.37 + 4 * 2.28 * 40.99) / 1000)
+    text = writer.netlist()
+    top = float(re.search(r"^cw_top top vss ([0-9.]+)f", text, re.MULTILINE).group(1))
+    assert top == pytest.approx((31 * 31 * 0.84 + 30 * 3.5) * 0.076, abs=0.05)
