@@ -16,7 +16,7 @@ xlatch ld g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 
 * load device, diode connected below ground
 eload gl 0 g 0 -1
-xload gl gl 0 0 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load kind, near its drawn width for the narrow-width bin
+xload gl gl 0 0 sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load kind, near its drawn width for the narrow-width bin
 
 * bias diode
 vdio g dio 0
@@ -44,7 +44,7 @@ save @m.xpair.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpair.msky130_fd_pr__nfet_01v8
 + @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cgdo]
 + @m.xpair.msky130_fd_pr__nfet_01v8_lvt[capbd] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cdd]
 + @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[cgso]
-+ @m.xpair.msky130_fd_pr__nfet_01v8_lvt[capbs] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[qg]
++ @m.xpair.msky130_fd_pr__nfet_01v8_lvt[capbs] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[qg] @m.xpair.msky130_fd_pr__nfet_01v8_lvt[gmbs]
 + @m.xlatch.msky130_fd_pr__nfet_01v8_lvt[id] @m.xlatch.msky130_fd_pr__nfet_01v8_lvt[cgg]
 + @m.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xload.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xload.msky130_fd_pr__pfet_01v8_lvt[gds]
 + @m.xload.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xload.msky130_fd_pr__pfet_01v8_lvt[capbd] @m.xload.msky130_fd_pr__pfet_01v8_lvt[cgdo]

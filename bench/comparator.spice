@@ -9,15 +9,15 @@ ibias vdd ibias 1u
 vclock clk_source vss pulse(0 {vdd} 0 1n 1n 82.33n 166.67n)
 xinvert clk_source vss vss vdd vdd clk_latch sky130_fd_sc_hd__inv_2
 
-* top plates, 3.7 pF each, bottom plates fed through 2 kOhm
-* The 100 MOhm holds the top-plate common mode at 0.6 V and is open over the run (37 us).
+* top plates, 11.6 pF each (the array at cap high and its parasitic), bottom plates fed through 2 kOhm
+* The 100 MOhm holds the top-plate common mode at 0.6 V and is open over the run (1.2 ms).
 vcommon cm vss 0.6
 vbottom_p drive_p vss pwl(0 0.6 5n 0.6 6n 0.55 180n 0.55 181n 0.600625)
 vbottom_n drive_n vss pwl(0 0.6 5n 0.6 6n 0.65 180n 0.65 181n 0.599375)
 rsource_p drive_p bottom_p 2k
 rsource_n drive_n bottom_n 2k
-ctop_p bottom_p inp 3.7p
-ctop_n bottom_n inn 3.7p
+ctop_p bottom_p inp 11.6p
+ctop_n bottom_n inn 11.6p
 rhold_p cm inp 100meg
 rhold_n cm inn 100meg
 

@@ -14,15 +14,15 @@ ibias vdd ibias 1u
 vclock clk_source vss {vdd}
 xinvert clk_source vss vss vdd vdd clk_latch sky130_fd_sc_hd__inv_2
 
-* top plates, 3.7 pF each
+* top plates, 11.6 pF each (the array at cap high and its parasitic)
 * The feed resistors are noiseless, so that the arrays' own kT/C stays out of this figure.
 vcommon cm vss 0.6
 vbottom_p drive_p vss dc 0.6 ac 1
 vbottom_n drive_n vss dc 0.6
 rsource_p drive_p bottom_p 2k noisy=0
 rsource_n drive_n bottom_n 2k noisy=0
-ctop_p bottom_p inp 3.7p
-ctop_n bottom_n inn 3.7p
+ctop_p bottom_p inp 11.6p
+ctop_n bottom_n inn 11.6p
 rhold_p cm inp 100meg noisy=0
 rhold_n cm inn 100meg noisy=0
 
@@ -38,8 +38,8 @@ xload_n decn vss vss vdd vdd load_n sky130_fd_sc_hd__buf_2
 * A copy of the preamplifier load at the pair current sets the latch input common mode.
 vtrip_clock trip_source vss 0.8
 rtrip_clock trip_source trip_clk 1k noisy=0
-ireplica replica vss 4.4u
-xreplica replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.24 l=0.5 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+ireplica replica vss 0.89u
+xreplica replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1.5 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 vtrip_in replica trip_p dc 0 ac 1
 xtrip trip_p replica trip_clk trip_decp trip_decn vdd vss latch
 

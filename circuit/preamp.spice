@@ -2,42 +2,37 @@
 .subckt preamp inp inn outp outn tail_bias vdd vss
 
 * input pair, four fingers a side
-xmp1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ weak inversion keeps the tail above 0.1 V at ss_cold
-xmp2 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ weak inversion keeps the tail above 0.1 V at ss_cold
-xmp3 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ weak inversion keeps the tail above 0.1 V at ss_cold
-xmp4 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ weak inversion keeps the tail above 0.1 V at ss_cold
-xmn1 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ matches xmp
-xmn2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ matches xmp
-xmn3 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ matches xmp
-xmn4 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ matches xmp
+* Each side is drawn as S D S D S, so a finger carries three quarters of a lone
+* finger's source diffusion and half of its drain diffusion.
+xmp1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.3987 as=0.5981 pd=3.04 ps=4.56 $ narrowest at the density that keeps the tail above 0.1 V at ss_cold, least gate charge
+xmp2 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.3987 as=0.5981 pd=3.04 ps=4.56 $ narrowest at the density that keeps the tail above 0.1 V at ss_cold, least gate charge
+xmp3 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.3987 as=0.5981 pd=3.04 ps=4.56 $ narrowest at the density that keeps the tail above 0.1 V at ss_cold, least gate charge
+xmp4 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.3987 as=0.5981 pd=3.04 ps=4.56 $ narrowest at the density that keeps the tail above 0.1 V at ss_cold, least gate charge
+xmn1 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.3987 as=0.5981 pd=3.04 ps=4.56 $ matches xmp
+xmn2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.3987 as=0.5981 pd=3.04 ps=4.56 $ matches xmp
+xmn3 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.3987 as=0.5981 pd=3.04 ps=4.56 $ matches xmp
+xmn4 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.3987 as=0.5981 pd=3.04 ps=4.56 $ matches xmp
 
 * neutralisation dummies, source and drain on the opposite output
 * Each copies the overlap of its side's pair drains onto the other output, so the drain swing
 * between the steered sampling state and the balanced end of the search moves no differential charge.
-xdp1 outp inp outp vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ two overlap edges a finger, half the pair width
-xdp2 outp inp outp vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ two overlap edges a finger, half the pair width
-xdn1 outn inn outn vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ matches xdp
-xdn2 outn inn outn vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ matches xdp
+* The two fingers of a side are drawn as D S D on one output.
+xdp1 outp inp outp vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.5981 as=0.5981 pd=4.56 ps=4.56 $ two overlap edges a finger, half the pair width
+xdp2 outp inp outp vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.5981 as=0.5981 pd=4.56 ps=4.56 $ two overlap edges a finger, half the pair width
+xdn1 outn inn outn vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.5981 as=0.5981 pd=4.56 ps=4.56 $ matches xdp
+xdn2 outn inn outn vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.5981 as=0.5981 pd=4.56 ps=4.56 $ matches xdp
 
 * diode loads
-xlp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.24 l=0.5 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 $ widest load that keeps gain 3.3
-xln outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.24 l=0.5 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 $ matches xlp
+xlp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1.5 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ widest that keeps gain 3.3, long so the width stays near the characterised 1 um
+xln outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1.5 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ matches xlp
 
-* tail, ten bias units
-xmt1 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 10
-xmt2 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 10
-xmt3 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 10
-xmt4 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 10
-xmt5 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 10
-xmt6 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 10
-xmt7 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 10
-xmt8 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 10
-xmt9 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 10
-xmt10 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 10
+* tail, two bias units
+xmt1 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 2, the least current with a working stage
+xmt2 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 2
 
 * load capacitors
-xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM, parasitics already meet the 52 fF floor
-xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ matches xcp
+xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the tail pole at ten times the dominant one at ss_cold
+xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ matches xcp
 
 * wire estimates
 cw_tail tail vss 1f $ 10 um met1 joining the pair sources and the tail

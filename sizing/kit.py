@@ -20,7 +20,7 @@ CORNERS = {
 
 # reference devices of the deck
 REFERENCE_WIDTH = {"pair": 10.0, "latch": 10.0, "load": 1.0, "diode": 1.0, "tail": 1.0}
-LENGTHS = {"pair": 0.5, "latch": 0.5, "load": 0.5, "mirror": 1.0}
+LENGTHS = {"pair": 0.5, "latch": 0.5, "load": 1.5, "mirror": 1.0}
 # Body steps reach 0.8 V and the gate sweep goes below zero, because a fully steered
 # pair lifts its source to about 0.7 V and leaves the off side's gate well below it.
 BODY_STEPS = [0.1 * k for k in range(9)]
@@ -156,7 +156,7 @@ class Kit:
         for step in range(len(BODY_STEPS)):
             rows = slice(step * points, (step + 1) * points)
             self.pair.append(Curves(vgs, columns("pair", ["id", "gm", "gds", "cgg", "cgd", "cgs", "cgdo", "cgso",
-                                                          "capbd", "capbs", "qg"], rows),
+                                                          "capbd", "capbs", "qg", "gmbs"], rows),
                                     LENGTHS["pair"], REFERENCE_WIDTH["pair"]))
         self.latch = Curves(vgs, columns("latch", ["id", "cgg"], first), LENGTHS["latch"],
                             REFERENCE_WIDTH["latch"])

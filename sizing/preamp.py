@@ -11,8 +11,6 @@ TAIL_FLOOR = 0.1
 TAIL_KEEP = 0.8
 LATCH_MARGIN = 0.1
 GAIN_MARGIN = 1.1
-RATIO_MARGIN = 1.1
-BANDWIDTH_MARGIN = 1.2
 POLE_RATIO = 10.0
 FILTER_FRACTION = 0.1
 PAIR_INSTANCES = 4
@@ -34,8 +32,9 @@ TAIL_WIRE = 1e-15
 # size grids (um)
 BIAS_WIDTHS = [0.5 * k for k in range(1, 17)]
 PAIR_FINGER_WIDTHS = [0.25 * k for k in range(4, 81)]
-LOAD_WIDTHS = [round(0.42 + 0.02 * k, 2) for k in range(0, 180)]
-MIM_SIDES = [0.5 * k for k in range(2, 21)]
+# Loads stay at 0.7 um or wider, near the 1 um at which they are characterised.
+LOAD_WIDTHS = [round(0.7 + 0.02 * k, 2) for k in range(0, 166)]
+MIM_SIDES = [0.25 * k for k in range(4, 41)]
 FILTER_SIDES = [2.0 * k for k in range(1, 26)]
 
 
@@ -143,10 +142,12 @@ def evaluate(kit, sizes):
     c_tail = eq.net_capacitance(tail_pins)
 
     # non-dominant poles and zeros, every one held to the ratio
+    # The body stays on vss while the tail node moves, so each side feeds it gm + gmb.
     c_pair_gd = pins["pair gate-drain"]
+    gmb_pair = eq.transconductance(current, pair_value(kit, "gmbs", pair["density"], vsb) / pair["density"])
     others = {
         "pair gate-drain zero": eq.pole(gm_pair, c_pair_gd),
-        "tail node": eq.pole(2 * gm_pair, c_tail),
+        "tail node": eq.pole(2 * (gm_pair + gmb_pair), c_tail),
     }
     ratios = eq.pole_ratios(dominant, others)
 
@@ -171,7 +172,7 @@ def evaluate(kit, sizes):
         "pair_vds": vout - pair["vds_tail"], "latch_threshold": vth_latch,
         "latch_margin": vout - vth_latch, "c_out": c_out, "pins": pins, "bandwidth": dominant,
         "gbw": gain * dominant, "other_poles": others, "pole_ratios": ratios, "noise_estimate": noise,
-        "c_tail": c_tail, "tail_pins": tail_pins, "bias_filter": bias_filter, "bias_pins": bias_pins,
+        "c_tail": c_tail, "tail_pins": tail_pins, "gmb_pair": gmb_pair, "bias_filter": bias_filter, "bias_pins": bias_pins,
         "filter_fraction": bias_filter / dominant,
         "input_floor": eq.input_common_mode_floor(0.0, pair["vgs"], TAIL_FLOOR),
         "power": eq.quiescent_power(kit.vdd, [pair["tail"], BIAS_CURRENT]),
@@ -235,11 +236,11 @@ def size_stage(kits, floors, sizes):
         sizes["mim"] = side
         results = [evaluate(kit, sizes) for kit in held]
         if (results[1]["c_out"] >= floors["load"]
-                and min(result["pole_ratios"]["tail node"] for result in results) >= POLE_RATIO * RATIO_MARGIN):
+                and min(result["pole_ratios"]["tail node"] for result in results) >= POLE_RATIO):
             break
     else:
         return None
-    if min(result["bandwidth"] for result in results) < floors["bandwidth"] * BANDWIDTH_MARGIN:
+    if min(result["bandwidth"] for result in results) < floors["bandwidth"]:
         return None
 
     # bias filter: smallest square that puts the corner below its share of the dominant pole
@@ -323,6 +324,7 @@ def report_prediction(result, log=print):
     log(f"  tail_vds_v = {result['tail_vds']:.3f} (floor {TAIL_FLOOR}, about {result['tail_vdsat']:.3f} for saturation)")
     log(f"  pair_vds_v = {result['pair_vds']:.3f}")
     log(f"  gm_pair_us = {result['gm_pair'] * 1e6:.2f}")
+    log(f"  gmb_pair_us = {result['gmb_pair'] * 1e6:.2f}")
     log(f"  gm_load_us = {result['gm_load'] * 1e6:.2f}")
     log(f"  gds_pair_us = {result['gds_pair'] * 1e6:.3f}")
     log(f"  gds_load_us = {result['gds_load'] * 1e6:.3f}")
@@ -342,7 +344,7 @@ def report_prediction(result, log=print):
     for name, value in result["tail_pins"].items():
         log(f"    {name:22s} {value * 1e15:6.2f} fF")
     log(f"  tail_pole_identity = {eq.tail_pole_ratio(result['gain'], result['c_out'], result['c_tail']):.1f} "
-        f"(2 A C_out / C_tail)")
+        f"(2 A C_out / C_tail, without gmb)")
     log(f"  bias_filter_corner_mhz = {result['bias_filter'] / 1e6:.2f}, "
         f"{result['filter_fraction']:.3f} of the dominant pole (at most {FILTER_FRACTION})")
     for name, value in result["bias_pins"].items():

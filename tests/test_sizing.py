@@ -43,17 +43,18 @@ def device(name, model, key):
 
 @pytest.fixture(scope="module")
 def design():
-    print("characterising tt and ss_cold for the sizing")
-    kits = kit.characterise(("tt", "ss_cold"))
+    print("characterising the kit for the sizing")
+    kits = kit.characterise()
     floors = budget.stage_floors()
     sizes = preamp.size(kits, floors)
     return {"sizes": sizes, "tt": preamp.evaluate(kits["tt"], sizes)}
 
 
 @pytest.fixture(scope="module")
-def operating_point():
+def operating_point(design):
     print("running the preamp and bias operating point at tt")
-    quantities = [device(f"xmt{k}", MIRROR, "id") for k in range(1, 11)]
+    units = design["sizes"]["tail_units"]
+    quantities = [device(f"xmt{k}", MIRROR, "id") for k in range(1, units + 1)]
     quantities += [device(f"xmp{k}", PAIR, key) for k in range(1, 5) for key in ("id", "gm")]
     quantities += [device("xlp", LOAD, "gm"), "v(outp)", "v(outn)", "v(xpre.tail)"]
     prints = "\n".join(f"print {quantity}" for quantity in quantities)
@@ -69,7 +70,7 @@ def operating_point():
     missing = [quantity for quantity in quantities + ["gain"] if quantity not in values]
     assert result.returncode == 0 and not missing, f"ngspice gave no {missing}"
     return {
-        "tail_current": sum(values[device(f"xmt{k}", MIRROR, "id")] for k in range(1, 11)),
+        "tail_current": sum(values[device(f"xmt{k}", MIRROR, "id")] for k in range(1, units + 1)),
         "pair_current": sum(values[device(f"xmp{k}", PAIR, "id")] for k in range(1, 5)),
         "gm_pair": sum(values[device(f"xmp{k}", PAIR, "gm")] for k in range(1, 5)),
         "gm_load": values[device("xlp", LOAD, "gm")],
@@ -109,6 +110,7 @@ def test_netlists_carry_the_printed_sizes(design):
     tail = netlist_devices(circuit / "preamp.spice", MIRROR)
     bias = netlist_devices(circuit / "bias.spice", MIRROR)
     capacitor = netlist_devices(circuit / "preamp.spice", "sky130_fd_pr__cap_mim_m3_1")
+    bias_filter = netlist_devices(circuit / "bias.spice", "sky130_fd_pr__cap_mim_m3_1")
 
     def entry(name, sides=1):
         item = expected[name]
@@ -121,3 +123,4 @@ def test_netlists_carry_the_printed_sizes(design):
     assert tail == entry("tail")
     assert bias == entry("bias")
     assert capacitor == entry("capacitor", 2)
+    assert bias_filter == entry("filter")

@@ -77,7 +77,8 @@ def test_budget_known_answers():
     assert budget.quantisation_noise() == pytest.approx(0.6766e-3, rel=1e-3)
     assert budget.allowed_error(59.0) == pytest.approx(0.515e-3, rel=1e-2)
     assert budget.allowed_error(56.0) == pytest.approx(0.989e-3, rel=1e-2)
-    assert budget.error_budget()["others"] == pytest.approx(0.465e-3, rel=1e-2)
+    assert budget.error_budget()["others"] == pytest.approx(0.488e-3, rel=1e-2)
+    assert budget.line("comparator input charge, static INL") == pytest.approx(0.15e-3)
 
 
 def test_budget_floors():
@@ -131,10 +132,10 @@ def test_curve_inversion():
 
 def passing_result():
     return {
-        "tail_vds": 0.15, "gain": 3.4, "latch_margin": 0.2, "c_out": 60e-15, "bandwidth": 90e6,
-        "other_poles": {"pair gate-drain zero": 1.3e9},
-        "common_mode_poles": {"tail node, common mode only": 140e6},
-        "pole_ratios": {"pair gate-drain zero": 14.0, "tail node, common mode only": 1.5},
+        "tail_vds": 0.15, "gain": 3.4, "latch_margin": 0.2, "c_out": 60e-15, "bandwidth": 20e6,
+        "other_poles": {"pair gate-drain zero": 1.3e9, "tail node": 220e6},
+        "pole_ratios": {"pair gate-drain zero": 65.0, "tail node": 11.0},
+        "filter_fraction": 0.08, "noise_estimate": 0.2e-3,
     }
 
 
@@ -149,6 +150,8 @@ def test_check_passes_a_sound_stage():
     ("latch_margin", 0.09, "latch margin"),
     ("c_out", 40e-15, "output load"),
     ("bandwidth", 10e6, "bandwidth"),
+    ("filter_fraction", 0.12, "bias filter"),
+    ("noise_estimate", 0.3e-3, "noise"),
 ])
 def test_check_flags_each_floor(key, value, words):
     print(f"stage check on {key}")
@@ -158,11 +161,74 @@ def test_check_flags_each_floor(key, value, words):
     assert len(failures) == 1 and words in failures[0]
 
 
-def test_check_holds_signal_poles_only():
-    print("pole ratio on the signal path and on the tail")
+@pytest.mark.parametrize("name", ["pair gate-drain zero", "tail node"])
+def test_check_holds_every_pole(name):
+    print(f"pole ratio of {name}")
     result = passing_result()
-    result["pole_ratios"]["pair gate-drain zero"] = 8.0
-    assert len(preamp.check(result, budget.stage_floors())) == 1
-    result = passing_result()
-    result["pole_ratios"]["tail node, common mode only"] = 0.5
-    assert preamp.check(result, budget.stage_floors()) == []
+    result["pole_ratios"][name] = 9.5
+    failures = preamp.check(result, budget.stage_floors())
+    assert len(failures) == 1 and name in failures[0]
+
+
+def test_tail_pole_identity():
+    print("tail over dominant pole, 2 A C_out / C_tail")
+    assert eq.tail_pole_ratio(3.3, 100e-15, 66e-15) == pytest.approx(10.0)
+    gm_load = 10e-6
+    gain = 3.3
+    dominant = eq.pole(gm_load, 100e-15)
+    tail = eq.pole(2 * gain * gm_load, 66e-15)
+    assert tail / dominant == pytest.approx(eq.tail_pole_ratio(gain, 100e-15, 66e-15))
+
+
+def test_filter_corner():
+    print("bias filter of 10 uS into 1.8 pF")
+    assert eq.filter_corner(10e-6, 1.8e-12) == pytest.approx(0.884e6, rel=1e-3)
+
+
+def test_code_span_and_referral():
+    print("code span and top-plate referral")
+    assert eq.code_span(992, 150e-15, 7.5e-15) == pytest.approx(1012.0)
+    assert eq.code_span(896, 52 * 3.46e-15, 3.46e-15) == pytest.approx(948.0)
+    factor = eq.top_plate_referral(1024, 896, 52 * 3.46e-15, 0.0, 3.46e-15)
+    assert factor == pytest.approx(1076 / 948)
+    assert eq.top_plate_referral(1024, 992, 0.0, 0.0, 9e-15) == pytest.approx(1024 / 992)
+
+
+def test_sndr_of_quantisation_alone():
+    print("SNDR of quantisation alone at -1 dBFS")
+    assert eq.sndr_db(budget.signal_rms(), [budget.quantisation_noise()]) == pytest.approx(60.96, abs=0.01)
+    assert eq.sndr_db(1.0, [0.001, 0.001]) == pytest.approx(60.0 - 10 * math.log10(2))
+
+
+def test_bisect_in_both_directions():
+    print("bisection of rising and falling functions")
+    assert eq.bisect(lambda x: x - 0.3, 0.0, 1.0) == pytest.approx(0.3, abs=1e-9)
+    assert eq.bisect(lambda x: 0.7 - x, 0.0, 1.0) == pytest.approx(0.7, abs=1e-9)
+    with pytest.raises(eq.ConstraintError):
+        eq.bisect(lambda x: x + 1.0, 0.0, 1.0)
+
+
+def test_unit_capacitance_from_the_kit():
+    print("2 x 2 um unit at its three cap corners")
+    assert kit.mim_unit(2.0, "nom") == pytest.approx(9.245e-15, rel=1e-3)
+    assert kit.mim_unit(2.0, "high") == pytest.approx(11.24e-15, rel=1e-3)
+    assert kit.mim_unit(2.0, "low") == pytest.approx(7.517e-15, rel=1e-3)
+    assert kit.mim_unit(1.0, "low") == pytest.approx(1.98e-15, rel=2e-3)
+
+
+def test_split_group_of_the_netlist():
+    print("unit and split group read from circuit/cdac.spice")
+    from sizing import frontend
+    array = frontend.array_netlist()
+    assert array["unit_side"] == 2.0
+    assert array["split_units"] == 32
+    assert array["array_strap"] == pytest.approx(69.3e-15)
+
+
+def test_wire_estimate_missing_fails(tmp_path):
+    print("netlist without the wire estimate")
+    from sizing import frontend
+    path = tmp_path / "cdac.spice"
+    path.write_text("* cdac\ncw_other top vss 1f\n")
+    with pytest.raises(ValueError, match="no wire estimate cw_top"):
+        frontend.wire_estimate(path, "cw_top")
