@@ -47,7 +47,7 @@ def design():
     kits = kit.characterise()
     floors = budget.stage_floors()
     sizes = preamp.size(kits, floors)
-    return {"sizes": sizes, "tt": preamp.evaluate(kits["tt"], sizes)}
+    return {"sizes": sizes, "kits": kits, "tt": preamp.evaluate(kits["tt"], sizes)}
 
 
 @pytest.fixture(scope="module")
@@ -124,3 +124,57 @@ def test_netlists_carry_the_printed_sizes(design):
     assert bias == entry("bias")
     assert capacitor == entry("capacitor", 2)
     assert bias_filter == entry("filter")
+
+
+CHARGE_DECK = """* preamp input capacitance against differential input
+.lib {library} tt
+.include {root}/circuit/preamp.spice
+.include {root}/circuit/bias.spice
+vsupply vdd 0 1.8
+ibias vdd ibias 1u
+vinp drive_p 0 dc {inp} ac 0.5
+vinn drive_n 0 dc {inn} ac -0.5
+rsource_p drive_p inp 2k
+rsource_n drive_n inn 2k
+xbias ibias tail_bias vdd 0 bias
+xpre inp inn outp outn tail_bias vdd 0 preamp
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let input_ff = abs(imag(i(vinp))) / (2 * pi * 1e6 * 0.5) * 1e15
+print input_ff
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def input_capacitance():
+    print("running the preamp input capacitance at tt, balanced and steered")
+    folder = kit.BUILD / "test_charge"
+    folder.mkdir(parents=True, exist_ok=True)
+    found = {}
+    for differential in (0.0, 1.2, -1.2):
+        deck = CHARGE_DECK.format(library=LIBRARY, root=kit.ROOT, inp=0.6 + differential / 2,
+                                  inn=0.6 - differential / 2)
+        (folder / "charge.spice").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "charge.spice"], cwd=folder, capture_output=True,
+                                text=True, timeout=120)
+        match = re.search(r"^input_ff\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+        assert result.returncode == 0 and match, f"ngspice gave no input capacitance at {differential} V"
+        found[differential] = float(match.group(1)) * 1e-15
+    return found
+
+
+def test_input_charge_matches_ngspice(design, input_capacitance):
+    from sizing import frontend
+    typical = design["kits"]["tt"]
+    balanced = frontend.input_capacitance(typical, design["sizes"], 0.0)
+    steered = 0.5 * (frontend.input_capacitance(typical, design["sizes"], 1.2)
+                     + frontend.input_capacitance(typical, design["sizes"], -1.2))
+    simulated_steered = 0.5 * (input_capacitance[1.2] + input_capacitance[-1.2])
+    print(f"balanced: predicted {balanced * 1e15:.2f} fF, ngspice {input_capacitance[0.0] * 1e15:.2f} fF")
+    print(f"steered: predicted {steered * 1e15:.2f} fF, ngspice {simulated_steered * 1e15:.2f} fF")
+    assert balanced == pytest.approx(input_capacitance[0.0], rel=TOLERANCE)
+    assert steered == pytest.approx(simulated_steered, rel=TOLERANCE)
+    assert balanced - steered == pytest.approx(input_capacitance[0.0] - simulated_steered, rel=TOLERANCE)
