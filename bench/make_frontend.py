@@ -7,7 +7,6 @@ import sys
 
 BITS = 10
 MID_CODE = 512
-FULL_SCALE = 1.2
 VREF = 1.2
 PERIOD_NS = 1e3 / 6
 EDGE_NS = 1.0
@@ -17,9 +16,10 @@ LEVELS = [round(-1.25 + 0.0625 * index, 4) for index in range(41)]
 STEP_CODES = 4
 
 # slot timing in clock periods
-# Each level starts with four hold periods so the bootstrap capacitor is charged,
-# as after reset. The DAC takes the level's code one period after the hold edge,
-# where the controller sets its first trial, and the second code one period later.
+# The run opens with four hold periods so that the bootstrap capacitor is charged,
+# as after reset. In each slot the DAC takes the level's code one period after the
+# hold edge, where the controller sets its first trial, and the second code one
+# period later. The register returns to mid-code on the tracking edge, as in a conversion.
 START_PERIODS = 4
 TRACK_PERIODS = 2
 SLOT_PERIODS = 5

@@ -200,9 +200,8 @@ def report(kits, sizes, log=print):
 
     # nonlinear input charge, new sizes against the first cut at cap low
     low = kits["ff_hot"]
-    first = dict(FIRST_CUT)
     new = charge_figures(low, sizes, array, wires)
-    old = charge_figures(low, first["sizes"], first, wires)
+    old = charge_figures(low, FIRST_CUT["sizes"], FIRST_CUT, wires)
     log("  comparator input charge at ff_hot, cap low")
     log(f"    {'':10s} {'balanced fF':>12s} {'steered fF':>11s} {'sampled pF':>11s} {'ratio %':>8s}")
     for name, figures in (("first cut", old), ("this cut", new)):
@@ -237,8 +236,9 @@ def report(kits, sizes, log=print):
     for name, value, form in rows:
         log(f"    {name:38s}" + "".join(f" {value(result):{form}}" for result in results))
     for result in results:
+        short = " short of the stretch target" if result["sndr"] < budget.SNDR_TARGET_DB else ""
         log(f"  sndr_{result['corner']}_db = {result['sndr']:.2f} "
-            f"(target {budget.SNDR_TARGET_DB:.0f}, floor {budget.SNDR_FLOOR_DB:.0f})")
+            f"(target {budget.SNDR_TARGET_DB:.0f}, floor {budget.SNDR_FLOOR_DB:.0f}){short}")
         if result["span"] > SPAN_LIMIT:
             failures.append(f"{result['corner']}: +-1.2 V spans {result['span']:.0f} codes")
         if result["sndr"] < budget.SNDR_FLOOR_DB:
