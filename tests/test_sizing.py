@@ -43,17 +43,18 @@ def device(name, model, key):
 
 @pytest.fixture(scope="module")
 def design():
-    print("characterising tt and ss_cold for the sizing")
-    kits = kit.characterise(("tt", "ss_cold"))
+    print("characterising the kit for the sizing")
+    kits = kit.characterise()
     floors = budget.stage_floors()
     sizes = preamp.size(kits, floors)
-    return {"sizes": sizes, "tt": preamp.evaluate(kits["tt"], sizes)}
+    return {"sizes": sizes, "kits": kits, "tt": preamp.evaluate(kits["tt"], sizes)}
 
 
 @pytest.fixture(scope="module")
-def operating_point():
+def operating_point(design):
     print("running the preamp and bias operating point at tt")
-    quantities = [device(f"xmt{k}", MIRROR, "id") for k in range(1, 11)]
+    units = design["sizes"]["tail_units"]
+    quantities = [device(f"xmt{k}", MIRROR, "id") for k in range(1, units + 1)]
     quantities += [device(f"xmp{k}", PAIR, key) for k in range(1, 5) for key in ("id", "gm")]
     quantities += [device("xlp", LOAD, "gm"), "v(outp)", "v(outn)", "v(xpre.tail)"]
     prints = "\n".join(f"print {quantity}" for quantity in quantities)
@@ -69,7 +70,7 @@ def operating_point():
     missing = [quantity for quantity in quantities + ["gain"] if quantity not in values]
     assert result.returncode == 0 and not missing, f"ngspice gave no {missing}"
     return {
-        "tail_current": sum(values[device(f"xmt{k}", MIRROR, "id")] for k in range(1, 11)),
+        "tail_current": sum(values[device(f"xmt{k}", MIRROR, "id")] for k in range(1, units + 1)),
         "pair_current": sum(values[device(f"xmp{k}", PAIR, "id")] for k in range(1, 5)),
         "gm_pair": sum(values[device(f"xmp{k}", PAIR, "gm")] for k in range(1, 5)),
         "gm_load": values[device("xlp", LOAD, "gm")],
@@ -109,6 +110,7 @@ def test_netlists_carry_the_printed_sizes(design):
     tail = netlist_devices(circuit / "preamp.spice", MIRROR)
     bias = netlist_devices(circuit / "bias.spice", MIRROR)
     capacitor = netlist_devices(circuit / "preamp.spice", "sky130_fd_pr__cap_mim_m3_1")
+    bias_filter = netlist_devices(circuit / "bias.spice", "sky130_fd_pr__cap_mim_m3_1")
 
     def entry(name, sides=1):
         item = expected[name]
@@ -121,3 +123,58 @@ def test_netlists_carry_the_printed_sizes(design):
     assert tail == entry("tail")
     assert bias == entry("bias")
     assert capacitor == entry("capacitor", 2)
+    assert bias_filter == entry("filter")
+
+
+CHARGE_DECK = """* preamp input capacitance against differential input
+.lib {library} tt
+.include {root}/circuit/preamp.spice
+.include {root}/circuit/bias.spice
+vsupply vdd 0 1.8
+ibias vdd ibias 1u
+vinp drive_p 0 dc {inp} ac 0.5
+vinn drive_n 0 dc {inn} ac -0.5
+rsource_p drive_p inp 2k
+rsource_n drive_n inn 2k
+xbias ibias tail_bias vdd 0 bias
+xpre inp inn outp outn tail_bias vdd 0 preamp
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let input_ff = abs(imag(i(vinp))) / (2 * pi * 1e6 * 0.5) * 1e15
+print input_ff
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def input_capacitance():
+    print("running the preamp input capacitance at tt, balanced and steered")
+    folder = kit.BUILD / "test_charge"
+    folder.mkdir(parents=True, exist_ok=True)
+    found = {}
+    for differential in (0.0, 1.2, -1.2):
+        deck = CHARGE_DECK.format(library=LIBRARY, root=kit.ROOT, inp=0.6 + differential / 2,
+                                  inn=0.6 - differential / 2)
+        (folder / "charge.spice").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "charge.spice"], cwd=folder, capture_output=True,
+                                text=True, timeout=120)
+        match = re.search(r"^input_ff\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+        assert result.returncode == 0 and match, f"ngspice gave no input capacitance at {differential} V"
+        found[differential] = float(match.group(1)) * 1e-15
+    return found
+
+
+def test_input_charge_matches_ngspice(design, input_capacitance):
+    from sizing import frontend
+    typical = design["kits"]["tt"]
+    balanced = frontend.input_capacitance(typical, design["sizes"], 0.0)
+    steered = 0.5 * (frontend.input_capacitance(typical, design["sizes"], 1.2)
+                     + frontend.input_capacitance(typical, design["sizes"], -1.2))
+    simulated_steered = 0.5 * (input_capacitance[1.2] + input_capacitance[-1.2])
+    print(f"balanced: predicted {balanced * 1e15:.2f} fF, ngspice {input_capacitance[0.0] * 1e15:.2f} fF")
+    print(f"steered: predicted {steered * 1e15:.2f} fF, ngspice {simulated_steered * 1e15:.2f} fF")
+    assert balanced == pytest.approx(input_capacitance[0.0], rel=TOLERANCE)
+    assert steered == pytest.approx(simulated_steered, rel=TOLERANCE)
+    assert balanced - steered == pytest.approx(input_capacitance[0.0] - simulated_steered, rel=TOLERANCE)
