@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import spectrum
+
 BITS = 10
 CODES = 2 ** BITS
 FULL_SCALE = 1.2
@@ -119,16 +121,12 @@ def line_fit(levels, codes):
 def spectrum_figures(curve):
     """SNDR and third harmonic of a -1 dBFS coherent sine through the transfer, ideal quantiser."""
     amplitude = FULL_SCALE * 10 ** (SIGNAL_DBFS / 20)
-    phase = 2 * np.pi * SIGNAL_BIN * np.arange(RECORD) / RECORD
-    output = np.clip(np.floor(curve(amplitude * np.sin(phase))), 0, CODES - 1)
-    power = np.abs(np.fft.rfft(output - output.mean())) ** 2
-    signal = power[SIGNAL_BIN]
-    rest = power[1:].sum() - signal
-    third = (3 * SIGNAL_BIN) % RECORD
-    third = min(third, RECORD - third)
+    volts = spectrum.coherent_sine(RECORD, SIGNAL_BIN, amplitude)
+    output = np.clip(np.floor(curve(volts)), 0, CODES - 1)
+    result = spectrum.analyse(output, SIGNAL_BIN)
     return {
-        "sndr_db": 10 * math.log10(signal / rest),
-        "hd3_dbc": 10 * math.log10(power[third] / signal),
+        "sndr_db": result.sndr_db,
+        "hd3_dbc": result.harmonics_dbc[3],
         "frequency_khz": SIGNAL_BIN * SAMPLE_RATE / RECORD / 1e3,
     }
 
