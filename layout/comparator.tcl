@@ -2,15 +2,15 @@
 
 # preamplifier sizes
 set pair_model nfet_01v8_lvt
-set pair_width 13
+set pair_width 2.75
 set pair_length 0.5
 # fingers a side, even, because the pair repeats the order a b b a
 set pair_fingers 4
 set neutral_fingers 2
 set load_model pfet_01v8_lvt
-set load_width 1.24
-set load_length 0.5
-set tail_units 10
+set load_width 0.78
+set load_length 1.5
+set tail_units 2
 set unit_width 1
 set unit_length 1
 set strap_width 1
@@ -31,7 +31,8 @@ set short_length 0.15
 
 # capacitors: left name, right name ("-" for a single one), top net (left), bottom net, channel below, w, l
 set capacitors {
-    xcp xcn outp vss latch_gates 1 1
+    xcp xcn outp vss latch_gates 4 4
+    xfilter - tail_bias vss tail_gates 30 30
 }
 
 # drawing rules
@@ -358,16 +359,22 @@ foreach finger $order {
         x { lappend entries [list xpair_dummy$index $pair_model $pair_width $pair_length vss vss vss] }
     }
 }
-row pair $entries {} up pair_drains pair_gates
 
-# The pair's drain tracks cross its own fingers, spread evenly over the strips.
-set strip_bottom [expr {[lindex $row_box(pair) 1] + 0.13 + 0.5}]
+# The pair's drain tracks cross its own fingers where the strips are long enough, else run below.
 set pair_tracks {vss outp tail outn}
-set step [expr {($pair_width - 1.0) / ([llength $pair_tracks] - 1)}]
-set i 0
-foreach net $pair_tracks {
-    set track(pair_drains,$net,full) [expr {$strip_bottom + $i * $step}]
-    incr i
+set inside [expr {$pair_width - 0.6 >= ([llength $pair_tracks] - 1) * $track_pitch}]
+if {!$inside} {
+    channel pair_drains $pair_tracks
+}
+row pair $entries {} up pair_drains pair_gates
+if {$inside} {
+    set strip_bottom [expr {[lindex $row_box(pair) 1] + 0.13 + 0.3}]
+    set step [expr {($pair_width - 0.6) / ([llength $pair_tracks] - 1)}]
+    set i 0
+    foreach net $pair_tracks {
+        set track(pair_drains,$net,full) [expr {$strip_bottom + $i * $step}]
+        incr i
+    }
 }
 # Shield the inputs from the latch crossings above, so that kickback reaches both alike.
 channel pair_gates {vss inp inn =vss}
@@ -438,7 +445,15 @@ foreach item $terminals {
     reach $key $x
 }
 
-# capacitors above their channel, mirrored
+# half width of the rings, where the spines begin
+set reach_right 0
+foreach name [array names rings] {
+    lassign $rings($name) x0 y0 x1 y1
+    set reach_right [expr {max($reach_right, -$x0, $x1)}]
+}
+
+# Capacitors stand above their channel, a pair mirrored about the axis, and a single one (the bias
+# filter) out over the left spines, clear of the input line.
 foreach {left_name right_name top bottom channel w l} $capacitors {
     set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set parameters w $w
@@ -453,10 +468,11 @@ foreach {left_name right_name top bottom channel w l} $capacitors {
         lappend boxes $right_box
         lappend nets [swap $top]
         set width [expr {[lindex $right_box 2] - [lindex $right_box 0]}]
+        set left_x [expr {-$capacitor_offset - $width}]
     } else {
-        set width [expr {$w + 1.86}]
+        set left_x [expr {-$reach_right - 1.5 - ($w + 1.86)}]
     }
-    lappend boxes [generate $left_name cap_mim_m3_1 $parameters [expr {-$capacitor_offset - $width}] $y0]
+    lappend boxes [generate $left_name cap_mim_m3_1 $parameters $left_x $y0]
     lappend nets $top
     foreach box $boxes net $nets {
         lassign $box cx0 cy0 cx1 cy1
@@ -483,11 +499,6 @@ foreach {left_name right_name top bottom channel w l} $capacitors {
 }
 
 # spine slots on both sides
-set reach_right 0
-foreach name [array names rings] {
-    lassign $rings($name) x0 y0 x1 y1
-    set reach_right [expr {max($reach_right, -$x0, $x1)}]
-}
 set slot 0
 foreach net $spine_order {
     set spine_slot($net) $slot
