@@ -52,9 +52,10 @@ set capacitor_offset 5.0
 # Mirrored nets: the right half of the core is the left half with each pair swapped.
 set mirror_pairs {outp outn inp inn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp}
 
-# Spine slots from the core outwards, the same on both sides ("-" leaves a slot free). The latch
-# nets come first, to keep their tracks short, and dn, ln and their mirrors sit a slot apart.
-set spine_order {vss vdd dn - ln - lnb set_b decp sp clk dp - lp - lpb reset_b decn rp tail_latch outp outn tail ibias}
+# Spine slots from the core outwards, the same on both sides ("-" leaves a slot free). The preamplifier
+# outputs and the latch nets come first, to keep their tracks short, and a free slot keeps outp from
+# outn and dn from ln.
+set spine_order {vss vdd outp - outn dn - ln - lnb set_b decp sp clk dp - lp - lpb reset_b decn rp tail_latch tail ibias}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
