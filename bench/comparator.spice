@@ -26,7 +26,7 @@ xdut inp inn clk_latch decp decn ibias vdd vss comparator
 xload_p decp vss vss vdd vdd load_p sky130_fd_sc_hd__buf_2
 xload_n decn vss vss vdd vdd load_n sky130_fd_sc_hd__buf_2
 
-.save v(clk_latch) v(decp) v(decn) v(inp) v(inn) v(vdd)
+.save v(clk_latch) v(decp) v(decn) v(inp) v(inn) v(vdd) v(xdut.outp) v(xdut.outn)
 
 .control
 tran 0.02n 300n
@@ -37,17 +37,41 @@ let half = supply / 2
 meas tran first_p find v(decp) at=160n
 meas tran first_n find v(decn) at=160n
 
+* top plates across the first decision and the equalised phase that follows
+meas tran first_edge when v(clk_latch)=$&half rise=1
+meas tran reset_edge when v(clk_latch)=$&half fall=2
+let before = first_edge - 1e-9
+let after = reset_edge - 1e-9
+meas tran before_p find v(inp) at=$&before
+meas tran before_n find v(inn) at=$&before
+meas tran after_p find v(inp) at=$&after
+meas tran after_n find v(inn) at=$&after
+let top_step_uv = ((after_p - after_n) - (before_p - before_n)) * 1e6
+meas tran held_p find v(xdut.outp) at=$&before
+meas tran held_n find v(xdut.outn) at=$&before
+meas tran equalised_p find v(xdut.outp) at=$&after
+meas tran equalised_n find v(xdut.outn) at=$&after
+let steered_mv = (held_p - held_n) * 1e3
+let equalised_mv = (equalised_p - equalised_n) * 1e3
+
 * second decision, 1.2 mV at the top plates
 meas tran edge when v(clk_latch)=$&half rise=2
 meas tran top_p find v(inp) at=$&edge
 meas tran top_n find v(inn) at=$&edge
+meas tran output_p find v(xdut.outp) at=$&edge
+meas tran output_n find v(xdut.outn) at=$&edge
 let overdrive_mv = (top_p - top_n) * 1e3
+let preamp_mv = (output_p - output_n) * 1e3
 let window = edge + 20e-9
 meas tran late_p find v(decp) at=$&window
 meas tran late_n find v(decn) at=$&window
 let first_ok = (first_n gt half) and (first_p lt half)
 let decision_ok = (late_p gt half) and (late_n lt half) and first_ok
 echo "overdrive_mv = $&overdrive_mv"
+echo "steered_mv = $&steered_mv"
+echo "equalised_mv = $&equalised_mv"
+echo "top_step_uv = $&top_step_uv"
+echo "preamp_mv = $&preamp_mv"
 echo "first_decision_ok = $&first_ok"
 echo "decision_ok = $&decision_ok"
 

@@ -42,4 +42,28 @@ xrp2 decn decp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xrn1 decn reset_b rp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsn1
 xrn2 rp decp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsn2
 
+* output equaliser
+* Once either regeneration node has fallen, the NAND of set_b and reset_b closes a gate across the
+* preamplifier outputs, and the reset at the next clock edge opens it, so the preamplifier starts each
+* settling phase from balanced outputs. The NAND's series stack is drawn as two stacks in opposite
+* order, so that the drawing mirrors about the core axis.
+xen1 equalise set_b enl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest, the gate only has to close within a few ns
+xen2 enl reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xen1
+xen3 equalise reset_b enr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xen1
+xen4 enr set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xen2
+xep1 equalise set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest, opens the gate within the reset
+xep2 equalise reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xep1
+xei1 equalise_b equalise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of the inverter, drawn on each side
+xei2 equalise_b equalise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xei1
+xei3 equalise_b equalise vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of the inverter, drawn on each side
+xei4 equalise_b equalise vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xei3
+
+* Each half of the gate is one low-threshold nmos and pmos, because the outputs sit near 0.7 V at ss_cold,
+* where a standard-threshold gate hardly conducts. The smallest devices keep the junctions on the
+* preamplifier outputs and the charge that they release on opening small.
+xeqn1 inp equalise inn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of kOhm, well below the preamplifier's output resistance
+xeqn2 inp equalise inn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xeqn1
+xeqp1 inp equalise_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shortest bin of the low-threshold pmos
+xeqp2 inp equalise_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xeqp1
+
 .ends latch

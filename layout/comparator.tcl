@@ -2,15 +2,15 @@
 
 # preamplifier sizes
 set pair_model nfet_01v8_lvt
-set pair_width 2.75
+set pair_width 4.0
 set pair_length 0.5
 # fingers a side, even, because the pair repeats the order a b b a
 set pair_fingers 4
 set neutral_fingers 2
 set load_model pfet_01v8_lvt
-set load_width 0.78
+set load_width 1.16
 set load_length 1.5
-set tail_units 2
+set tail_units 3
 set unit_width 1
 set unit_length 1
 set strap_width 1
@@ -28,10 +28,12 @@ set buffer2_pwidth 1
 set buffer2_nwidth 0.5
 set nand_width 1
 set short_length 0.15
+set equaliser_width 0.42
+set equaliser_pmos_length 0.35
 
 # capacitors: left name, right name ("-" for a single one), top net (left), bottom net, channel below, w, l
 set capacitors {
-    xcp xcn outp vss latch_gates 4 4
+    xcp xcn outp vss latch_gates 1 1
     xfilter - tail_bias vss tail_gates 30 30
 }
 
@@ -50,12 +52,16 @@ set crossing_clearance 1.6
 set capacitor_offset 5.0
 
 # Mirrored nets: the right half of the core is the left half with each pair swapped.
-set mirror_pairs {outp outn inp inn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp}
+set mirror_pairs {outp outn inp inn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp enl enr}
 
 # Spine slots from the core outwards, the same on both sides ("-" leaves a slot free). The preamplifier
 # outputs and the latch nets come first, to keep their tracks short, and a free slot keeps outp from
 # outn and dn from ln.
-set spine_order {vss vdd outp - outn dn - ln - lnb set_b decp sp clk dp - lp - lpb reset_b decn rp tail_latch tail ibias}
+set spine_order {vss vdd outp - outn dn - ln - lnb set_b decp sp clk dp - lp - lpb reset_b decn rp equalise equalise_b tail_latch ibias}
+
+# The preamplifier tail joins its two rows on a metal3 strap at the axis instead of spines, because
+# tracks out to the spines would load the tail node with tens of fF and pull its pole down.
+set strapped_nets {tail}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -338,7 +344,7 @@ for {set i 1} {$i <= $tail_units} {incr i} {
 }
 lappend entries [list xtail_dummy2 nfet_01v8 $unit_width $unit_length vss vss vss]
 lappend entries [list xstrap res_generic_po $strap_width $strap_length tail_bias ibias {}]
-channel tail_drains {vss tail ibias}
+channel tail_drains {tail vss ibias}
 row tail $entries {} up tail_drains tail_gates
 channel tail_gates {vss tail_bias ibias}
 
@@ -362,7 +368,8 @@ foreach finger $order {
 }
 
 # The pair's drain tracks cross its own fingers where the strips are long enough, else run below.
-set pair_tracks {vss outp tail outn}
+# Ground on both sides of the tail keeps the outputs from coupling to each other and to the tail.
+set pair_tracks {outp vss tail =vss outn}
 set inside [expr {$pair_width - 0.6 >= ([llength $pair_tracks] - 1) * $track_pitch}]
 if {!$inside} {
     channel pair_drains $pair_tracks
@@ -373,7 +380,12 @@ if {$inside} {
     set step [expr {($pair_width - 0.6) / ([llength $pair_tracks] - 1)}]
     set i 0
     foreach net $pair_tracks {
-        set track(pair_drains,$net,full) [expr {$strip_bottom + $i * $step}]
+        set y [expr {$strip_bottom + $i * $step}]
+        if {[string index $net 0] eq "="} {
+            lappend shields [list [string range $net 1 end] $y 0]
+        } else {
+            set track(pair_drains,$net,full) $y
+        }
         incr i
     }
 }
@@ -381,12 +393,12 @@ if {$inside} {
 channel pair_gates {vss inp inn =vss}
 
 # crossings of the nets that reach both halves
-set crossings {dn dp ln lp decp decn}
+set crossings {dn dp ln lp decp decn set_b reset_b}
 # A shield inside each pair keeps its two nets apart, and a spacer between pairs the metal3 bridges.
-channel cross {dn|dp ~vss dp|dn - ln|lp ~vss lp|ln - decp|decn ~vss decn|decp}
+channel cross {dn|dp ~vss dp|dn - ln|lp ~vss lp|ln - decp|decn ~vss decn|decp - set_b|reset_b ~vss reset_b|set_b}
 
 # latch, the input pair as a cross-coupled quad over two rows
-channel latch_drains {vss tail_latch dn|dp sp|rp ln|lp lnb|lpb set_b|reset_b decp|decn}
+channel latch_drains {vss tail_latch dn|dp sp|rp ln|lp lnb|lpb set_b|reset_b decp|decn enl|enr outp|outn equalise equalise_b outn|outp}
 set centre [list [list xlt1 nfet_01v8 $latch_tail_half_width $short_length vss clk tail_latch]]
 set halves [list \
     [list xm1_1 xm2_1 nfet_01v8_lvt $latch_finger_width $latch_pair_length tail_latch outp dn] \
@@ -395,9 +407,13 @@ set halves [list \
     [list xbn1 xbn2 nfet_01v8 $buffer1_nwidth $short_length vss ln lnb] \
     [list xbn3 xbn4 nfet_01v8 $buffer2_nwidth $short_length vss lnb set_b] \
     [list xsn1 xrn1 nfet_01v8 $nand_width $short_length sp set_b decp] \
-    [list xsn2 xrn2 nfet_01v8 $nand_width $short_length vss decn sp]]
+    [list xsn2 xrn2 nfet_01v8 $nand_width $short_length vss decn sp] \
+    [list xen1 xen3 nfet_01v8 $equaliser_width $short_length enl set_b equalise] \
+    [list xen2 xen4 nfet_01v8 $equaliser_width $short_length vss reset_b enl] \
+    [list xei1 xei2 nfet_01v8 $equaliser_width $short_length vss equalise equalise_b] \
+    [list xeqn1 xeqn2 nfet_01v8_lvt $equaliser_width $short_length outp equalise outn]]
 row latch_n $centre $halves up latch_drains latch_gates
-channel latch_gates {vss clk lp|ln outp|outn ln|lp lnb|lpb set_b|reset_b decn|decp}
+channel latch_gates {vss clk lp|ln outp|outn ln|lp lnb|lpb set_b|reset_b decn|decp reset_b|set_b equalise}
 
 # Each row keeps a gate channel of its own, because the gate stubs of two rows share columns.
 channel quad_gates {vss clk outn|outp}
@@ -408,7 +424,7 @@ set halves [list \
 row quad $centre $halves down quad_gates quad_drains
 channel quad_drains {vss tail_latch dp|dn}
 
-channel latch_p_gates {lp|ln clk ln|lp outp|outn lnb|lpb set_b|reset_b decn|decp}
+channel latch_p_gates {lp|ln clk ln|lp outp|outn lnb|lpb set_b|reset_b decn|decp equalise equalise_b}
 set halves [list \
     [list xm5 xm6 pfet_01v8 $cross_width $short_length vdd lp ln] \
     [list xr1 xr2 pfet_01v8 $reset_width $short_length vdd clk ln] \
@@ -417,9 +433,12 @@ set halves [list \
     [list xbp3 xbp4 pfet_01v8 $buffer2_pwidth $short_length vdd lnb set_b] \
     [list xsp1 xrp1 pfet_01v8 $nand_width $short_length vdd set_b decp] \
     [list xsp2 xrp2 pfet_01v8 $nand_width $short_length vdd decn decp] \
-    [list xlp xln $load_model $load_width $load_length vdd outp outp]]
+    [list xlp xln $load_model $load_width $load_length vdd outp outp] \
+    [list xeqp1 xeqp2 pfet_01v8_lvt $equaliser_width $equaliser_pmos_length outp equalise_b outn] \
+    [list xep1 xep2 pfet_01v8 $equaliser_width $short_length vdd set_b equalise] \
+    [list xei3 xei4 pfet_01v8 $equaliser_width $short_length vdd equalise equalise_b]]
 row latch_p {} $halves down latch_p_gates latch_sources
-channel latch_sources {ln|lp vdd dn|dp outp|outn lnb|lpb set_b|reset_b decp|decn}
+channel latch_sources {ln|lp vdd dn|dp outp|outn lnb|lpb set_b|reset_b decp|decn outn|outp equalise equalise_b}
 
 # guard rings
 foreach name {tail pair latch_n quad} {
@@ -544,6 +563,20 @@ foreach key [array names pieces] {
     if {[llength $pieces($key)] > 1} {
         set has_spine($key) 1
     }
+}
+foreach net $strapped_nets {
+    array unset has_spine $net,*
+}
+
+# strap the axis-joined nets
+foreach net $strapped_nets {
+    set ys {}
+    foreach key [array names track_reach *,$net,full] {
+        reach $key 0
+        via2 0 $track($key)
+        lappend ys $track($key)
+    }
+    rect metal3 -0.2 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] 0.2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
 # Bring each input down to the lower edge on metal3, outside the rings and inside the spines.

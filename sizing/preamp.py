@@ -24,9 +24,13 @@ PAIR_SOURCE_SHARE = 0.75
 PAIR_DRAIN_SHARE = 0.5
 DUMMY_SHARE = 0.75
 
-# hand-sized latch and wiring that load the preamplifier outputs
+# hand-sized latch that loads the preamplifier outputs
 LATCH_PAIR_WIDTH = 4.0
-OUTPUT_WIRE = 3e-15
+
+# wiring of the drawn core, from `signoff extract signoff/comparator_core.toml comparator`
+# The output figure is the larger of outp and outn, every extracted capacitor on the net counted to
+# ground. The tail figure is every extracted capacitor on the tail net.
+OUTPUT_WIRE = 58e-15
 TAIL_WIRE = 1e-15
 
 # size grids (um)
