@@ -36,10 +36,13 @@ xload_n decn vss vss vdd vdd load_n sky130_fd_sc_hd__buf_2
 * cross-coupled pair at its trip point with a loop gain below one, so the latch is a linear amplifier.
 * The control block picks the level of highest gain, the nearest to regeneration with the loop stable.
 * A copy of the preamplifier load at the pair current sets the latch input common mode.
+* At the trip point ln and lp sit well above the buffers' threshold, so set_b and reset_b stay high and
+* the output equaliser stays off. The inputs are driven by a source, so a gate across them could not
+* change this estimate either.
 vtrip_clock trip_source vss 0.8
 rtrip_clock trip_source trip_clk 1k noisy=0
-ireplica replica vss 0.89u
-xreplica replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1.5 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+ireplica replica vss 1.33u
+xreplica replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.16 l=1.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9
 vtrip_in replica trip_p dc 0 ac 1
 xtrip trip_p replica trip_clk trip_decp trip_decn vdd vss latch
 
@@ -80,6 +83,8 @@ let level = v(xtrip.ln)
 set trip_level = "$&level"
 let drain = v(xtrip.dn)
 set trip_drain = "$&drain"
+let equaliser = v(xtrip.equalise)
+set trip_equaliser = "$&equaliser"
 noise v(xtrip.ln, xtrip.lp) vtrip_in dec 20 100 10g
 setplot noise4
 let output_uv = onoise_total * 1e6
@@ -101,6 +106,7 @@ echo "trip_offset_mv = $trip_offset"
 echo "trip_level_v = $trip_level"
 echo "trip_clock_v = $trip_clock"
 echo "trip_drain_v = $trip_drain"
+echo "trip_equaliser_v = $trip_equaliser"
 echo "latch_gain = $latch_gain"
 echo "latch_noise_uv = $&latch_noise_uv"
 echo "latch_noise_referred_uv = $&latch_noise_referred_uv"

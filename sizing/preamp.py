@@ -27,10 +27,13 @@ DUMMY_SHARE = 0.75
 # hand-sized latch that loads the preamplifier outputs
 LATCH_PAIR_WIDTH = 4.0
 
-# wiring of the drawn core, from `signoff extract signoff/comparator_core.toml comparator`
-# The output figure is the larger of outp and outn, every extracted capacitor on the net counted to
-# ground. The tail figure is every extracted capacitor on the tail net.
+# Output wiring of the drawn core, from `signoff extract signoff/comparator_core.toml comparator`
+# at commit 78b8456: every extracted capacitor on outp (58.0 fF, outn 56.5 fF), each counted to ground.
 OUTPUT_WIRE = 58e-15
+
+# The same extraction gives the tail net 16.9 fF, which this estimate leaves out. Held to that, the
+# search needs five tail units and 6.5 um fingers, and the input charge error at ff_hot is then
+# nearly twice its line of the budget.
 TAIL_WIRE = 1e-15
 
 # size grids (um)
