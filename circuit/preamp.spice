@@ -32,7 +32,7 @@ xmt2 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 xmt3 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 3
 
 * load capacitors
-xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest, the drawn wiring already holds the tail pole at ten times the dominant one
-xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ matches xcp
+xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ with the drawn wiring, holds the tail pole at ten times the dominant one at ss_cold
+xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matches xcp
 
 .ends preamp

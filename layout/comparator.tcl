@@ -33,8 +33,8 @@ set equaliser_pmos_length 0.35
 
 # capacitors: left name, right name ("-" for a single one), top net (left), bottom net, channel below, w, l
 set capacitors {
-    xcp xcn outp vss latch_gates 1 1
-    xfilter - tail_bias vss tail_gates 30 30
+    xcp xcn outp vss latch_gates 3 3
+    xfilter - tail_bias vss tail_gates 28 28
 }
 
 # drawing rules
@@ -49,7 +49,7 @@ set row_margin 0.9
 set spine_pitch 0.6
 set spine_width 0.3
 set crossing_clearance 1.6
-set capacitor_offset 5.0
+set capacitor_offset 7.0
 
 # Mirrored nets: the right half of the core is the left half with each pair swapped.
 set mirror_pairs {outp outn inp inn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp enl enr}
@@ -57,11 +57,12 @@ set mirror_pairs {outp outn inp inn dn dp ln lp lnb lpb set_b reset_b decp decn 
 # Spine slots from the core outwards, the same on both sides ("-" leaves a slot free). The preamplifier
 # outputs and the latch nets come first, to keep their tracks short, and a free slot keeps outp from
 # outn and dn from ln.
-set spine_order {vss vdd outp - outn dn - ln - lnb set_b decp sp clk dp - lp - lpb reset_b decn rp equalise equalise_b tail_latch ibias}
+set spine_order {vss vdd dn - ln - lnb set_b decp sp clk dp - lp - lpb reset_b decn rp equalise equalise_b tail_latch ibias}
 
-# The preamplifier tail joins its two rows on a metal3 strap at the axis instead of spines, because
-# tracks out to the spines would load the tail node with tens of fF and pull its pole down.
-set strapped_nets {tail}
+# The preamplifier tail and outputs join their rows on metal3 straps near the axis instead of spines,
+# because tracks out to the spines load these nodes with tens of fF. Each strap is a net and its x;
+# a split track joins the strap on its own side, and outp and outn have one on each side, mirrored.
+set straps {tail 0 outp -2.0 outp 6.0 outn 2.0 outn -6.0}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -403,6 +404,7 @@ set centre [list [list xlt1 nfet_01v8 $latch_tail_half_width $short_length vss c
 set halves [list \
     [list xm1_1 xm2_1 nfet_01v8_lvt $latch_finger_width $latch_pair_length tail_latch outp dn] \
     [list xlatch_dummy1 xlatch_dummy2 nfet_01v8_lvt $latch_finger_width $latch_pair_length vss vss vss] \
+    [list xeqn1 xeqn2 nfet_01v8_lvt $equaliser_width $short_length outp equalise outn] \
     [list xm3 xm4 nfet_01v8 $cross_width $short_length dn lp ln] \
     [list xbn1 xbn2 nfet_01v8 $buffer1_nwidth $short_length vss ln lnb] \
     [list xbn3 xbn4 nfet_01v8 $buffer2_nwidth $short_length vss lnb set_b] \
@@ -410,8 +412,7 @@ set halves [list \
     [list xsn2 xrn2 nfet_01v8 $nand_width $short_length vss decn sp] \
     [list xen1 xen3 nfet_01v8 $equaliser_width $short_length enl set_b equalise] \
     [list xen2 xen4 nfet_01v8 $equaliser_width $short_length vss reset_b enl] \
-    [list xei1 xei2 nfet_01v8 $equaliser_width $short_length vss equalise equalise_b] \
-    [list xeqn1 xeqn2 nfet_01v8_lvt $equaliser_width $short_length outp equalise outn]]
+    [list xei1 xei2 nfet_01v8 $equaliser_width $short_length vss equalise equalise_b]]
 row latch_n $centre $halves up latch_drains latch_gates
 channel latch_gates {vss clk lp|ln outp|outn ln|lp lnb|lpb set_b|reset_b decn|decp reset_b|set_b equalise}
 
@@ -426,6 +427,8 @@ channel quad_drains {vss tail_latch dp|dn}
 
 channel latch_p_gates {lp|ln clk ln|lp outp|outn lnb|lpb set_b|reset_b decn|decp equalise equalise_b}
 set halves [list \
+    [list xlp xln $load_model $load_width $load_length vdd outp outp] \
+    [list xeqp1 xeqp2 pfet_01v8_lvt $equaliser_width $equaliser_pmos_length outp equalise_b outn] \
     [list xm5 xm6 pfet_01v8 $cross_width $short_length vdd lp ln] \
     [list xr1 xr2 pfet_01v8 $reset_width $short_length vdd clk ln] \
     [list xr3 xr4 pfet_01v8 $reset_width $short_length vdd clk dn] \
@@ -433,8 +436,6 @@ set halves [list \
     [list xbp3 xbp4 pfet_01v8 $buffer2_pwidth $short_length vdd lnb set_b] \
     [list xsp1 xrp1 pfet_01v8 $nand_width $short_length vdd set_b decp] \
     [list xsp2 xrp2 pfet_01v8 $nand_width $short_length vdd decn decp] \
-    [list xlp xln $load_model $load_width $load_length vdd outp outp] \
-    [list xeqp1 xeqp2 pfet_01v8_lvt $equaliser_width $equaliser_pmos_length outp equalise_b outn] \
     [list xep1 xep2 pfet_01v8 $equaliser_width $short_length vdd set_b equalise] \
     [list xei3 xei4 pfet_01v8 $equaliser_width $short_length vdd equalise equalise_b]]
 row latch_p {} $halves down latch_p_gates latch_sources
@@ -564,19 +565,23 @@ foreach key [array names pieces] {
         set has_spine($key) 1
     }
 }
-foreach net $strapped_nets {
+foreach {net x} $straps {
     array unset has_spine $net,*
 }
 
-# strap the axis-joined nets
-foreach net $strapped_nets {
+# straps
+foreach {net x} $straps {
     set ys {}
-    foreach key [array names track_reach *,$net,full] {
-        reach $key 0
-        via2 0 $track($key)
+    foreach key [array names track_reach *,$net,*] {
+        set key_side [lindex [split $key ,] 2]
+        if {$key_side ne "full" && $key_side ne [side $x]} {
+            continue
+        }
+        reach $key $x
+        via2 $x $track($key)
         lappend ys $track($key)
     }
-    rect metal3 -0.2 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] 0.2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
 # Bring each input down to the lower edge on metal3, outside the rings and inside the spines.

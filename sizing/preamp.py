@@ -29,7 +29,7 @@ LATCH_PAIR_WIDTH = 4.0
 
 # Output wiring of the drawn core, from `signoff extract signoff/comparator_core.toml comparator`
 # at commit 78b8456: every extracted capacitor on outp (58.0 fF, outn 56.5 fF), each counted to ground.
-OUTPUT_WIRE = 58e-15
+OUTPUT_WIRE = 39.4e-15
 
 # The same extraction gives the tail net 16.9 fF, which this estimate leaves out. Held to that, the
 # search needs five tail units and 6.5 um fingers, and the input charge error at ff_hot is then
