@@ -49,7 +49,7 @@ set row_margin 0.9
 set spine_pitch 0.6
 set spine_width 0.3
 set crossing_clearance 1.6
-set capacitor_offset 7.0
+set capacitor_offset 7.6
 
 # Mirrored nets: the right half of the core is the left half with each pair swapped.
 set mirror_pairs {outp outn inp inn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp enl enr}
