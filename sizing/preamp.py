@@ -28,12 +28,12 @@ DUMMY_SHARE = 0.75
 LATCH_PAIR_WIDTH = 4.0
 
 # Output wiring of the drawn core, from `signoff extract signoff/comparator_core.toml comparator`
-# at commit 78b8456: every extracted capacitor on outp (58.0 fF, outn 56.5 fF), each counted to ground.
-OUTPUT_WIRE = 39.4e-15
+# at commit e81c3fe: every extracted capacitor on outp (39.5 fF, outn 36.9 fF), each counted to ground.
+OUTPUT_WIRE = 39.5e-15
 
-# The same extraction gives the tail net 16.9 fF, which this estimate leaves out. Held to that, the
-# search needs five tail units and 6.5 um fingers, and the input charge error at ff_hot is then
-# nearly twice its line of the budget.
+# The same extraction gives the tail net 17.1 fF, which this estimate leaves out. Held to that, the
+# search needs seven tail units and 9 um fingers, and the input charge error at ff_hot is then
+# 0.39 mV rms against its line of 0.15 mV.
 TAIL_WIRE = 1e-15
 
 # size grids (um)
