@@ -47,6 +47,14 @@ meas tran before_n find v(inn) at=$&before
 meas tran after_p find v(inp) at=$&after
 meas tran after_n find v(inn) at=$&after
 let top_step_uv = ((after_p - after_n) - (before_p - before_n)) * 1e6
+
+* top plates across the opening of the equaliser, before the input step at 180 ns
+let opened = reset_edge + 10e-9
+meas tran opened_p find v(inp) at=$&opened
+meas tran opened_n find v(inn) at=$&opened
+let open_step_uv = ((opened_p - opened_n) - (after_p - after_n)) * 1e6
+
+* preamplifier outputs before the first edge and before the reset
 meas tran held_p find v(xdut.outp) at=$&before
 meas tran held_n find v(xdut.outn) at=$&before
 meas tran equalised_p find v(xdut.outp) at=$&after
@@ -71,6 +79,7 @@ echo "overdrive_mv = $&overdrive_mv"
 echo "steered_mv = $&steered_mv"
 echo "equalised_mv = $&equalised_mv"
 echo "top_step_uv = $&top_step_uv"
+echo "open_step_uv = $&open_step_uv"
 echo "preamp_mv = $&preamp_mv"
 echo "first_decision_ok = $&first_ok"
 echo "decision_ok = $&decision_ok"

@@ -54,9 +54,8 @@ set capacitor_offset 7.6
 # Mirrored nets: the right half of the core is the left half with each pair swapped.
 set mirror_pairs {outp outn inp inn dn dp ln lp lnb lpb set_b reset_b decp decn sp rp enl enr}
 
-# Spine slots from the core outwards, the same on both sides ("-" leaves a slot free). The preamplifier
-# outputs and the latch nets come first, to keep their tracks short, and a free slot keeps outp from
-# outn and dn from ln.
+# Spine slots from the core outwards, the same on both sides ("-" leaves a slot free). The regeneration
+# nodes come first, to keep their tracks short, and a free slot keeps dn from ln and ln from lnb.
 set spine_order {vss vdd dn - ln - lnb set_b decp sp clk dp - lp - lpb reset_b decn rp equalise equalise_b tail_latch ibias}
 
 # The preamplifier tail and outputs join their rows on metal3 straps near the axis instead of spines,
