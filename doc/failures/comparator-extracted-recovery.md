@@ -18,15 +18,17 @@ The sizing program takes the extracted output wiring instead of a 3 fF estimate.
 
 ## Results
 
-Comparator bench on the extracted core, `signoff sim signoff/comparator_core.toml comparator`, commit 0abd427:
+Comparator bench on the extracted core, `signoff sim signoff/comparator_core.toml comparator`, commit f463239:
 
-| Corner | Delay (ns) | Preamplifier output at the edge (mV) | Output difference with the gate closed (mV) | Top-plate step over the first decision (uV) |
-|---|---|---|---|---|
-| tt | 2.33 | 3.97 | -11.0 | 7.2 |
-| ss_cold | 9.34 | 3.88 | -31.8 | 8.9 |
-| ss_hot | 5.48 | 3.51 | -27.6 | 11.2 |
-| ff_hot | 1.76 | 3.88 | -7.1 | 7.1 |
+| Corner | Delay (ns) | Preamplifier output at the edge (mV) | Output difference with the gate closed (mV) | Top-plate step, decision and closed gate (uV) | Top-plate step, gate opening (uV) |
+|---|---|---|---|---|---|
+| tt | 2.33 | 3.97 | -11.0 | 7.2 | 2.2 |
+| ss_cold | 9.34 | 3.88 | -31.8 | 8.9 | -0.3 |
+| ss_hot | 5.48 | 3.51 | -27.6 | 11.2 | -3.4 |
+| ff_hot | 1.76 | 3.88 | -7.1 | 7.1 | 2.5 |
 
-Both decisions take the right sign at every corner. The step is read 1 ns before the first latch edge and 1 ns before the reset, so it holds the latch's own kickback and the closing gate together. At 11.2 uV it is under 0.005 LSB. The preamplifier now passes nearly all of the 4.1 mV that its gain of 3.3 gives for the 1.25 mV step.
+Both decisions take the right sign at every corner. The first step is read 1 ns before the first latch edge and 1 ns before the reset, so it holds the latch's own kickback and the closing gate together. The second is read from 1 ns before the reset to 10 ns after it, and holds the gate's charge injection and the outputs' swing back towards the steered state through the pair's overlap. At 11.2 uV the larger one is under 0.005 LSB. The preamplifier now passes nearly all of the 4.1 mV that its gain of 3.3 gives for the 1.25 mV step.
+
+The equaliser stays off while the latch is held in reset, so the noise bench's .noise of the preamplifier is unchanged by it, and at the latch's trip point (ln near 1.59 V at tt) the equaliser node reads 0 V.
 
 The open points of the drawn wiring (the tail pole and the input charge) are in "Preamplifier sized for the drawn wiring".
