@@ -5,6 +5,7 @@ module sar_ctrl (
     input  logic       rst_n,
     input  logic       comp,
     output logic       sample,
+    output logic       split,
     output logic [9:0] dp,
     output logic [9:0] dn,
     output logic [9:0] code,
@@ -19,9 +20,22 @@ module sar_ctrl (
     logic [3:0] cycle;
     logic [2:0] warmup;
     logic       running;
+    logic       split_early;
 
     assign dp = register;
     assign dn = ~register;
+
+    // The split switch lets go of the LSB group half a cycle before the register
+    // returns to mid-code, once bit 0 sits in the SR latch. With the join still
+    // closed, that return drives the top and LSB plates below ground.
+    assign split = sample | split_early;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            split_early <= 1'b0;
+        else
+            split_early <= running && cycle == LAST_CYCLE;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

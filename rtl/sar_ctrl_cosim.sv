@@ -2,13 +2,13 @@
 
 module sar_ctrl_cosim (
     input  logic [2:0]  in,
-    output logic [31:0] out
+    output logic [22:0] out
 );
 
     logic       sample;
+    logic       split;
     logic       done;
     logic [9:0] dp;
-    logic [9:0] dn;
     logic [9:0] code;
 
     sar_ctrl controller (
@@ -16,12 +16,14 @@ module sar_ctrl_cosim (
         .rst_n (in[1]),
         .comp  (in[0]),
         .sample(sample),
+        .split (split),
         .dp    (dp),
-        .dn    (dn),
+        .dn    (),
         .code  (code),
         .done  (done)
     );
 
-    assign out = {sample, dp, dn, code, done};
+    // The ngspice shim reads at most 32 output bits, so dn is left to the bench.
+    assign out = {sample, split, dp, code, done};
 
 endmodule
