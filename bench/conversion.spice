@@ -63,7 +63,7 @@ xlatch_clock clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 vreset reset_source 0 PWL(0 0 {2.25*period} 0 {2.25*period+1e-9} {vdd})
 
 * converter
-xcore inp inn vref ibias sample sample_b clk_b
+xcore inp inn vref ibias sample sample_b split clk_b
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + decp decn vdd 0 sar_core
@@ -74,14 +74,12 @@ xload_decn decn 0 0 vdd vdd decn_load sky130_fd_sc_hd__buf_2
 
 * controller
 * Input vector {clk, rst_n, comp} and output vector
-* {sample, dp[9:0], dn[9:0], code[9:0], done}, most significant bit first.
+* {sample, split, dp[9:0], code[9:0], done}, most significant bit first.
 aread [clk reset_source comp] [digital_clk digital_rst_n digital_comp] bridge_in
 acontrol [digital_clk digital_rst_n digital_comp]
-+ [digital_sample
++ [digital_sample digital_split
 + digital_dp9 digital_dp8 digital_dp7 digital_dp6 digital_dp5
 + digital_dp4 digital_dp3 digital_dp2 digital_dp1 digital_dp0
-+ digital_dn9 digital_dn8 digital_dn7 digital_dn6 digital_dn5
-+ digital_dn4 digital_dn3 digital_dn2 digital_dn1 digital_dn0
 + digital_code9 digital_code8 digital_code7 digital_code6 digital_code5
 + digital_code4 digital_code3 digital_code2 digital_code1 digital_code0
 + digital_done] controller
@@ -89,19 +87,18 @@ acontrol [digital_clk digital_rst_n digital_comp]
 .model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 
 * controller outputs to the core
-adrive [digital_sample
+* Each dn bit is made from its dp bit by a kit inverter, as in the synthesised
+* controller, because the cosimulation shim reads at most 32 output bits.
+adrive [digital_sample digital_split
 + digital_dp9 digital_dp8 digital_dp7 digital_dp6 digital_dp5
-+ digital_dp4 digital_dp3 digital_dp2 digital_dp1 digital_dp0
-+ digital_dn9 digital_dn8 digital_dn7 digital_dn6 digital_dn5
-+ digital_dn4 digital_dn3 digital_dn2 digital_dn1 digital_dn0]
-+ [sample_drive
++ digital_dp4 digital_dp3 digital_dp2 digital_dp1 digital_dp0]
++ [sample_drive split_drive
 + dp9_drive dp8_drive dp7_drive dp6_drive dp5_drive
-+ dp4_drive dp3_drive dp2_drive dp1_drive dp0_drive
-+ dn9_drive dn8_drive dn7_drive dn6_drive dn5_drive
-+ dn4_drive dn3_drive dn2_drive dn1_drive dn0_drive] bridge_out
++ dp4_drive dp3_drive dp2_drive dp1_drive dp0_drive] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 xbuffer_sample sample_drive 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xinvert_sample sample_drive 0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_2
+xbuffer_split split_drive 0 0 vdd vdd split sky130_fd_sc_hd__buf_2
 xbuffer_dp9 dp9_drive 0 0 vdd vdd dp9 sky130_fd_sc_hd__buf_2
 xbuffer_dp8 dp8_drive 0 0 vdd vdd dp8 sky130_fd_sc_hd__buf_2
 xbuffer_dp7 dp7_drive 0 0 vdd vdd dp7 sky130_fd_sc_hd__buf_2
@@ -112,16 +109,16 @@ xbuffer_dp3 dp3_drive 0 0 vdd vdd dp3 sky130_fd_sc_hd__buf_2
 xbuffer_dp2 dp2_drive 0 0 vdd vdd dp2 sky130_fd_sc_hd__buf_2
 xbuffer_dp1 dp1_drive 0 0 vdd vdd dp1 sky130_fd_sc_hd__buf_2
 xbuffer_dp0 dp0_drive 0 0 vdd vdd dp0 sky130_fd_sc_hd__buf_2
-xbuffer_dn9 dn9_drive 0 0 vdd vdd dn9 sky130_fd_sc_hd__buf_2
-xbuffer_dn8 dn8_drive 0 0 vdd vdd dn8 sky130_fd_sc_hd__buf_2
-xbuffer_dn7 dn7_drive 0 0 vdd vdd dn7 sky130_fd_sc_hd__buf_2
-xbuffer_dn6 dn6_drive 0 0 vdd vdd dn6 sky130_fd_sc_hd__buf_2
-xbuffer_dn5 dn5_drive 0 0 vdd vdd dn5 sky130_fd_sc_hd__buf_2
-xbuffer_dn4 dn4_drive 0 0 vdd vdd dn4 sky130_fd_sc_hd__buf_2
-xbuffer_dn3 dn3_drive 0 0 vdd vdd dn3 sky130_fd_sc_hd__buf_2
-xbuffer_dn2 dn2_drive 0 0 vdd vdd dn2 sky130_fd_sc_hd__buf_2
-xbuffer_dn1 dn1_drive 0 0 vdd vdd dn1 sky130_fd_sc_hd__buf_2
-xbuffer_dn0 dn0_drive 0 0 vdd vdd dn0 sky130_fd_sc_hd__buf_2
+xinvert_dn9 dp9_drive 0 0 vdd vdd dn9 sky130_fd_sc_hd__inv_2
+xinvert_dn8 dp8_drive 0 0 vdd vdd dn8 sky130_fd_sc_hd__inv_2
+xinvert_dn7 dp7_drive 0 0 vdd vdd dn7 sky130_fd_sc_hd__inv_2
+xinvert_dn6 dp6_drive 0 0 vdd vdd dn6 sky130_fd_sc_hd__inv_2
+xinvert_dn5 dp5_drive 0 0 vdd vdd dn5 sky130_fd_sc_hd__inv_2
+xinvert_dn4 dp4_drive 0 0 vdd vdd dn4 sky130_fd_sc_hd__inv_2
+xinvert_dn3 dp3_drive 0 0 vdd vdd dn3 sky130_fd_sc_hd__inv_2
+xinvert_dn2 dp2_drive 0 0 vdd vdd dn2 sky130_fd_sc_hd__inv_2
+xinvert_dn1 dp1_drive 0 0 vdd vdd dn1 sky130_fd_sc_hd__inv_2
+xinvert_dn0 dp0_drive 0 0 vdd vdd dn0 sky130_fd_sc_hd__inv_2
 
 * code and strobe for measurement
 aread_code [digital_code9 digital_code8 digital_code7 digital_code6 digital_code5
@@ -131,6 +128,8 @@ aread_code [digital_code9 digital_code8 digital_code7 digital_code6 digital_code
 
 .control
 save done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ vdd split xcore.top_p xcore.top_n xcore.lsb_p xcore.lsb_n
++ xcore.xsplit.early xcore.xsplit.early_b xcore.xsplit.early_slow xcore.xsplit.join xcore.xsplit.join_b xcore.xsplit.join_stack xcore.xsplit.late xcore.xsplit.late_b xcore.xsplit.late_slow xcore.xsplit.short xcore.xsplit.short_b xcore.xsplit.short_stack
 tran 2n 23.4u
 
 * Take each code on the falling edge of done, a full cycle after it changed
@@ -150,6 +149,91 @@ meas tran code11 find code_value when v(done)=0.5 fall=11
 
 * Write the codes for the fit
 print code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 > codes.txt
+
+* worst terminal pair of the split switch
+* Take every pair of terminals of every device in the split switch, except vdd
+* against vss, over the eleven conversions and their tracking edges. The first
+* microsecond is left out, because the cosimulation sets the reset state of the
+* register only at the first clock edge, a DAC step that the core never sees.
+let running = time ge 1u
+let pair = vector(63)
+let pair[0] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.early_slow)) * running)
+let pair[1] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.join)) * running)
+let pair[2] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.join_stack)) * running)
+let pair[3] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.late_b)) * running)
+let pair[4] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.short_b)) * running)
+let pair[5] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.short_stack)) * running)
+let pair[6] = vecmax(abs(v(xcore.xsplit.early) - v(vdd)) * running)
+let pair[7] = vecmax(abs(v(xcore.xsplit.early)) * running)
+let pair[8] = vecmax(abs(v(xcore.xsplit.early_b) - v(xcore.xsplit.early_slow)) * running)
+let pair[9] = vecmax(abs(v(xcore.xsplit.early_b) - v(split)) * running)
+let pair[10] = vecmax(abs(v(xcore.xsplit.early_b) - v(vdd)) * running)
+let pair[11] = vecmax(abs(v(xcore.xsplit.early_b)) * running)
+let pair[12] = vecmax(abs(v(xcore.xsplit.early_slow) - v(vdd)) * running)
+let pair[13] = vecmax(abs(v(xcore.xsplit.early_slow)) * running)
+let pair[14] = vecmax(abs(v(xcore.xsplit.join) - v(xcore.xsplit.join_b)) * running)
+let pair[15] = vecmax(abs(v(xcore.xsplit.join) - v(xcore.xsplit.join_stack)) * running)
+let pair[16] = vecmax(abs(v(xcore.xsplit.join) - v(xcore.xsplit.late)) * running)
+let pair[17] = vecmax(abs(v(xcore.xsplit.join) - v(xcore.lsb_n)) * running)
+let pair[18] = vecmax(abs(v(xcore.xsplit.join) - v(xcore.lsb_p)) * running)
+let pair[19] = vecmax(abs(v(xcore.xsplit.join) - v(xcore.top_n)) * running)
+let pair[20] = vecmax(abs(v(xcore.xsplit.join) - v(xcore.top_p)) * running)
+let pair[21] = vecmax(abs(v(xcore.xsplit.join) - v(vdd)) * running)
+let pair[22] = vecmax(abs(v(xcore.xsplit.join)) * running)
+let pair[23] = vecmax(abs(v(xcore.xsplit.join_b) - v(xcore.lsb_n)) * running)
+let pair[24] = vecmax(abs(v(xcore.xsplit.join_b) - v(xcore.lsb_p)) * running)
+let pair[25] = vecmax(abs(v(xcore.xsplit.join_b) - v(xcore.top_n)) * running)
+let pair[26] = vecmax(abs(v(xcore.xsplit.join_b) - v(xcore.top_p)) * running)
+let pair[27] = vecmax(abs(v(xcore.xsplit.join_b) - v(vdd)) * running)
+let pair[28] = vecmax(abs(v(xcore.xsplit.join_b)) * running)
+let pair[29] = vecmax(abs(v(xcore.xsplit.join_stack) - v(xcore.xsplit.late)) * running)
+let pair[30] = vecmax(abs(v(xcore.xsplit.join_stack) - v(vdd)) * running)
+let pair[31] = vecmax(abs(v(xcore.xsplit.late) - v(xcore.xsplit.late_slow)) * running)
+let pair[32] = vecmax(abs(v(xcore.xsplit.late) - v(xcore.xsplit.short_b)) * running)
+let pair[33] = vecmax(abs(v(xcore.xsplit.late) - v(xcore.xsplit.short_stack)) * running)
+let pair[34] = vecmax(abs(v(xcore.xsplit.late) - v(vdd)) * running)
+let pair[35] = vecmax(abs(v(xcore.xsplit.late)) * running)
+let pair[36] = vecmax(abs(v(xcore.xsplit.late_b) - v(xcore.xsplit.late_slow)) * running)
+let pair[37] = vecmax(abs(v(xcore.xsplit.late_b) - v(vdd)) * running)
+let pair[38] = vecmax(abs(v(xcore.xsplit.late_b)) * running)
+let pair[39] = vecmax(abs(v(xcore.xsplit.late_slow) - v(vdd)) * running)
+let pair[40] = vecmax(abs(v(xcore.xsplit.late_slow)) * running)
+let pair[41] = vecmax(abs(v(xcore.lsb_n) - v(xcore.lsb_p)) * running)
+let pair[42] = vecmax(abs(v(xcore.lsb_n) - v(xcore.xsplit.short)) * running)
+let pair[43] = vecmax(abs(v(xcore.lsb_n) - v(xcore.top_n)) * running)
+let pair[44] = vecmax(abs(v(xcore.lsb_n) - v(vdd)) * running)
+let pair[45] = vecmax(abs(v(xcore.lsb_n)) * running)
+let pair[46] = vecmax(abs(v(xcore.lsb_p) - v(xcore.xsplit.short)) * running)
+let pair[47] = vecmax(abs(v(xcore.lsb_p) - v(xcore.top_p)) * running)
+let pair[48] = vecmax(abs(v(xcore.lsb_p) - v(vdd)) * running)
+let pair[49] = vecmax(abs(v(xcore.lsb_p)) * running)
+let pair[50] = vecmax(abs(v(xcore.xsplit.short) - v(xcore.xsplit.short_b)) * running)
+let pair[51] = vecmax(abs(v(xcore.xsplit.short) - v(vdd)) * running)
+let pair[52] = vecmax(abs(v(xcore.xsplit.short)) * running)
+let pair[53] = vecmax(abs(v(xcore.xsplit.short_b) - v(xcore.xsplit.short_stack)) * running)
+let pair[54] = vecmax(abs(v(xcore.xsplit.short_b) - v(vdd)) * running)
+let pair[55] = vecmax(abs(v(xcore.xsplit.short_b)) * running)
+let pair[56] = vecmax(abs(v(xcore.xsplit.short_stack)) * running)
+let pair[57] = vecmax(abs(v(split) - v(vdd)) * running)
+let pair[58] = vecmax(abs(v(split)) * running)
+let pair[59] = vecmax(abs(v(xcore.top_n) - v(vdd)) * running)
+let pair[60] = vecmax(abs(v(xcore.top_n)) * running)
+let pair[61] = vecmax(abs(v(xcore.top_p) - v(vdd)) * running)
+let pair[62] = vecmax(abs(v(xcore.top_p)) * running)
+let split_stress_v = vecmax(pair)
+let supply = v(vdd)
+let split_stress_ratio = split_stress_v / supply[0]
+
+* name the worst pair by its index above
+let split_stress_pair = 0
+let index = 1
+while index < length(pair)
+  if pair[index] > pair[split_stress_pair]
+    let split_stress_pair = index
+  end
+  let index = index + 1
+end
+print split_stress_v split_stress_ratio split_stress_pair
 .endc
 
 .end

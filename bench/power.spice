@@ -32,14 +32,14 @@ xlatch_clock clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 xinvert_sample sample 0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_2
 
 * converter
-xcore inp inn vref ibias sample sample_b clk_b
+xcore inp inn vref ibias sample sample_b split clk_b
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + decp decn vdd 0 sar_core
 xload_decn decn 0 0 vdd_bench vdd_bench decn_load sky130_fd_sc_hd__buf_2
 
 * controller as kit cells
-xcontrol clk rst_n decp sample
+xcontrol clk rst_n decp sample split
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

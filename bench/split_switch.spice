@@ -11,25 +11,30 @@ vinn inn_source 0 0.1
 rinp inp_source inp 2k
 rinn inn_source inn 2k
 
-* sample through kit cells, hold edges at 400 ns and 1200 ns
+* sample and split through kit cells, hold edges at 400 ns and 1200 ns
+* Split rises half a clock period ahead of the tracking edge at 800 ns, as the
+* controller raises it once bit 0 is held.
 vcontrol control 0 pwl(0 0 20n 0 21n {vdd} 400n {vdd} 401n 0
 + 800n 0 801n {vdd} 1200n {vdd} 1201n 0)
+vsplit_control split_control 0 pwl(0 0 20n 0 21n {vdd} 400n {vdd} 401n 0
++ 716.7n 0 717.7n {vdd} 1200n {vdd} 1201n 0)
 xsample_buffer control 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xsample_inverter control 0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_2
+xsplit_buffer split_control 0 0 vdd vdd split sky130_fd_sc_hd__buf_2
 
 * sar core front end at mid-code
 xsample_p inp top_p sample sample_b vdd 0 sampler
 xsample_n inn top_n sample sample_b vdd 0 sampler
 xdac_p top_p lsb_p vdd 0 0 0 0 0 0 0 0 0 vref vdd 0 cdac
 xdac_n top_n lsb_n 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vref vdd 0 cdac
-xsplit top_p top_n lsb_p lsb_n sample vdd 0 split_switch
+xsplit top_p top_n lsb_p lsb_n split vdd 0 split_switch
 cw_top_p top_p 0 128f $ comparator input and the sar_core route
 cw_top_n top_n 0 128f $ comparator input and the sar_core route
 cw_lsb_p lsb_p 0 3f $ LSB strap and 30 um of met3 to the split switch
 cw_lsb_n lsb_n 0 3f $ LSB strap and 30 um of met3 to the split switch
 
 .control
-save sample top_p top_n lsb_p lsb_n xsample_p.gate xsplit.join xsplit.join_b xsplit.short
+save sample split top_p top_n lsb_p lsb_n xsample_p.gate xsplit.join xsplit.join_b xsplit.short
 tran 0.05n 1300n
 
 * thresholds of this corner
@@ -55,15 +60,18 @@ let hold_short_gap_ns = 1e9 * (short_off - sampler_open)
 let hold_join_gap_ns = 1e9 * (join_on - short_off)
 print sampler_open_ns short_off_ns join_on_ns join_full_ns hold_short_gap_ns hold_join_gap_ns
 
-* tracking edge
+* split edge ahead of tracking
+meas tran split_edge when v(split)=$&half rise=2
 meas tran track_edge when v(sample)=$&half rise=2
 meas tran join_n_off when v(xsplit.join)=$&low fall=2
 meas tran join_p_off when v(xsplit.join_b)=$&high rise=2
 meas tran short_on when v(xsplit.short)=$&low rise=2
+meas tran short_full when v(xsplit.short)=$&high rise=2
 let join_off = max(join_n_off, join_p_off)
-let track_join_off_ns = 1e9 * (join_off - track_edge)
+let split_join_off_ns = 1e9 * (join_off - split_edge)
 let track_gap_ns = 1e9 * (short_on - join_off)
-print track_join_off_ns track_gap_ns
+let track_lead_ns = 1e9 * (track_edge - short_full)
+print split_join_off_ns track_gap_ns track_lead_ns
 
 * differential charge kept by the join
 let difference = v(top_p) - v(top_n)

@@ -1,28 +1,33 @@
 * split switch
-.subckt split_switch top_p top_n lsb_p lsb_n sample vdd vss
+.subckt split_switch top_p top_n lsb_p lsb_n split vdd vss
 
 * delay chain
-* Long channels make each stage slow enough that the sampler has opened before the
-* short lets go of the LSB plates, and that the short is off before the join closes.
-xearly_b_p early_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
-xearly_b_n early_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
-xearly_p early early_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
-xearly_n early early_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
-xlate_b_p late_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the non-overlap time
-xlate_b_n late_b early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the non-overlap time
-xlate_p late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the non-overlap time
-xlate_n late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the non-overlap time
+* Each delay is a poly resistor into a MIM capacitor, read by a short-channel
+* inverter. Long-channel inverters drove nodes that held little more than their
+* own channel charge, and each edge pushed those nodes 0.5 V past the rails.
+xearly_b_p early_b split vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, drives only the resistor
+xearly_b_n early_b split vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, drives only the resistor
+xearly_delay early_b early_slow vss sky130_fd_pr__res_xhigh_po_0p35 l=18 $ about 130 kOhm into 76 fF, so the sampler has opened before the short lets go
+xearly_hold early_slow vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 76 fF, far above the inverter gate it feeds
+xearly_p early early_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives five gates
+xearly_n early early_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
+xlate_b_p late_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, drives only the resistor
+xlate_b_n late_b early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, drives only the resistor
+xlate_delay late_b late_slow vss sky130_fd_pr__res_xhigh_po_0p35 l=18 $ about 130 kOhm into 76 fF, the non-overlap time of short and join
+xlate_hold late_slow vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 76 fF, far above the inverter gate it feeds
+xlate_p late late_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four gates
+xlate_n late late_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
 
-* join phase, high while holding once late has fallen
+* join phase, high once split and late have fallen
 xjoin_upper_p join_stack early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum for the series pair
 xjoin_lower_p join late join_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum for the series pair
-xjoin_early_n join early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, opens the join at once on the tracking edge
+xjoin_early_n join early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, opens the join at once when split rises
 xjoin_late_n join late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
 xjoin_b_p join_b join vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two small gates in well under a nanosecond
 xjoin_b_n join_b join vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
 
-* short phase, high while tracking once late has risen
-xshort_b_early_p short_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, releases the short at once on the hold edge
+* short phase, high once split and late have risen
+xshort_b_early_p short_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, releases the short at once when split falls
 xshort_b_late_p short_b late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
 xshort_b_upper_n short_b early short_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum for the series pair
 xshort_b_lower_n short_stack late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum for the series pair
@@ -46,8 +51,10 @@ xshort lsb_p short lsb_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218
 
 * wire estimates
 cw_early_b early_b vss 0.4f $ 5 um of met1
+cw_early_slow early_slow vss 0.2f $ 2 um of met1
 cw_early early vss 0.8f $ 10 um of met1 to the next stage and both gates
 cw_late_b late_b vss 0.4f $ 5 um of met1
+cw_late_slow late_slow vss 0.2f $ 2 um of met1
 cw_late late vss 0.8f $ 10 um of met1 to both gates
 cw_join join vss 1.6f $ 20 um of met1 to the NMOS of both join switches
 cw_join_b join_b vss 1.6f $ 20 um of met1 to the PMOS of both join switches
