@@ -27,13 +27,13 @@ def bench_pairs():
     """The pairs that the sampler bench checks, in its order."""
     text = (ROOT / "bench/sampler.spice").read_text()
     pairs = []
-    for expression in re.findall(r"^let pair\[\d+\] = vecmax\(abs\((.*)\)\)$", text, re.MULTILINE):
+    for expression in re.findall(r"^\s*let pair\[\d+\] = vecmax\(abs\((.*)\) \* mask\)$", text, re.MULTILINE):
         nodes = re.findall(r"v\([\w.]+\)", expression)
         names = {PORTS.get(node, node[len("v(xdut."):-1]) for node in nodes}
         if len(nodes) == 1:
             names.add("vss")
         pairs.append(frozenset(names))
-    boosted = int(re.search(r"^let boost_pair = pair\[0,(\d+)\]$", text, re.MULTILINE)[1]) + 1
+    boosted = int(re.search(r"^\s*let boost_pair = pair\[0,(\d+)\]$", text, re.MULTILINE)[1]) + 1
     return pairs, boosted
 
 
@@ -45,3 +45,12 @@ def test_bench_checks_every_device_pair():
     assert len(pairs) == len(set(pairs))
     print(f"boosted devices give {len(boosted)} pairs, the bench takes the first {count}")
     assert set(pairs[:count]) == boosted
+
+
+def test_bench_checks_each_span_of_the_input():
+    text = (ROOT / "bench/sampler.spice").read_text()
+    spans = re.search(r"^foreach span (.*)$", text, re.MULTILINE)[1].split()
+    print(f"sampler bench takes the pairs over the spans {spans}")
+    assert spans == ["in_range", "high", "low"]
+    for span in spans:
+        assert re.search(rf"^let span_{span} = ", text, re.MULTILINE)
