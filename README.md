@@ -22,7 +22,7 @@ through structures and stage subblocks to the stage.
          2k                  │                        │                  │               │
  inn ──/\/\──[ TG + boost ]──┴── top_n ───────────────┴──────────────────┘               │
                                                                                           │
- clk, rst_n ──► sar_ctrl ──► sample, dp[9:0], dn[9:0], code[9:0], done ◄──── comp ◄───────┘
+ clk, rst_n ──► sar_ctrl ──► sample, split, dp, dn, code[9:0], done ◄──── comp ◄──────────┘
 ```
 
 ## Using the converter
@@ -34,7 +34,7 @@ the next ten decide bits 9 to 0. The code is offset binary, so code 512 is near
 
 | Pin | Direction | Use |
 |---|---|---|
-| inp, inn | input | differential input, +-1.2 V full scale at 0.6 V common mode, driven through up to 2 kOhm |
+| inp, inn | input | differential input, +-1.2 V full scale at 0.6 V common mode, driven through up to 2 kOhm; each pin must stay at or above 0 V |
 | vref | input | 1.2 V reference; it supplies only the DAC's bottom-plate drivers |
 | ibias | input | 1 uA into the pin |
 | clk | input | 6 MHz clock; outputs change on its rising edge and the latch decides on its falling edge |
@@ -42,6 +42,11 @@ the next ten decide bits 9 to 0. The code is offset binary, so code 512 is near
 | code[9:0] | output | last conversion result |
 | done | output | high for one cycle after each update of code |
 | vdd, vss | supply | 1.5 to 1.9 V |
+
+Keep each input pin at or above 0 V, even when the differential input goes past
+full scale. Below 0 V the bootstrap's bottom plate follows the pin while the
+devices fed from its rail stay near VDD, so at 1.5 V those devices see more than
+VDD (1.05 of VDD at -0.1 V, slow, 0 C). Up to 1.3 V on a pin is safe.
 
 While `rst_n` is low the sampler is held open, so that its bootstrap capacitor
 charges. After release the controller waits four cycles before its first track
@@ -98,13 +103,14 @@ and as kit cells first.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| conversion | sar_core with the controller in d_cosim, eight DC inputs at (2i-9)/8 of full scale, then +0.3 V and +-1.19 V, about 100 s for four corners | dc_codes_tt, dc_codes, dc_sign_case, full_scale_codes |
+| conversion | sar_core with the controller in d_cosim, eight DC inputs at (2i-9)/8 of full scale, then +0.3 V and +-1.19 V, and the terminal voltages of every split switch device, about 150 s a corner | dc_codes_tt, dc_codes, dc_sign_case, full_scale_codes, split_stress, dc_codes_mismatch (five mismatch samples at typical) |
 | power | sar_core with the synthesised controller as kit cells, two conversions of +0.3 V, VREF power apart, about 5 minutes | power, power_code |
-| sampler | one sampler on one cdac: Ron from 0 to 1.2 V, pedestal, MSB settling, top-plate parasitic, terminal voltages of every device | sampler_conduction, sampler_flatness, sampler_pedestal_gain, sampler_stress, bootstrap_stress, top_plate_parasitic, dac_msb_settling |
+| sampler | one sampler on one cdac: Ron from 0 to 1.2 V, pedestal, MSB settling, top-plate parasitic, terminal voltages of every device from 0 to 1.2 V and at +1.3 V and -0.1 V | sampler_conduction, sampler_flatness, sampler_pedestal_gain, sampler_stress, bootstrap_stress, bootstrap_stress_high_input, top_plate_parasitic, dac_msb_settling |
 | sampler_start | one sampler from an empty bootstrap capacitor, four hold cycles, then its first track phase at 0.9 V | sampler_start_charge, sampler_first_track |
-| split_switch | the front end across two hold edges: phase order of the split switch and the charge it keeps | split_hold_order, split_join_order, split_track_order, split_join_time |
+| split_switch | the front end across two hold edges: phase order of the split switch and the charge it keeps | split_hold_order, split_join_order, split_track_order, split_track_lead, split_join_time |
 | comparator | 1.2 mV at 0.6 V common mode after a 100 mV opposite decision | comparator_delay, comparator_decision |
 | noise | .noise of the preamplifier loaded by the latch, and of the latch at its trip point | comparator_noise, latch_noise |
+| offset | the comparator with one mismatch sample, its untrimmed offset at the top plates by a 14-step bisection of single decisions, about 10 s a sample | comparator_offset (30 samples at typical) |
 
 `python3 -m sizing` runs the error budget and the sizing program, and prints the
 predicted gain, bandwidth and headroom at 1.5 V, slow, 0 C and at typical.
