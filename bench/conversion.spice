@@ -152,10 +152,11 @@ print code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 > code
 
 * worst terminal pair of the split switch
 * Take every pair of terminals of every device in the split switch, except vdd
-* against vss, over the eleven conversions and their tracking edges. The first
-* microsecond is left out, because the cosimulation sets the reset state of the
-* register only at the first clock edge, a DAC step that the core never sees.
-let running = time ge 1u
+* against vss, over the eleven conversions and their tracking edges. The run up
+* to 1.2 us is left out, because the cosimulation sets the reset state of the
+* register only at the first clock edge (84 ns), a DAC step that the core never
+* sees, and the top plates float from it until the first tracking phase (1083 ns).
+let running = time ge 1.2u
 let pair = vector(63)
 let pair[0] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.early_slow)) * running)
 let pair[1] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.join)) * running)
