@@ -123,10 +123,10 @@ sign-off run, and needs matplotlib.
 |---|---|
 | circuit/ | one subcircuit a file, and make_cdac.py, which writes cdac.spice |
 | rtl/ | sar_ctrl.sv and its d_cosim wrapper |
-| bench/ | ngspice decks, and the kit characterisation deck of the sizing program |
+| bench/ | ngspice decks, the kit characterisation deck of the sizing program, and crossings/crossings.toml for the passive corner crossings |
 | sizing/ | error budget, equations, kit characterisation, preamplifier sizing |
 | measure/ | measurements run after ngspice: the DC fit and the conversion's code error |
 | flow/ | synthesis of the controller to kit cells and its SPICE netlist writer |
 | signoff/ | the configuration, the copied limits file and the pending list |
 | tests/ | pytest, with cases/ |
-| doc/ | datasheet, design review, design failure notes, results and plots |
+| doc/ | datasheet, design review, design failure notes, results and plots, the mismatch runs (mismatch.md) and the corner crossings (crossings.md) |

@@ -75,7 +75,7 @@ Run: conversion bench, tt, 5 samples, `signoff sim signoff/backstay_sar.toml con
 | 4 | 514.00 | 400.95 | 1.571 | 1.714 | 0.133 | 1.143 |
 | 5 | 511.00 | 400.95 | 1.571 | 0.714 | 0.133 | 1.140 |
 
-Every sample meets the 3 LSB limit, with a worst code error of 1.571 LSB. The samples shift the transfer by -2.5 to +2.5 codes, consistent with the comparator offset sigma of 5.2 mV at the top plates (2.3 codes at the input). The split switch stress ranges from 1.138 to 1.143 over the five samples, so mismatch barely moves it (the row split_stress is not met, see signoff/pending).
+Every sample meets the 3 LSB limit, with a worst code error of 1.571 LSB. The samples shift the transfer by -2.5 to +2.5 codes, consistent with the comparator offset sigma of 5.2 mV at the top plates (2.3 codes at the input). The split switch stress ranges from 1.138 to 1.143 over the five samples (taken from 1 us on; the later start of commit 46d2fee leaves the figure at tt unchanged), so mismatch barely moves it (the row split_stress is not met, see signoff/pending).
 
 The codes of each sample, in the bench's order (-1.05, -0.75, -0.45, -0.15, +0.15, +0.45, +0.75, +1.05, +0.3, +1.19, -1.19 V):
 
