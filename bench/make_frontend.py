@@ -130,6 +130,8 @@ def deck():
     lines += [
         "xbuffer_sample sample_source 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2",
         "xinvert_sample sample_source 0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_2",
+        "* The split phase follows sample here, because no register returns to mid-code.",
+        "xbuffer_split sample_source 0 0 vdd vdd split sky130_fd_sc_hd__buf_2",
         "",
         "* latch clock held low, so the latch stays in reset and loads the preamplifier",
         "vclock clock_source 0 0",
@@ -146,7 +148,7 @@ def deck():
     lines += [
         "",
         "* front end",
-        "xcore inp inn vref ibias sample sample_b clk_b",
+        "xcore inp inn vref ibias sample sample_b split clk_b",
         "+ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0",
         "+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0",
         "+ decp decn vdd 0 sar_core",
