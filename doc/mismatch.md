@@ -12,53 +12,56 @@ The offset must not push either end of the +-1.2 V full scale out of the codes a
 
     L = k x (min(1022.5 - c0, c0 - 0.5) / G - 1.2 V)
 
-The figures used come from commit 9d1674e on the current arrays (1 x 1 um units, 128 units in the split group). The conversion bench at ff_hot gives G = 410.95 codes/V and c0 = 511.50, and the split switch bench at ff_hot gives k = 0.88374. The margin at the input is 1.2435 - 1.2 = 43.5 mV, and L = 38.4 mV, so the row comparator_offset holds mean plus and minus three sigma within +-38 mV. Any change of the unit or the split group changes G and k, and the limit must then be worked out again from the same formula.
+The figures used come from the schematic runs of commit b6abe84, on the re-sized arrays (2 x 2 um units, 32 units in the split group). The conversion bench at ff_hot gives G = 420.00 codes/V and c0 = 513.00, and the split switch bench at ff_hot gives k = 0.96863. The margin at the input is 509.5 / 420.00 - 1.2 = 13.1 mV, and L = 12.7 mV, so the row comparator_offset holds mean plus and minus three sigma within +-12.6 mV. Any change of the unit or the split group changes G and k, and the limit must then be worked out again from the same formula. On the first-landing arrays (1 x 1 um units, 128 units in the split group) the same formula gave 38.4 mV.
 
 ### Results
 
-Run: offset bench, tt, 30 samples, `signoff sim signoff/backstay_sar.toml offset --corner tt --samples 30`, commit f3c3899.
+Run: offset bench, tt, 30 samples, `signoff sim signoff/backstay_sar.toml offset --corner tt --samples 30`, commit b6abe84, with the drawn comparator core as extracted by Magic.
 
 | Figure | Value |
 |---|---|
-| mean | -0.44 mV |
-| sigma (sample) | 5.22 mV |
-| mean - 3 sigma | -16.11 mV |
-| mean + 3 sigma | 15.23 mV |
-| smallest, largest | -11.25 mV, 8.73 mV |
-| row comparator_offset (+-38 mV) | met |
+| mean | -3.06 mV |
+| sigma (sample) | 5.33 mV |
+| mean - 3 sigma | -19.06 mV |
+| mean + 3 sigma | 12.94 mV |
+| smallest, largest | -15.11 mV, 6.15 mV |
+| samples beyond +-12.6 mV | 1 of 30 |
+| row comparator_offset (+-12.6 mV) | not met |
+
+The row is not met. The re-sized arrays leave only 13.1 mV of DAC range beyond +-1.2 V at ff_hot, while the comparator's offset spreads with a sigma of 5.3 mV, so about one converter in thirty would clip at one end of full scale at cap low (3.7% for a normal spread with this mean and sigma). Either a larger split group (each unit added to it widens the range by about 1.2 mV at the input at ff_hot) or a comparator with less offset closes it. The same bench on the first-landing schematic comparator, commit f3c3899, gave a mean of -0.44 mV and a sigma of 5.22 mV, which met the 38.4 mV of the first-landing arrays.
 
 | Sample | offset_mv |
 |---|---|
-| 1 | 1.69 |
-| 2 | 3.56 |
-| 3 | 8.73 |
-| 4 | 0.10 |
-| 5 | 3.70 |
-| 6 | 2.60 |
-| 7 | 4.52 |
-| 8 | -10.51 |
-| 9 | -1.61 |
-| 10 | -7.19 |
-| 11 | -1.71 |
-| 12 | -1.12 |
-| 13 | 6.95 |
-| 14 | -3.72 |
-| 15 | -0.01 |
-| 16 | 8.25 |
-| 17 | -2.31 |
-| 18 | 3.25 |
-| 19 | -1.80 |
-| 20 | -2.46 |
-| 21 | 2.73 |
-| 22 | -11.25 |
-| 23 | -2.71 |
-| 24 | -2.35 |
-| 25 | -1.75 |
-| 26 | -9.32 |
-| 27 | -0.71 |
-| 28 | -5.00 |
-| 29 | 8.56 |
-| 30 | -2.19 |
+| 1 | 0.06 |
+| 2 | 6.05 |
+| 3 | -6.85 |
+| 4 | -9.01 |
+| 5 | -7.59 |
+| 6 | -4.29 |
+| 7 | 6.15 |
+| 8 | -8.29 |
+| 9 | -0.87 |
+| 10 | 4.62 |
+| 11 | -7.52 |
+| 12 | -9.14 |
+| 13 | -2.58 |
+| 14 | -8.91 |
+| 15 | -0.38 |
+| 16 | -1.40 |
+| 17 | 2.11 |
+| 18 | -8.08 |
+| 19 | 3.99 |
+| 20 | -1.07 |
+| 21 | -15.11 |
+| 22 | -5.12 |
+| 23 | -7.90 |
+| 24 | -5.58 |
+| 25 | 1.06 |
+| 26 | -4.75 |
+| 27 | 2.31 |
+| 28 | -3.57 |
+| 29 | -4.16 |
+| 30 | 3.88 |
 
 ## Whole conversion
 

@@ -2,6 +2,8 @@
 
 With the split phase and the RC delay chain in place, the largest pair of the split switch is a join gate against a top plate. The conversion bench gives split_stress_ratio = 1.139 at tt (2.05 V from join_b, at vdd, to top_p), 1.202 at ss_cold, 1.164 at ss_hot and 1.095 at ff_hot, every one from join_b against top_p (schematic, commit 46d2fee). The top plates fall to about -0.25 V for about a nanosecond each time a large group of bottom plates falls, both at the return to mid-code and at the early bit trials.
 
+On the re-sized arrays (2 x 2 um units, 32 units in the split group, commit b6abe84) the dip is deeper: 1.219 at tt, 1.269 at ss_cold, 1.212 at ss_hot and 1.146 at ff_hot, each from top_p against vdd or against join_b.
+
 The dip comes from the array. A run of the P cdac alone, with 178 fF on its top plate and bit 9 stepped through a kit buffer at tt, took the top plate to -0.211 V before it settled at -0.022 V, so 0.19 V of the dip is the transient of the bottom-plate drivers. The falling edges through the NMOS drivers are faster than the rising edges through the PMOS drivers on VREF, and the drivers that hold the other bits at VREF give way while the top plate falls. With the LSB group split off, the settled value is also 20 to 40 mV below vss, because the DAC spans more than +-1.2 V.
 
 Attempts:
