@@ -67,26 +67,35 @@ The row is not met. The re-sized arrays leave only 13.1 mV of DAC range beyond +
 
 The conversion bench runs the whole converter (both samplers, both arrays, the split switch, the comparator and the controller in d_cosim) with one mismatch sample a run, and converts the eight DC inputs at (2i-9)/8 of full scale, the +0.3 V sign case and +-1.19 V. Each sample is held to the dc_codes limit of 3 LSB by the row dc_codes_mismatch. Because the cdac types out every unit as its own instance, each unit capacitor takes its own mismatch draw.
 
-Run: conversion bench, tt, 5 samples, `signoff sim signoff/backstay_sar.toml conversion --corner tt --samples 5`, on the netlists and benches of commit 72a8ccd. The first line is the same bench without mismatch.
+Run: conversion bench, tt, 5 samples, `signoff sim signoff/backstay_sar.toml conversion --corner tt --samples 5`, commit 5b1c458, on the re-sized arrays with the drawn comparator core as extracted by Magic. The first line is the same bench without mismatch.
 
 | Sample | Fitted code at 0 V | Gain (codes/V) | code_error_lsb | sign_error_lsb | full_scale_error_lsb | split_stress_ratio |
 |---|---|---|---|---|---|---|
-| none | 511.50 | 401.43 | 1.286 | 1.071 | 0.200 | 1.139 |
-| 1 | 509.00 | 400.95 | 1.571 | 1.714 | 0.133 | 1.139 |
-| 2 | 511.00 | 400.95 | 1.571 | 1.714 | 0.133 | 1.138 |
-| 3 | 514.00 | 400.95 | 1.571 | 0.714 | 0.133 | 1.141 |
-| 4 | 514.00 | 400.95 | 1.571 | 1.714 | 0.133 | 1.143 |
-| 5 | 511.00 | 400.95 | 1.571 | 0.714 | 0.133 | 1.140 |
-
-Every sample meets the 3 LSB limit, with a worst code error of 1.571 LSB. The samples shift the transfer by -2.5 to +2.5 codes, consistent with the comparator offset sigma of 5.2 mV at the top plates (2.3 codes at the input). The split switch stress ranges from 1.138 to 1.143 over the five samples (taken from 1 us on; the later start of commit 46d2fee leaves the figure at tt unchanged), so mismatch barely moves it (the row split_stress is not met, see signoff/pending).
+| none | 512.50 | 418.57 | 0.571 | 0.071 | 0.600 | 1.219 |
+| 1 | 508.50 | 418.57 | 1.143 | 0.071 | 0.400 | 1.210 |
+| 2 | 368.50 | 281.43 | 55.143 | 49.071 | 17.600 | 1.212 |
+| 3 | 510.50 | 418.57 | 0.571 | 0.071 | 0.600 | 1.222 |
+| 4 | 512.00 | 419.05 | 0.571 | 0.286 | 0.667 | 1.224 |
+| 5 | 511.50 | 418.57 | 0.714 | 0.071 | 0.600 | 1.222 |
 
 The codes of each sample, in the bench's order (-1.05, -0.75, -0.45, -0.15, +0.15, +0.45, +0.75, +1.05, +0.3, +1.19, -1.19 V):
 
 | Sample | Codes |
 |---|---|
-| none | 90 210 330 450 573 693 813 933 633 989 34 |
-| 1 | 88 208 328 448 570 691 811 930 631 986 32 |
-| 2 | 90 210 329 450 572 693 813 932 633 988 34 |
-| 3 | 93 212 332 453 575 696 815 935 635 991 37 |
-| 4 | 93 213 332 453 575 696 815 935 636 991 37 |
-| 5 | 90 209 329 450 572 692 812 932 632 988 34 |
+| none | 73 198 324 450 575 701 826 952 638 1010 14 |
+| 1 | 69 194 319 446 571 697 822 948 634 1007 10 |
+| 2 | 73 194 297 378 448 525 595 664 502 692 16 |
+| 3 | 71 196 322 448 573 699 824 950 636 1008 12 |
+| 4 | 72 198 323 449 575 700 826 952 638 1010 14 |
+| 5 | 72 197 323 448 574 700 825 951 637 1009 13 |
+
+Four samples meet the 3 LSB limit (worst 1.143 LSB), and sample 2 does not: from -0.45 V upwards its codes fall short by 27 to 318 codes, so the row dc_codes_mismatch is missed with 55.1 LSB. The cause has not been found. The same five seeds on the first-landing arrays and schematic comparator (commit 72a8ccd) all met the limit, with a worst code error of 1.571 LSB:
+
+| Sample | Fitted code at 0 V | Gain (codes/V) | code_error_lsb | split_stress_ratio |
+|---|---|---|---|---|
+| none | 511.50 | 401.43 | 1.286 | 1.139 |
+| 1 | 509.00 | 400.95 | 1.571 | 1.139 |
+| 2 | 511.00 | 400.95 | 1.571 | 1.138 |
+| 3 | 514.00 | 400.95 | 1.571 | 1.141 |
+| 4 | 514.00 | 400.95 | 1.571 | 1.143 |
+| 5 | 511.00 | 400.95 | 1.571 | 1.140 |
