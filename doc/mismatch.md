@@ -89,7 +89,7 @@ The codes of each sample, in the bench's order (-1.05, -0.75, -0.45, -0.15, +0.1
 | 4 | 72 198 323 449 575 700 826 952 638 1010 14 |
 | 5 | 72 197 323 448 574 700 825 951 637 1009 13 |
 
-Four samples meet the 3 LSB limit (worst 1.143 LSB), and sample 2 does not: from -0.45 V upwards its codes fall short by 27 to 318 codes, so the row dc_codes_mismatch is missed with 55.1 LSB. The cause has not been found. The same five seeds on the first-landing arrays and schematic comparator (commit 72a8ccd) all met the limit, with a worst code error of 1.571 LSB:
+Four samples meet the 3 LSB limit (worst 1.143 LSB), and sample 2 does not: from -0.45 V upwards its codes fall short by 27 to 318 codes, so the row dc_codes_mismatch is missed with 55.1 LSB. The cause has not been found. With the schematic of the re-sized comparator in place of its extraction (`--schematic`, same commit) the five samples stay within 0.714 LSB, though that netlist draws over other devices, so its samples are not the same draws. The same five seeds on the first-landing arrays and schematic comparator (commit 72a8ccd) all met the limit, with a worst code error of 1.571 LSB:
 
 | Sample | Fitted code at 0 V | Gain (codes/V) | code_error_lsb | split_stress_ratio |
 |---|---|---|---|---|
