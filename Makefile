@@ -5,8 +5,10 @@ COSIM_SOURCES := rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/backstay_sar.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all build cosim netlist layout layout-plot deps convert pytest signoff test sizing results clean
+.PHONY: all build cosim netlist layout layout-plot deps convert sine pytest signoff test sizing results clean
 
 all: build
 
@@ -53,14 +55,28 @@ $(BUILD)/sar_ctrl_cells.spice: $(BUILD)/sar_ctrl_cells.v flow/cells_to_spice.py
 convert: deps build
 	signoff sim $(CONFIG) conversion --corner tt
 
+# transistor-level coherent sine at every corner, about 15 minutes on four cores
+sine: deps build
+	mkdir -p $(BUILD)
+	for corner in $(CORNERS); do \
+	  (signoff sim bench/records.toml sine --corner $$corner --out $(BUILD)/signoff/sine_$$corner \
+	    > $(BUILD)/sine_$$corner.log 2>&1; echo "sine: $$corner done") & \
+	done; wait
+	for corner in $(CORNERS); do \
+	  post=$(BUILD)/signoff/sine_$$corner/spec/sine/$$corner/post.log; \
+	  grep -q "^sndr_db" $$post || { echo "sine: no SNDR at $$corner"; cat $(BUILD)/sine_$$corner.log; exit 1; }; \
+	  echo "$$corner: $$(grep -E '^(sndr_db|sfdr_db|hd3_dbc|enob) ' $$post | tr '\n' ' ')"; \
+	done
+
 sizing:
 	python3 -m sizing
 
 pytest: build
 	python3 -m pytest -v tests
 
+# every configuration, each run whole even when an earlier one fails
 signoff: build
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config || status=1; done; exit $$status
 
 # the test command: unit tests, then the whole sign-off
 test: deps

@@ -142,6 +142,89 @@ Second round
        eight fitted inputs. A long reset keeps the sampler in the same charging
        state, so it was not simulated apart.
 
+Review of the first landing
+--------------------------
+
+The landed first cut was read as a designer reads it (netlists, benches and
+waveforms), and extra transistor-level runs were made outside CI: a coherent
+sine, a quasi-static sine, the comparator's input charge against differential
+input, and a sampler hold-leakage sweep. The fixes below were then made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - Every corner, -1 dBFS at 242 kHz on transistors: SNDR of 51.0 to 55.1 dB
+       against 56 dB. The static transfer had an S-shaped INL of about
+       +-1.2 LSB, because the preamplifier pair's gate charge (137 fF a side
+       balanced, 74 fF steered) was 3.2% of the sampled capacitance at cap low.
+     - serious
+     - Fixed. The unit capacitor is 2 x 2 um (7.5 fF at cap low), and the pair
+       is 4 x 4.0/0.5 um a side at three tail units. The sizing program
+       predicts the nonlinear charge from its device equations and holds it to
+       a quarter of the first cut's at cap low (0.081 of it now). The output
+       equaliser in the latch came with the re-size, see R3-0.
+     - row frontend_sndr at every corner (front-end static transfer, 41
+       levels), `make sine` at every corner (doc/sine.md)
+   * - L-2
+     - tt, previous code near 1023: the register returned to mid-code while
+       the join was closed, so the top plates dipped to -0.19 V and
+       xjoin_n_n saw 1.19 of VDD (1.321 with every terminal pair checked).
+     - minor
+     - The controller's new output split opens the join and closes the LSB
+       short on the falling edge of cycle 11, half a cycle before the register
+       returns to mid-code. The split switch's delays are RC stages. A dip of
+       the top plates on fast falling DAC edges remains.
+     - rows split_stress and split_track_lead (conversion and split_switch
+       benches, every corner)
+   * - L-3
+     - ss_cold: +-1.2 V spanned about 947 codes, so quantisation referred to
+       the input was 0.73 mV rms, not 0.677, and the budget still counted
+       1024 codes.
+     - minor
+     - The budget takes each corner's code span and refers every top-plate
+       line to the input. The split group is sized to the top-plate parasitic
+       and the comparator offset at cap low, and the sizing program fails if
+       the netlist's group differs. model_dnl is to ramp past the corner's full
+       scale when the model is built.
+     - the sizing program's budget print, row full_scale_codes, dnl_yield once
+       the model is built
+   * - L-4
+     - 1.5 V, input -1.3 V (inn at -0.05 V): 1.003 of VDD across four
+       rail-fed sampler devices.
+     - minor
+     - The sampler bench now tracks and holds +1.3 V and -0.1 V. The rail
+       can't be lowered to 0.92 of VDD and keep the bootstrap charge row, so
+       each input pin must stay at or above 0 V, stated in the pin table.
+     - row bootstrap_stress_high_input, the sampler bench's -0.1 V figures
+   * - L-5
+     - The tail node sat at 2.5 times the dominant pole and the bias gate node
+       at 0.8 times, held to no ratio.
+     - minor
+     - The tail node is held to ten times the dominant pole on its device
+       estimate, and the bias line carries a 28 x 28 um MIM, printed as a
+       filter with its corner below a tenth of the dominant pole. With the
+       drawn tail wiring the tail node is at about 8.5 times, still open.
+     - the sizing program's pole print and its tests, signoff/pending
+   * - L-6
+     - The DC fit and the conversion post-processing sat in the sizing
+       package.
+     - minor
+     - Fixed. Measurements are in measure/ (fit, code error, front-end
+       transfer, spectrum).
+     - reading
+   * - L-7
+     - `make results` needed matplotlib, which requirements.txt did not list.
+     - minor
+     - Fixed. requirements.txt lists it.
+     - `make results` on a clean clone
+
 Checked and found sound
 -----------------------
 
