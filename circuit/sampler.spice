@@ -11,9 +11,11 @@ xmain_p in sample_b out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * boost rail
 * The charge device, the start NOR and the guard NAND draw from a rail about 3% below
 * VDD. The pairs that sit at the full swing then have room for the few tens of
-* millivolts that the hold edges couple onto them.
-xrail_drop vdd rail vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ about 22 kOhm, 2.9% of the divider, and recharges the boost capacitor in about 75 ns
-xrail_bleed rail vss vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ about 740 kOhm, so the divider draws about 2 uA
+* millivolts that the hold edges couple onto them. The divider is res_high_po, because
+* the voltage-dependent body of res_xhigh_po let ngspice settle on a false operating
+* point with the rail near -139 V, which the transient never left.
+xrail_drop vdd rail vss sky130_fd_pr__res_high_po_0p35 l=21 $ about 22 kOhm, 2.9% of the divider, and recharges the boost capacitor in about 75 ns
+xrail_bleed rail vss vss sky130_fd_pr__res_high_po_0p35 l=739 $ about 740 kOhm, folded, so the divider draws about 2 uA
 xrail_hold rail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ supplies the start and guard edges, so the boost capacitor loses little to them
 
 * bootstrap capacitor

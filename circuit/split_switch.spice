@@ -4,16 +4,17 @@
 * delay chain
 * Each delay is a poly resistor into a MIM capacitor, read by a short-channel
 * inverter. Long-channel inverters drove nodes that held little more than their
-* own channel charge, and each edge pushed those nodes 0.5 V past the rails.
+* own channel charge, and each edge pushed those nodes 0.5 V past the rails. The
+* resistors are res_high_po, whose plain body model gives no false operating point.
 xearly_b_p early_b split vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, drives only the resistor
 xearly_b_n early_b split vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, drives only the resistor
-xearly_delay early_b early_slow vss sky130_fd_pr__res_xhigh_po_0p35 l=18 $ about 130 kOhm into 76 fF, so the sampler has opened before the short lets go
+xearly_delay early_b early_slow vss sky130_fd_pr__res_high_po_0p35 l=132 $ about 130 kOhm into 76 fF, so the sampler has opened before the short lets go
 xearly_hold early_slow vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 76 fF, far above the inverter gate it feeds
 xearly_p early early_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives five gates
 xearly_n early early_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
 xlate_b_p late_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, drives only the resistor
 xlate_b_n late_b early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, drives only the resistor
-xlate_delay late_b late_slow vss sky130_fd_pr__res_xhigh_po_0p35 l=18 $ about 130 kOhm into 76 fF, the non-overlap time of short and join
+xlate_delay late_b late_slow vss sky130_fd_pr__res_high_po_0p35 l=132 $ about 130 kOhm into 76 fF, the non-overlap time of short and join
 xlate_hold late_slow vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 76 fF, far above the inverter gate it feeds
 xlate_p late late_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four gates
 xlate_n late late_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
