@@ -20,34 +20,34 @@ The locked configuration has no corner for the last two, so bench/crossings/cros
 
 ## Results
 
-The runs below used the netlists of commit b6abe84, after main with the re-sized arrays (2 x 2 um units, 32 units in the split group) and the re-sized, drawn comparator core had been merged. The comparator core is its Magic extraction, every other block its schematic, and the passive crossings ran from the crossings configuration of commit 0267017, which simulates the same extraction. Stress figures are the largest voltage across two terminals of a device over VDD.
+The comparator core is its Magic extraction in every run, and every other block is its schematic. Most rows were run on the netlists of commit b6abe84, after main with the re-sized arrays (2 x 2 um units, 32 units in the split group) and the re-sized, drawn comparator core had been merged, with the passive crossings from the crossings configuration of commit 0267017. The comparator at all four crossings and the conversion at ss, 1.9 V, 0 C were run again on commit f09d919, which has the comparator with its output equaliser and the split phase. The last column names the commit of each row. Stress figures are the largest voltage across two terminals of a device over VDD.
 
-| Crossing | Bench | Figures | Rows |
-|---|---|---|---|
-| ff, 1.5 V, 70 C | sampler_start | boost at 95% in 29.8 ns, first track error 12.9 uV | met |
-| ff, 1.5 V, 70 C | split_switch | gaps 5.88, 6.14 and 5.26 ns, short on 72.0 ns before tracking, join on in 13.4 ns | met |
-| ff, 1.5 V, 70 C | comparator | 2.97 ns, right decision | met |
-| ff, 1.5 V, 70 C | sampler | Ron 199 ohm, spread 5.4 ohm, pedestal slope -0.018%, Cp 20.1 fF, MSB settling 4.3 ns, boosted devices 0.984 (0.982 at +1.3 V), every device 1.136 | sampler_stress missed, the rest met |
-| ff, 1.5 V, 70 C | conversion | code error 0.000 LSB, sign case 0.000 LSB, +-1.19 V 0.800 LSB, gain 420.00 codes/V, split switch 1.152 | split_stress missed, the rest met |
-| ss, 1.9 V, 0 C | sampler_start | boost at 95% in 50.3 ns, first track error 9.5 uV | met |
-| ss, 1.9 V, 0 C | split_switch | gaps 10.15, 10.10 and 10.05 ns, short on 62.2 ns before tracking, join on in 21.5 ns | met |
-| ss, 1.9 V, 0 C | comparator | wrong sign for +1.2 mV after the 100 mV decision (delay_ns 1000) | comparator_delay and comparator_decision missed |
-| ss, 1.9 V, 0 C | sampler | Ron 158 ohm, spread 2.6 ohm, pedestal slope -0.030%, Cp 23.7 fF, MSB settling 11.4 ns, boosted devices 0.980 (0.980 at +1.3 V), every device 1.146 | sampler_stress missed, the rest met |
-| ss, 1.9 V, 0 C | conversion | code error 0.571 LSB, sign case 0.214 LSB, +-1.19 V 0.467 LSB, gain 417.62 codes/V, split switch 1.311 | split_stress missed, the rest met |
-| ss_passive_low | sampler_start | boost at 95% in 32.2 ns, first track error 0.9 uV | met |
-| ss_passive_low | split_switch | gaps 7.19, 7.68 and 6.93 ns, short on 68.2 ns before tracking, join on in 16.9 ns | met |
-| ss_passive_low | comparator | 10.97 ns, right decision | met |
-| ss_passive_low | sampler | Ron 240 ohm, spread 8.4 ohm, pedestal slope -0.048%, Cp 20.3 fF, MSB settling 8.4 ns, boosted devices 0.990 (0.981 at +1.3 V), every device 1.159 | sampler_stress missed, the rest met |
-| ss_passive_low | conversion | code error 0.000 LSB, sign case 0.000 LSB, +-1.19 V 0.800 LSB, gain 420.00 codes/V, split switch 1.241 | split_stress missed, the rest met |
-| ff_passive_high | sampler_start | boost at 95% in 49.2 ns, first track error 6.9 uV | met |
-| ff_passive_high | split_switch | gaps 9.69, 9.61 and 9.55 ns, short on 63.2 ns before tracking, join on in 20.4 ns | met |
-| ff_passive_high | comparator | wrong sign for +1.2 mV after the 100 mV decision (delay_ns 1000) | comparator_delay and comparator_decision missed |
-| ff_passive_high | sampler | Ron 142 ohm, spread 3.2 ohm, pedestal slope -0.005%, Cp 23.5 fF, MSB settling 5.8 ns, boosted devices 0.980 (0.980 at +1.3 V), every device 1.132 | sampler_stress missed, the rest met |
-| ff_passive_high | conversion | code error 0.714 LSB, sign case 0.429 LSB, +-1.19 V 0.533 LSB, gain 418.10 codes/V, split switch 1.169 | split_stress missed, the rest met |
+| Crossing | Bench | Figures | Rows | Commit |
+|---|---|---|---|---|
+| ff, 1.5 V, 70 C | sampler_start | boost at 95% in 29.8 ns, first track error 12.9 uV | met | b6abe84 |
+| ff, 1.5 V, 70 C | split_switch | gaps 5.88, 6.14 and 5.26 ns, short on 72.0 ns before tracking, join on in 13.4 ns | met | b6abe84 |
+| ff, 1.5 V, 70 C | comparator | 2.85 ns, right decision, preamplifier outputs -291 mV steered and -11.5 mV equalised | met | f09d919 |
+| ff, 1.5 V, 70 C | sampler | Ron 199 ohm, spread 5.4 ohm, pedestal slope -0.018%, Cp 20.1 fF, MSB settling 4.3 ns, boosted devices 0.984 (0.982 at +1.3 V), every device 1.136 | sampler_stress missed, the rest met | b6abe84 |
+| ff, 1.5 V, 70 C | conversion | code error 0.000 LSB, sign case 0.000 LSB, +-1.19 V 0.800 LSB, gain 420.00 codes/V, split switch 1.152 | split_stress missed, the rest met | b6abe84 |
+| ss, 1.9 V, 0 C | sampler_start | boost at 95% in 50.3 ns, first track error 9.5 uV | met | b6abe84 |
+| ss, 1.9 V, 0 C | split_switch | gaps 10.15, 10.10 and 10.05 ns, short on 62.2 ns before tracking, join on in 21.5 ns | met | b6abe84 |
+| ss, 1.9 V, 0 C | comparator | 2.57 ns, right decision, preamplifier outputs -271 mV steered and -14.1 mV equalised | met | f09d919 |
+| ss, 1.9 V, 0 C | sampler | Ron 158 ohm, spread 2.6 ohm, pedestal slope -0.030%, Cp 23.7 fF, MSB settling 11.4 ns, boosted devices 0.980 (0.980 at +1.3 V), every device 1.146 | sampler_stress missed, the rest met | b6abe84 |
+| ss, 1.9 V, 0 C | conversion | code error 0.571 LSB, sign case 0.571 LSB, +-1.19 V 0.533 LSB, gain 418.10 codes/V, split switch 1.309 | split_stress missed, the rest met | f09d919 |
+| ss_passive_low | sampler_start | boost at 95% in 32.2 ns, first track error 0.9 uV | met | b6abe84 |
+| ss_passive_low | split_switch | gaps 7.19, 7.68 and 6.93 ns, short on 68.2 ns before tracking, join on in 16.9 ns | met | b6abe84 |
+| ss_passive_low | comparator | 9.42 ns, right decision, preamplifier outputs -268 mV steered and -31.8 mV equalised | met | f09d919 |
+| ss_passive_low | sampler | Ron 240 ohm, spread 8.4 ohm, pedestal slope -0.048%, Cp 20.3 fF, MSB settling 8.4 ns, boosted devices 0.990 (0.981 at +1.3 V), every device 1.159 | sampler_stress missed, the rest met | b6abe84 |
+| ss_passive_low | conversion | code error 0.000 LSB, sign case 0.000 LSB, +-1.19 V 0.800 LSB, gain 420.00 codes/V, split switch 1.241 | split_stress missed, the rest met | b6abe84 |
+| ff_passive_high | sampler_start | boost at 95% in 49.2 ns, first track error 6.9 uV | met | b6abe84 |
+| ff_passive_high | split_switch | gaps 9.69, 9.61 and 9.55 ns, short on 63.2 ns before tracking, join on in 20.4 ns | met | b6abe84 |
+| ff_passive_high | comparator | 1.75 ns, right decision, preamplifier outputs -294 mV steered and -7.1 mV equalised | met | f09d919 |
+| ff_passive_high | sampler | Ron 142 ohm, spread 3.2 ohm, pedestal slope -0.005%, Cp 23.5 fF, MSB settling 5.8 ns, boosted devices 0.980 (0.980 at +1.3 V), every device 1.132 | sampler_stress missed, the rest met | b6abe84 |
+| ff_passive_high | conversion | code error 0.714 LSB, sign case 0.429 LSB, +-1.19 V 0.533 LSB, gain 418.10 codes/V, split switch 1.169 | split_stress missed, the rest met | b6abe84 |
 
 The sampler, the split switch and the whole conversion work at every crossing, with code errors no worse than at the sign-off corners. The code gain follows the capacitors, so ss_passive_low converts like ff_hot, and the DAC range beyond +-1.2 V, which sets the comparator offset limit, is no smaller at a crossing than at ff_hot. The rows sampler_stress and split_stress are missed here as at the sign-off corners, and stand in signoff/pending.
 
-The drawn comparator fails its bench at ss, 1.9 V, 0 C, as it does at ss_cold and ss_hot (see comparator-extracted-recovery.md), and also at ff_passive_high, where the sign-off corner ff_hot passes (1.7 ns, as comparator-extracted-recovery.md records). At ff_passive_high the larger output capacitors slow the preamplifier's recovery from the 100 mV decision, so this crossing is a case of the same failure that no sign-off corner shows. The comparator is outside the blocks mended here, so the case stands in signoff/pending. The converter still gives its codes at both crossings (code errors of 0.571 and 0.714 LSB), though its eleven inputs need not include a residue of 1.2 mV right after a 100 mV opposite decision.
+With its output equaliser (commit f09d919) the drawn comparator decides the 1.2 mV step after the 100 mV opposite decision with the right sign at all four crossings, in 1.75 ns (ff_passive_high) to 9.42 ns (ss_passive_low). The equaliser takes the preamplifier outputs from 268 to 294 mV of steered difference down to 7 to 32 mV before the next settling phase, and the largest residue is left at ss_passive_low, where the preamplifier is slowest. Before the equaliser (commit b6abe84) the comparator gave the wrong sign at ss, 1.9 V, 0 C and at ff_passive_high, because its preamplifier had not recovered from the large decision (see "Extracted comparator missed the second decision at the slow corners"). The whole conversion at ss, 1.9 V, 0 C gives a code error of 0.571 LSB on the same commit, as it did before.
 
 ## Earlier run on the first-landing arrays
 
