@@ -126,6 +126,13 @@ aread_code [digital_code9 digital_code8 digital_code7 digital_code6 digital_code
 + [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done] bridge_unit
 .model bridge_unit dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
+* start each sampler's boost rail at its divider voltage
+* Without it, gmin stepping can settle a rail at about -140 V, a false operating
+* point of the res_xhigh_po divider that leaves that side tracking through its
+* PMOS alone (mismatch sample 2 of commit 5b1c458). The rail is released at
+* time zero and settles in a few ns.
+.ic v(xcore.xsample_p.rail)={0.97*vdd} v(xcore.xsample_n.rail)={0.97*vdd}
+
 .control
 save done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + vdd split xcore.top_p xcore.top_n xcore.lsb_p xcore.lsb_n
