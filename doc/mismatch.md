@@ -1,6 +1,6 @@
 # Mismatch runs
 
-Every figure on this page comes from `signoff sim` with the kit's mismatch models and fixed seeds, so a sample number always draws the same devices. The runs use the schematic netlists with junction areas and wire estimates, at typical (tt, 1.8 V, 27 C).
+Every figure on this page comes from `signoff sim` with the kit's mismatch models and fixed seeds, so a sample number always draws the same devices. The runs use the comparator core as extracted by Magic and the schematic netlists of the other blocks, with junction areas and wire estimates, at typical (tt, 1.8 V, 27 C).
 
 ## Comparator offset
 
@@ -67,29 +67,35 @@ The row is not met. The re-sized arrays leave only 13.1 mV of DAC range beyond +
 
 The conversion bench runs the whole converter (both samplers, both arrays, the split switch, the comparator and the controller in d_cosim) with one mismatch sample a run, and converts the eight DC inputs at (2i-9)/8 of full scale, the +0.3 V sign case and +-1.19 V. Each sample is held to the dc_codes limit of 3 LSB by the row dc_codes_mismatch. Because the cdac types out every unit as its own instance, each unit capacitor takes its own mismatch draw.
 
-Run: conversion bench, tt, 5 samples, `signoff sim signoff/backstay_sar.toml conversion --corner tt --samples 5`, commit 5b1c458, on the re-sized arrays with the drawn comparator core as extracted by Magic. The first line is the same bench without mismatch.
+Run: conversion bench, tt, 5 samples, `signoff sim signoff/backstay_sar.toml conversion --corner tt --samples 5`, commit f09d919, on the re-sized arrays with the drawn comparator core (with its output equaliser) as extracted by Magic and the split phase. The first line is the same bench without mismatch.
 
 | Sample | Fitted code at 0 V | Gain (codes/V) | code_error_lsb | sign_error_lsb | full_scale_error_lsb | split_stress_ratio |
 |---|---|---|---|---|---|---|
-| none | 512.50 | 418.57 | 0.571 | 0.071 | 0.600 | 1.219 |
-| 1 | 508.50 | 418.57 | 1.143 | 0.071 | 0.400 | 1.210 |
-| 2 | 368.50 | 281.43 | 55.143 | 49.071 | 17.600 | 1.212 |
-| 3 | 510.50 | 418.57 | 0.571 | 0.071 | 0.600 | 1.222 |
-| 4 | 512.00 | 419.05 | 0.571 | 0.286 | 0.667 | 1.224 |
-| 5 | 511.50 | 418.57 | 0.714 | 0.071 | 0.600 | 1.222 |
+| none | 512.00 | 419.05 | 0.714 | 0.286 | 0.667 | 1.217 |
+| 1 | 515.00 | 419.05 | 0.429 | 0.286 | 0.333 | 1.213 |
+| 2 | 514.00 | 419.05 | 0.429 | 0.286 | 0.333 | 1.218 |
+| 3 | 514.00 | 419.05 | 0.714 | 0.286 | 0.667 | 1.221 |
+| 4 | 510.00 | 419.05 | 0.714 | 0.714 | 0.667 | 1.222 |
+| 5 | 511.00 | 419.05 | 0.714 | 0.286 | 0.333 | 1.221 |
 
 The codes of each sample, in the bench's order (-1.05, -0.75, -0.45, -0.15, +0.15, +0.45, +0.75, +1.05, +0.3, +1.19, -1.19 V):
 
 | Sample | Codes |
 |---|---|
-| none | 73 198 324 450 575 701 826 952 638 1010 14 |
-| 1 | 69 194 319 446 571 697 822 948 634 1007 10 |
-| 2 | 73 194 297 378 448 525 595 664 502 692 16 |
-| 3 | 71 196 322 448 573 699 824 950 636 1008 12 |
-| 4 | 72 198 323 449 575 700 826 952 638 1010 14 |
-| 5 | 72 197 323 448 574 700 825 951 637 1009 13 |
+| none | 72 198 324 449 575 701 827 952 638 1011 14 |
+| 1 | 75 201 326 452 578 704 829 955 641 1014 16 |
+| 2 | 74 200 325 451 577 703 828 954 640 1013 15 |
+| 3 | 74 200 326 451 577 703 829 954 640 1013 16 |
+| 4 | 70 195 321 447 573 698 824 950 635 1008 11 |
+| 5 | 71 197 322 448 574 700 826 951 637 1010 12 |
 
-Four samples meet the 3 LSB limit (worst 1.143 LSB), and sample 2 does not: from -0.45 V upwards its codes fall short by 27 to 318 codes, so the row dc_codes_mismatch is missed with 55.1 LSB. The cause has not been found. With the schematic of the re-sized comparator in place of its extraction (`--schematic`, same commit) the five samples stay within 0.714 LSB, though that netlist draws over other devices, so its samples are not the same draws. The same five seeds on the first-landing arrays and schematic comparator (commit 72a8ccd) all met the limit, with a worst code error of 1.571 LSB:
+Every sample meets the 3 LSB limit, with a worst code error of 0.714 LSB, so the row dc_codes_mismatch is met. The same run with both boost rails started at their divider voltage (commit c1104e3) gave the same codes and fitted figures for every sample.
+
+### Earlier run with a false operating point
+
+The same run on commit 5b1c458, before the comparator had its output equaliser, gave 55.143 LSB for sample 2, and the other four samples stayed within 1.143 LSB. From -0.45 V upwards the codes of sample 2 fell short by 27 to 318 codes (73 194 297 378 448 525 595 664 502 692 16 against 73 198 324 450 575 701 826 952 638 1010 14 without mismatch), for a fitted gain of 281.43 codes/V. Its operating point had put the boost rail of the negative-side sampler at -142 V, so that side tracked through its PMOS alone ("Conversion: one mismatch sample loses its gain above -0.45 V" has the waveforms). The comparator's new devices moved the solver off that point, and the bench now starts both rails at their divider voltage, with which the deck of commit 5b1c458 converts sample 2 within 0.571 LSB.
+
+The same five seeds on the first-landing arrays and schematic comparator (commit 72a8ccd) all met the limit, with a worst code error of 1.571 LSB:
 
 | Sample | Fitted code at 0 V | Gain (codes/V) | code_error_lsb | split_stress_ratio |
 |---|---|---|---|---|
