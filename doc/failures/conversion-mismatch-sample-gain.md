@@ -4,7 +4,7 @@ The conversion bench with five fixed-seed mismatch samples at tt, on the re-size
 
 ## Cause
 
-The run did not start from the circuit's operating point. For sample 2 dynamic gmin stepping failed, and true gmin stepping settled the boost rail of the negative-side sampler (xcore.xsample_n.rail) at -142 V. That is a false solution of the rail divider, a res_xhigh_po of about 22 kOhm from vdd and one of about 740 kOhm to vss, whose voltage coefficients are fitted for a few volts only. The rail stays there for the whole run (-130 V while tracking), so the boosted gate of the main NMOS sits at -1.9 V and that side tracks through its PMOS alone. The PMOS settles the top plate while inn is high, but below about 0.9 V it can't within the tracking phase. At the end of tracking top_n read 0.889 V for inn at 0.825 V (-0.45 V input) and 0.795 V for inn at 0.525 V (+0.15 V). The positive side tracked normally, with its rail at 1.746 V.
+The run did not start from the circuit's operating point. For sample 2 dynamic gmin stepping failed, and true gmin stepping settled the boost rail of the negative-side sampler (xcore.xsample_n.rail) at -142 V. That is a false solution of the rail divider, a res_xhigh_po of about 22 kOhm from vdd and one of about 740 kOhm to vss, whose kit model has voltage-coefficient terms that allow such solutions far outside the supply. The rail stays there for the whole run (-130 V while tracking), so the boosted gate of the main NMOS sits at -1.9 V and that side tracks through its PMOS alone. The PMOS settles the top plate while inn is high, but below about 0.9 V it can't within the tracking phase. At the end of tracking top_n read 0.889 V for inn at 0.825 V (-0.45 V input) and 0.795 V for inn at 0.525 V (+0.15 V). The positive side tracked normally, with its rail at 1.746 V.
 
 The comparator was not at fault. It took every decision with the sign of the top-plate difference, apart from its own offset of about 3 mV near zero, so the codes follow the wrongly sampled charge.
 
