@@ -225,6 +225,51 @@ input, and a sampler hold-leakage sweep. The fixes below were then made.
      - Fixed. requirements.txt lists it.
      - `make results` on a clean clone
 
+Third round
+-----------
+
+The changes of the front-end work (2 x 2 um unit, smaller split group, re-sized
+preamplifier with its bias filter, the output equaliser in the latch, the split
+phase of the controller, and the input pin rule) were reviewed by a reviewer
+with no part in them, from the requirements, the plan and the landed netlists,
+with runs of the landed design at single corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - ff_hot, conversion bench: every code 100 to 300 LSB off the line
+       (dc_codes 239.9 LSB). The P sampler never tracked, because ngspice's
+       initial solution put its boost rail at -138.7 V through the
+       voltage-dependent body model of res_xhigh_po, and the transient kept
+       that state.
+     - serious
+     - Fixed. The boost rail divider and the split switch's RC delays use
+       res_high_po with the same resistance. The same run then gives
+       0.571 LSB.
+     - dc_codes at every corner
+   * - R3-2
+     - ss_cold, full-scale inputs: at the tracking edge the return to
+       mid-code and the falling edges of the DAC drivers take the top plate
+       to about -0.15 V as the sampler closes, and the input pin follows to
+       -0.136 V through the 2 kOhm source, below the 0 V pin rule.
+     - minor
+     - The DAC drivers' falling edges were slowed to the rising ones, which
+       also serves split_stress. What remains is given in doc/mismatch.md
+       and signoff/pending.
+     - split_stress, the sampler bench's -0.1 V figures
+   * - R3-3
+     - sar_core's comment still gave 128 units in the split group.
+     - minor
+     - Fixed.
+     - reading
+
 Checked and found sound
 -----------------------
 

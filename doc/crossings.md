@@ -47,7 +47,7 @@ The comparator core is its Magic extraction in every run, and every other block 
 
 The sampler, the split switch and the whole conversion work at every crossing, with code errors no worse than at the sign-off corners. The code gain follows the capacitors, so ss_passive_low converts like ff_hot, and the DAC range beyond +-1.2 V, which sets the comparator offset limit, is no smaller at a crossing than at ff_hot. The rows sampler_stress and split_stress are missed here as at the sign-off corners, and stand in signoff/pending.
 
-With its output equaliser (commit f09d919) the drawn comparator decides the 1.2 mV step after the 100 mV opposite decision with the right sign at all four crossings, in 1.75 ns (ff_passive_high) to 9.42 ns (ss_passive_low). The equaliser takes the preamplifier outputs from 268 to 294 mV of steered difference down to 7 to 32 mV before the next settling phase, and the largest residue is left at ss_passive_low, where the preamplifier is slowest. Before the equaliser (commit b6abe84) the comparator gave the wrong sign at ss, 1.9 V, 0 C and at ff_passive_high, because its preamplifier had not recovered from the large decision (see "Extracted comparator missed the second decision at the slow corners"). The whole conversion at ss, 1.9 V, 0 C gives a code error of 0.571 LSB on the same commit, as it did before, and the same figures with the sampler boost rails started at their divider voltage (commit c1104e3).
+With its output equaliser (commit f09d919) the drawn comparator decides the 1.2 mV step after the 100 mV opposite decision with the right sign at all four crossings, in 1.75 ns (ff_passive_high) to 9.42 ns (ss_passive_low). The equaliser takes the preamplifier outputs from 268 to 294 mV of steered difference down to 7 to 32 mV before the next settling phase, and the largest residue is left at ss_passive_low, where the preamplifier is slowest. Before the equaliser (commit b6abe84) the comparator gave the wrong sign at ss, 1.9 V, 0 C and at ff_passive_high, because its preamplifier had not recovered from the large decision (see "Extracted comparator missed the second decision at the slow corners"). The whole conversion at ss, 1.9 V, 0 C gives a code error of 0.571 LSB on the same commit, as it did before.
 
 ## Earlier run on the first-landing arrays
 

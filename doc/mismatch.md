@@ -89,11 +89,11 @@ The codes of each sample, in the bench's order (-1.05, -0.75, -0.45, -0.15, +0.1
 | 4 | 70 195 321 447 573 698 824 950 635 1008 11 |
 | 5 | 71 197 322 448 574 700 826 951 637 1010 12 |
 
-Every sample meets the 3 LSB limit, with a worst code error of 0.714 LSB, so the row dc_codes_mismatch is met. The same run with both boost rails started at their divider voltage (commit c1104e3) gave the same codes and fitted figures for every sample.
+Every sample meets the 3 LSB limit, with a worst code error of 0.714 LSB, so the row dc_codes_mismatch is met.
 
 ### Earlier run with a false operating point
 
-The same run on commit 5b1c458, before the comparator had its output equaliser, gave 55.143 LSB for sample 2, and the other four samples stayed within 1.143 LSB. From -0.45 V upwards the codes of sample 2 fell short by 27 to 318 codes (73 194 297 378 448 525 595 664 502 692 16 against 73 198 324 450 575 701 826 952 638 1010 14 without mismatch), for a fitted gain of 281.43 codes/V. Its operating point had put the boost rail of the negative-side sampler at -142 V, so that side tracked through its PMOS alone ("Conversion: one mismatch sample loses its gain above -0.45 V" has the waveforms). The comparator's new devices moved the solver off that point, and the bench now starts both rails at their divider voltage, with which the deck of commit 5b1c458 converts sample 2 within 0.571 LSB.
+The same run on commit 5b1c458, before the comparator had its output equaliser, gave 55.143 LSB for sample 2, and the other four samples stayed within 1.143 LSB. From -0.45 V upwards the codes of sample 2 fell short by 27 to 318 codes (73 194 297 378 448 525 595 664 502 692 16 against 73 198 324 450 575 701 826 952 638 1010 14 without mismatch), for a fitted gain of 281.43 codes/V. Its operating point had put the boost rail of the negative-side sampler at -142 V, so that side tracked through its PMOS alone ("Conversion: one mismatch sample loses its gain above -0.45 V" has the waveforms). The comparator's new devices moved the solver off that point, and the rail divider is now res_high_po, whose plain body model has no such solution.
 
 The same five seeds on the first-landing arrays and schematic comparator (commit 72a8ccd) all met the limit, with a worst code error of 1.571 LSB:
 

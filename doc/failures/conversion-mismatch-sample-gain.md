@@ -14,6 +14,4 @@ On commit f09d919 the comparator's extraction also contains the equaliser, and t
 
 ## Fix
 
-The conversion bench sets both boost rails to 0.97 of VDD with `.ic` for the operating point and releases them at time zero, where the rail settles within a few nanoseconds. With this line, the deck of commit 5b1c458 converts sample 2 within 0.571 LSB (codes 73 199 324 450 575 701 827 952 639 1011 15, gain 418.57 codes/V).
-
-The frontend, power, sampler and sampler_start benches also place the sampler. They were not checked for the same false point. The divider itself, which can fall into this state whenever the operating point needs true gmin stepping, is unchanged.
+The rail divider and the split switch's RC delays now use res_high_po, whose body is a plain resistor, with the same resistance ("Sampler: false operating point of the boost rail at ff_hot"). That removes the false solution from every bench that places the sampler, so no bench sets an initial condition on the rail. A first fix set both rails to 0.97 of VDD with `.ic` in the conversion bench alone. It made the deck of commit 5b1c458 convert sample 2 within 0.571 LSB, but it left the divider able to fall into that state in the other benches, so it was taken out again.
