@@ -38,7 +38,9 @@ xmsb_buffer msb_control 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_2
 iprobe top 0 pwl(0 0 20n 0 25n 20u 1065n 20u 1070n 0)
 
 * unit capacitance of the corner, read back from the kit
-vunit unit 0 {1e15 * sw_cap_mim_ca * (1 + 1e6 * sw_cap_mim_dw) ** 2}
+* The side must follow the unit of circuit/cdac.spice, because cp_ff scales with it.
+.param unit_side_um = 2
+vunit unit 0 {1e15 * sw_cap_mim_ca * (unit_side_um + 1e6 * sw_cap_mim_dw) ** 2}
 
 * device under test
 xdut in top sample sample_b vdd 0 sampler
