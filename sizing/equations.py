@@ -172,6 +172,11 @@ def code_span(sampled_units, parasitic, unit):
     return sampled_units + parasitic / unit
 
 
+def offset_span(span, offset, full_scale):
+    """Codes that the full scale needs once an input offset moves it off centre."""
+    return span * (1 + 2 * abs(offset) / full_scale)
+
+
 def top_plate_referral(total_units, sampled_units, top_parasitic, lsb_parasitic, unit):
     """Factor that refers a top-plate error to the input, Ctot / Cs."""
     sampled = sampled_units * unit + top_parasitic

@@ -20,6 +20,14 @@ SAMPLER_OUTPUT = 5.8e-15
 JOIN_TERMINAL = 1.5e-15
 SHORT_TERMINAL = 0.5e-15
 
+# untrimmed comparator offset at the top plates
+# Offset bench, tt, 30 mismatch samples of the drawn comparator as extracted,
+# with the output equaliser and the three-unit preamplifier (commit f09d919).
+# The split group must keep mean plus and minus three sigma inside the codes.
+OFFSET_MEAN = -1.49e-3
+OFFSET_SIGMA = 5.13e-3
+OFFSET_SIGMAS = 3
+
 # first cut, computed by the same equations
 FIRST_CUT = {
     "sizes": {"bias": 1.0, "tail_units": 10, "pair_finger": 13.0, "load": 1.24, "mim": 1.0,
@@ -148,20 +156,32 @@ def charge_figures(kit, sizes, array, wires):
             "ratio": (balanced - steered) / sampled, "static_rms": static}
 
 
+def offset_bound():
+    return abs(OFFSET_MEAN) + OFFSET_SIGMAS * OFFSET_SIGMA
+
+
 def split_group(kits, sizes, wires, array):
-    """Smallest binary split group that keeps the full scale inside the DAC range at every corner."""
+    """Smallest binary split group that keeps the full scale, moved by the comparator
+    offset, inside the DAC range at every corner."""
     for power in range(1, budget.BITS):
         trial = dict(array, split_units=2 ** power)
-        spans = [corner_span(kit, sizes, trial, wires) for kit in kits.values()]
-        if max(spans) <= SPAN_LIMIT:
+        needs = [corner_range(kit, sizes, trial, wires)["need"] for kit in kits.values()]
+        if max(needs) <= SPAN_LIMIT:
             return 2 ** power
-    raise eq.ConstraintError("no split group keeps the full scale inside the DAC range")
+    raise eq.ConstraintError("no split group keeps the full scale and offset inside the DAC range")
 
 
-def corner_span(kit, sizes, array, wires):
+def corner_range(kit, sizes, array, wires):
+    """Code span of the full scale, the codes that it needs with the offset, and the
+    DAC range beyond full scale referred back to the top plates."""
     unit = mim_unit(array["unit_side"], kit.cap)
-    pins, _ = top_parasitic(kit, sizes, array, wires)
-    return eq.code_span(TOTAL_UNITS - array["split_units"], sum(pins.values()), unit)
+    pins, lsb = top_parasitic(kit, sizes, array, wires)
+    sampled_units = TOTAL_UNITS - array["split_units"]
+    span = eq.code_span(sampled_units, sum(pins.values()), unit)
+    referral = eq.top_plate_referral(TOTAL_UNITS, sampled_units, sum(pins.values()), lsb, unit)
+    beyond = (SPAN_LIMIT / span - 1) * budget.FULL_SCALE / 2
+    return {"span": span, "need": eq.offset_span(span, offset_bound() * referral, budget.FULL_SCALE),
+            "top_plate_range": beyond / referral}
 
 
 def corner_budget(kit, sizes, array, wires, charge):
@@ -178,8 +198,10 @@ def corner_budget(kit, sizes, array, wires, charge):
             lines.append((name, quantisation))
         else:
             lines.append((name, value * (referral if place == "top plate" else 1.0)))
+    codes = corner_range(kit, sizes, array, wires)
     return {
         "corner": kit.corner, "unit": unit, "span": span, "referral": referral,
+        "need": codes["need"], "top_plate_range": codes["top_plate_range"],
         "parasitic": pins, "lsb_parasitic": lsb, "lines": lines,
         "sndr": eq.sndr_db(budget.signal_rms(), [value for _, value in lines]),
         "charge": charge,
@@ -192,6 +214,8 @@ def report(kits, sizes, log=print):
     array, wires = array_netlist(), core_wires()
     chosen = split_group(kits, sizes, wires, array)
     log("front end")
+    log(f"  comparator offset at the top plates {OFFSET_MEAN * 1e3:.2f} mV mean, "
+        f"{OFFSET_SIGMA * 1e3:.2f} mV sigma, {offset_bound() * 1e3:.2f} mV at {OFFSET_SIGMAS} sigma")
     log(f"  unit {array['unit_side']:g} x {array['unit_side']:g} um, "
         f"split group {chosen} units (netlist {array['split_units']})")
     if chosen != array["split_units"]:
@@ -229,6 +253,8 @@ def report(kits, sizes, log=print):
         ("of which comparator input (fF)",
          lambda result: result["parasitic"]["comparator input, balanced"] * 1e15, "8.1f"),
         ("code span of +-1.2 V", lambda result: result["span"], "8.1f"),
+        ("codes needed with the offset", lambda result: result["need"], "8.1f"),
+        ("range beyond +-1.2 V, top plates (mV)", lambda result: result["top_plate_range"] * 1e3, "8.2f"),
         ("top-plate lines referred by", lambda result: result["referral"], "8.3f"),
         ("input charge, predicted static (mV)", lambda result: result["charge"]["static_rms"] * 1e3, "8.3f"),
         ("predicted SNDR (dB)", lambda result: result["sndr"], "8.2f"),
@@ -239,8 +265,8 @@ def report(kits, sizes, log=print):
         short = " short of the stretch target" if result["sndr"] < budget.SNDR_TARGET_DB else ""
         log(f"  sndr_{result['corner']}_db = {result['sndr']:.2f} "
             f"(target {budget.SNDR_TARGET_DB:.0f}, floor {budget.SNDR_FLOOR_DB:.0f}){short}")
-        if result["span"] > SPAN_LIMIT:
-            failures.append(f"{result['corner']}: +-1.2 V spans {result['span']:.0f} codes")
+        if result["need"] > SPAN_LIMIT:
+            failures.append(f"{result['corner']}: +-1.2 V and the offset need {result['need']:.0f} codes")
         if result["sndr"] < budget.SNDR_FLOOR_DB:
             failures.append(f"{result['corner']}: budget predicts {result['sndr']:.2f} dB")
         if result["charge"]["static_rms"] > line:

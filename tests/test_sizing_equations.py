@@ -194,6 +194,13 @@ def test_code_span_and_referral():
     assert eq.top_plate_referral(1024, 992, 0.0, 0.0, 9e-15) == pytest.approx(1024 / 992)
 
 
+def test_offset_widens_the_span():
+    print("codes needed for +-1.2 V with an offset of either sign")
+    assert eq.offset_span(1000.0, 0.012, 2.4) == pytest.approx(1010.0)
+    assert eq.offset_span(1000.0, -0.012, 2.4) == pytest.approx(1010.0)
+    assert eq.offset_span(960.0, 0.0, 2.4) == pytest.approx(960.0)
+
+
 def test_sndr_of_quantisation_alone():
     print("SNDR of quantisation alone at -1 dBFS")
     assert eq.sndr_db(budget.signal_rms(), [budget.quantisation_noise()]) == pytest.approx(60.96, abs=0.01)
@@ -221,8 +228,9 @@ def test_split_group_of_the_netlist():
     from sizing import frontend
     array = frontend.array_netlist()
     assert array["unit_side"] == 2.0
-    assert array["split_units"] == 32
-    assert array["array_strap"] == pytest.approx(69.3e-15)
+    assert array["split_units"] == 64
+    assert array["array_strap"] == pytest.approx(67.1e-15)
+    assert array["lsb_strap"] == pytest.approx(4.2e-15)
 
 
 def test_wire_estimate_missing_fails(tmp_path):
