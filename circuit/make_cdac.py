@@ -31,26 +31,42 @@ TRUNK_UM = 40.0
 
 # Bits below SPLIT_BIT and the dummy share the top plate node top_lsb, which a
 # split switch can keep off the input while tracking. Tie top_lsb to top for a
-# plain array. The split group fills exactly one column.
-SPLIT_BIT = 5
+# plain array. The split group fills whole columns. Its size is set by the
+# sizing program, which covers the top-plate parasitic and the comparator offset.
+SPLIT_BIT = 6
 
-# Size the bit 9 driver, then halve it per bit down to the bin minimum.
+# Size the bit 9 PMOS, then halve it per bit down to the bin minimum.
 # The PMOS body is on vref, because an n-well on vdd would raise its threshold.
+# The NMOS is long and narrow, so that its falling edge is never faster than the
+# PMOS rising edge from VREF. A faster fall pulls the top plate below vss while
+# the drivers that hold the other bits at VREF give way. One 1 um NMOS pulls
+# down at most 3.16 times as fast as a 0.15 um PMOS of equal width (ss_cold,
+# 3.07 at 90% of the swing), and 3.5 leaves margin. Where the NMOS is at the
+# bin minimum the PMOS is widened to keep the ratio.
 MSB_PMOS_W = 24.0
-MSB_NMOS_W = 9.0
+PMOS_L = 0.15
+NMOS_L = 1.0
+DRIVE_RATIO = 3.5
 MIN_W = 0.42
 DIFFUSION_UM = 0.29
 
 
-def mos_line(name, drain, gate, source, body, model, width, reason):
+def mos_line(name, drain, gate, source, body, model, width, length, reason):
     area = round(width * DIFFUSION_UM, 4)
     perimeter = round(2 * (width + DIFFUSION_UM), 4)
-    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l=0.15 "
+    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} "
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} $ {reason}")
 
 
 def driver_width(msb_width, bit):
     return max(MIN_W, round(msb_width / 2 ** (BITS - 1 - bit), 2))
+
+
+def driver_widths(bit):
+    """PMOS and NMOS widths of one bit, with the PMOS at least DRIVE_RATIO times the NMOS."""
+    pmos = max(driver_width(MSB_PMOS_W, bit), round(MIN_W * DRIVE_RATIO, 2))
+    nmos = max(MIN_W, round(pmos / DRIVE_RATIO, 2))
+    return pmos, nmos
 
 
 def split_units():
@@ -95,19 +111,19 @@ def netlist():
 
     for bit in reversed(range(BITS)):
         units = 2 ** bit
-        pmos = driver_width(MSB_PMOS_W, bit)
-        nmos = driver_width(MSB_NMOS_W, bit)
+        pmos, nmos = driver_widths(bit)
         pmos_reason = (f"pulls {units} units of 11.2 fF to vref within 15 ns at ss_cold"
-                       if pmos > MIN_W else "bin minimum, far faster than needed")
-        nmos_reason = ("full VDD on its gate, so about a third of the PMOS width keeps pace"
+                       if pmos > round(MIN_W * DRIVE_RATIO, 2)
+                       else f"{DRIVE_RATIO:g} times the NMOS at its bin minimum")
+        nmos_reason = (f"1/{DRIVE_RATIO:g} of the PMOS width, so the fall never outpaces the rise"
                        if nmos > MIN_W else "bin minimum")
         lines += [
             "",
             f"* bit {bit} driver",
             mos_line(f"xdrive{bit}_p", f"bottom{bit}", f"d{bit}", "vref", "vref",
-                     "sky130_fd_pr__pfet_01v8", pmos, pmos_reason),
+                     "sky130_fd_pr__pfet_01v8", pmos, PMOS_L, pmos_reason),
             mos_line(f"xdrive{bit}_n", f"bottom{bit}", f"d{bit}", "vss", "vss",
-                     "sky130_fd_pr__nfet_01v8", nmos, nmos_reason),
+                     "sky130_fd_pr__nfet_01v8", nmos, NMOS_L, nmos_reason),
             f"* bit {bit} units",
         ]
         plate = "top" if bit >= SPLIT_BIT else "top_lsb"
@@ -116,7 +132,7 @@ def netlist():
 
     split_columns = split_units() // ROWS
     top_ff, top_gaps, top_spine = top_wire_ff(COLUMNS - split_columns)
-    lsb_ff, lsb_gaps, _ = top_wire_ff(split_columns)
+    lsb_ff, lsb_gaps, lsb_spine = top_wire_ff(split_columns)
     lines += [
         "",
         "* dummy unit",
@@ -125,8 +141,8 @@ def netlist():
         "* wire estimates",
         f"cw_top top vss {top_ff:.1f}f $ met4 straps on {COLUMNS - split_columns} columns, "
         f"{top_gaps:g} um across capm gaps and a {top_spine:g} um spine",
-        f"cw_top_lsb top_lsb vss {lsb_ff:.1f}f $ met4 strap on the split column, "
-        f"{lsb_gaps:g} um across capm gaps",
+        f"cw_top_lsb top_lsb vss {lsb_ff:.1f}f $ met4 straps on {split_columns} split columns, "
+        f"{lsb_gaps:g} um across capm gaps and a {lsb_spine:g} um spine",
     ]
     for bit in reversed(range(BITS)):
         units = 2 ** bit

@@ -23,18 +23,20 @@ def test_every_bit_has_its_own_units():
     text = load_writer().netlist()
     print("counting unit capacitors per bit")
     for bit in range(10):
-        plate = "top" if bit >= 5 else "top_lsb"
+        plate = "top" if bit >= 6 else "top_lsb"
         units = re.findall(rf"^xunit{bit}_\d+ {plate} bottom{bit} sky130_fd_pr__cap_mim_m3_1 w=2 l=2$",
                            text, re.MULTILINE)
         assert len(units) == 2 ** bit
     assert re.search(r"^xdummy top_lsb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2$", text, re.MULTILINE)
 
 
-def test_split_group_is_one_column():
-    text = load_writer().netlist()
+def test_split_group_fills_two_columns():
+    writer = load_writer()
+    text = writer.netlist()
     print("counting units on top and top_lsb")
-    assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top ", text, re.MULTILINE)) == 992
-    assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top_lsb ", text, re.MULTILINE)) == 32
+    assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top ", text, re.MULTILINE)) == 960
+    assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top_lsb ", text, re.MULTILINE)) == 64
+    assert writer.split_units() % writer.ROWS == 0
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 1024
 
 
@@ -56,6 +58,20 @@ def test_driver_widths_halve_to_the_minimum():
     assert writer.driver_width(24.0, 0) == writer.MIN_W
 
 
+def test_fall_never_outpaces_the_rise():
+    writer = load_writer()
+    print("checking the PMOS to NMOS width ratio of every driver")
+    assert writer.driver_widths(9) == (24.0, 6.86)
+    assert writer.driver_widths(0) == (1.47, 0.42)
+    for bit in range(10):
+        pmos, nmos = writer.driver_widths(bit)
+        assert nmos >= writer.MIN_W
+        assert pmos >= writer.DRIVE_RATIO * nmos - 0.02
+    text = writer.netlist()
+    assert len(re.findall(r"^xdrive\d_n .*__nfet_01v8 w=[0-9.]+ l=1 ", text, re.MULTILINE)) == 10
+    assert len(re.findall(r"^xdrive\d_p .*__pfet_01v8 w=[0-9.]+ l=0.15 ", text, re.MULTILINE)) == 10
+
+
 def test_wire_estimates_follow_the_floorplan():
     writer = load_writer()
     print("checking the strap and plate estimates")
@@ -65,4 +81,13 @@ def test_wire_estimates_follow_the_floorplan():
     assert writer.plate_fringe_ff() == pytest.approx((2.28 ** 2 * 12.37 + 4 * 2.28 * 40.99) / 1000)
     text = writer.netlist()
     top = float(re.search(r"^cw_top top vss ([0-9.]+)f", text, re.MULTILINE).group(1))
-    assert top == pytest.approx((31 * 31 * 0.84 + 30 * 3.5) * 0.076, abs=0.05)
+    assert top == pytest.approx((30 * 31 * 0.84 + 29 * 3.5) * 0.076, abs=0.05)
+    lsb = float(re.search(r"^cw_top_lsb top_lsb vss ([0-9.]+)f", text, re.MULTILINE).group(1))
+    assert lsb == pytest.approx((2 * 31 * 0.84 + 3.5) * 0.076, abs=0.05)
+
+
+def test_sampler_bench_unit_follows_the_writer():
+    print("unit side of the sampler bench's cp_ff against the writer")
+    bench = (CIRCUIT.parent / "bench" / "sampler.spice").read_text()
+    side = re.search(r"^\.param unit_side_um = ([0-9.]+)$", bench, re.MULTILINE)
+    assert side and float(side.group(1)) == load_writer().UNIT_UM
