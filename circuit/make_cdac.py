@@ -41,12 +41,12 @@ SPLIT_BIT = 6
 # PMOS rising edge from VREF. A faster fall pulls the top plate below vss while
 # the drivers that hold the other bits at VREF give way. One 1 um NMOS pulls
 # down at most 3.16 times as fast as a 0.15 um PMOS of equal width (ss_cold,
-# 3.07 at 90% of the swing), and 3.5 leaves margin. Where the NMOS is at the
+# 3.07 at 90% of the swing), and 3.6 leaves margin. Where the NMOS is at the
 # bin minimum the PMOS is widened to keep the ratio.
 MSB_PMOS_W = 24.0
 PMOS_L = 0.15
 NMOS_L = 1.0
-DRIVE_RATIO = 3.5
+DRIVE_RATIO = 3.6
 MIN_W = 0.42
 DIFFUSION_UM = 0.29
 

@@ -61,8 +61,8 @@ def test_driver_widths_halve_to_the_minimum():
 def test_fall_never_outpaces_the_rise():
     writer = load_writer()
     print("checking the PMOS to NMOS width ratio of every driver")
-    assert writer.driver_widths(9) == (24.0, 6.86)
-    assert writer.driver_widths(0) == (1.47, 0.42)
+    assert writer.driver_widths(9) == (24.0, 6.67)
+    assert writer.driver_widths(0) == (1.51, 0.42)
     for bit in range(10):
         pmos, nmos = writer.driver_widths(bit)
         assert nmos >= writer.MIN_W
