@@ -178,3 +178,19 @@ def test_input_charge_matches_ngspice(design, input_capacitance):
     assert balanced == pytest.approx(input_capacitance[0.0], rel=TOLERANCE)
     assert steered == pytest.approx(simulated_steered, rel=TOLERANCE)
     assert balanced - steered == pytest.approx(input_capacitance[0.0] - simulated_steered, rel=TOLERANCE)
+
+
+def test_split_group_covers_parasitic_and_offset(design):
+    from sizing import frontend
+    print("split group against the comparator offset at cap low")
+    array, wires = frontend.array_netlist(), frontend.core_wires()
+    chosen = frontend.split_group(design["kits"], design["sizes"], wires, array)
+    assert chosen == array["split_units"]
+    low = design["kits"]["ff_hot"]
+    smaller = frontend.corner_range(low, design["sizes"], dict(array, split_units=chosen // 2), wires)
+    chosen_range = frontend.corner_range(low, design["sizes"], array, wires)
+    print(f"range beyond +-1.2 V at the top plates: {chosen // 2} units "
+          f"{smaller['top_plate_range'] * 1e3:.2f} mV, {chosen} units {chosen_range['top_plate_range'] * 1e3:.2f} mV, "
+          f"offset {frontend.offset_bound() * 1e3:.2f} mV")
+    assert smaller["need"] > frontend.SPAN_LIMIT
+    assert smaller["top_plate_range"] < frontend.offset_bound() < chosen_range["top_plate_range"]

@@ -9,5 +9,15 @@ The dip comes from the array. A run of the P cdac alone, with 178 fF on its top 
 Attempts:
 1. Open the join and close the LSB short half a cycle before the register returns to mid-code (split phase). The LSB plates no longer dip, and the ratio at tt went from 1.321 to 1.139 once the delay chain was mended (split-delay-chain-overshoot.md).
 2. Drop the PMOS of the join, so that no split switch device ties a top plate to vdd. The worst pair moved to the join NMOS, whose gate sits at vdd while the LSB group is joined and a bit trial takes the top plate to -0.26 V: 1.147 at tt and 1.180 at ss_cold. This gained nothing, so the PMOS was put back.
+3. Balance the bottom-plate drivers. A 0.15 um NMOS with its gate at VDD pulled a bottom plate down 6.3 (ss_hot) to 10.9 (ss_cold) times as fast as a 0.15 um PMOS of equal width pulled it up from VREF, so the old 9 um NMOS against the 24 um PMOS of bit 9 fell about four times faster than it rose. Every NMOS driver is now 1 um long, where that ratio is 1.6 to 3.2 (highest at ss_cold), and each PMOS is 3.6 times the width of its NMOS (for the five lightest bits the NMOS is at the bin minimum and the PMOS is widened to 1.51 um), so the fall is never faster than the rise at any corner. In the P cdac alone, with 178 fF on its top plate, bit 9 falling from mid-scale now takes the top plate straight to its settled 13 to 19 mV, where it dipped to -0.21 to -0.35 V before. The rise is now up to about twice as fast as the fall (ss_hot), so the top plate can rise briefly past its settled level instead. In the same run, bit 9 falling while bits 8 to 0 rose lifted it from 0.6 V to 1.31 V for a moment at ss_hot.
 
-The remaining fix lies in the array: bottom-plate drivers whose falling edge is no faster than the rising one, or stronger drivers on the bits that stay at VREF. The row split_stress stands in signoff/pending with its best figures.
+In the ff_hot conversion deck run by plain ngspice, the top plates reach -0.033 V at the worst with the balanced drivers (width ratio 3.5), against -0.275 V with the cdac of commit f09d919, and no top plate pair is the worst pair any more. That -0.033 V is a notch of about 75 mV and 0.2 ns on the clock edge of a bit trial in which the P top plate then steps up by 0.3 V, before the bottom plates have moved. Its cause was not traced further. The worst pair is now inside the split switch's own phase logic (join against join_b, short_b against short_stack, early_b against vdd), whose lightly loaded nodes overshoot the rails at their own edges, as the sampler's local logic does. The figures of each corner are in the table below (conversion bench, schematic, commit c7d5f92, 64 units in the split group).
+
+| Corner | split_stress_ratio | Worst pair |
+|---|---|---|
+| tt | 1.071 | short_b against short_stack |
+| ss_cold | 1.080 | early_b against vdd |
+| ss_hot | 1.075 | short_b against short_stack |
+| ff_hot | 1.074 | short against short_b |
+
+The row split_stress is still missed. The remaining fix lies in the split switch's phase logic.
