@@ -30,8 +30,8 @@ vcontrol control 0 pwl(0 0 20n 0 21n {vdd}
 xsample_buffer control 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xsample_inverter control 0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_2
 
-* MSB step after the last hold
-vmsb msb_control 0 pwl(0 {vdd} 3300n {vdd} 3301n 0)
+* MSB steps after the last hold, bottom plate up and then down again
+vmsb msb_control 0 pwl(0 {vdd} 3300n {vdd} 3301n 0 3380n 0 3381n {vdd})
 xmsb_buffer msb_control 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_2
 
 * Ron probe current, off before the first pedestal
@@ -92,14 +92,25 @@ end
 let pedestal_gain_pct = 100 * (pedestal_list[0] - pedestal_list[4]) / (level_list[0] - level_list[4])
 print pedestal_gain_pct
 
-* MSB step gives settling and top-plate parasitic
+* MSB steps give settling and top-plate parasitic
+* The falling edge is timed as well, because the drivers are sized so that it is
+* never faster than the rising one.
 meas tran bottom_start find v(xdac.bottom9) at=3295n
-meas tran bottom_end find v(xdac.bottom9) at=3450n
+meas tran bottom_end find v(xdac.bottom9) at=3375n
 meas tran top_start find v(top) at=3295n
-meas tran top_end find v(top) at=3450n
+meas tran top_end find v(top) at=3375n
+meas tran top_back find v(top) at=3450n
 let settle_level = top_end - bottom_end / 2048
 meas tran dac_settle trig at=3300.5n targ v(top) val=$&settle_level td=3300n rise=1
-let dac_settle_ns = dac_settle * 1e9
+let fall_level = top_back + bottom_end / 2048
+meas tran dac_fall_settle trig at=3380.5n targ v(top) val=$&fall_level td=3380n fall=1
+let dac_rise_settle_ns = dac_settle * 1e9
+let dac_fall_settle_ns = dac_fall_settle * 1e9
+let settle_pair = vector(2)
+let settle_pair[0] = dac_rise_settle_ns
+let settle_pair[1] = dac_fall_settle_ns
+let dac_settle_ns = vecmax(settle_pair)
+print dac_rise_settle_ns dac_fall_settle_ns
 let cp_ratio = (bottom_end - bottom_start) / (2 * (top_end - top_start)) - 1
 let cp_ff = cp_ratio * 1024 * v(unit)[0]
 let dac_range_v = 1.2 / (1 + cp_ratio)
