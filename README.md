@@ -16,7 +16,7 @@ through structures and stage subblocks to the stage.
                              │                        │    ┌─────────────┴─────┐
                       ┌──────┴──────┐   ┌──────────┐  │    │ comparator        │
          dp[9:0] ────►│ cdac P      ├───┤  split   ├──┘    │ preamp, StrongARM ├── decp ─┐
-                      │ 896 + 128   │   │  switch  │       │ SR latch, bias    │         │
+                      │ 960 + 64    │   │  switch  │       │ SR latch, bias    │         │
          dn[9:0] ────►│ cdac N      ├───┤          ├──┐    └─────────────┬─────┘         │
                       └──────┬──────┘   └──────────┘  │     clk_b, ibias │               │
          2k                  │                        │                  │               │
@@ -111,6 +111,16 @@ and as kit cells first.
 | comparator | 1.2 mV at 0.6 V common mode after a 100 mV opposite decision | comparator_delay, comparator_decision |
 | noise | .noise of the preamplifier loaded by the latch, and of the latch at its trip point | comparator_noise, latch_noise |
 | offset | the comparator with one mismatch sample, its untrimmed offset at the top plates by a 14-step bisection of single decisions, about 10 s a sample | comparator_offset (30 samples at typical) |
+| frontend | samplers, split switch, arrays and the biased comparator without the controller: 41 DC levels across +-1.25 V, each tracked through 2 kOhm, held, and its residue read at the level's ideal code and 4 codes away; the static transfer, its INL and the SNDR it implies for a -1 dBFS sine with ideal quantisation, about 3 minutes a corner | frontend_sndr |
+
+The comparator core is drawn (`make layout`, layout/comparator.tcl), and every
+bench above simulates its Magic extraction. signoff/comparator_core.toml holds
+the drawn core to zero DRC errors, an LVS match and the decision row at every
+corner on the extracted netlist.
+
+`make sine` runs the conversion on a 64-point coherent sine at -1 dBFS and
+242 kHz at every corner on transistors (bench/sine.spice, about 15 to 20
+minutes on four cores), too long for CI. doc/sine.md records its last run.
 
 `python3 -m sizing` runs the error budget and the sizing program, and prints the
 predicted gain, bandwidth and headroom at 1.5 V, slow, 0 C and at typical.
@@ -123,10 +133,11 @@ sign-off run, and needs matplotlib.
 |---|---|
 | circuit/ | one subcircuit a file, and make_cdac.py, which writes cdac.spice |
 | rtl/ | sar_ctrl.sv and its d_cosim wrapper |
-| bench/ | ngspice decks, the kit characterisation deck of the sizing program, and crossings/crossings.toml for the passive corner crossings |
+| bench/ | ngspice decks, the converter harness they share, make_frontend.py (which writes frontend.spice), the kit characterisation deck of the sizing program, records.toml for `make sine`, and crossings/crossings.toml for the passive corner crossings |
 | sizing/ | error budget, equations, kit characterisation, preamplifier sizing |
-| measure/ | measurements run after ngspice: the DC fit and the conversion's code error |
+| measure/ | measurements run after ngspice: the DC fit, the conversion's code error, the front-end transfer and the spectrum of a coherent record |
+| layout/ | the Magic script that draws the comparator core, and the script of its picture |
 | flow/ | synthesis of the controller to kit cells and its SPICE netlist writer |
-| signoff/ | the configuration, the copied limits file and the pending list |
-| tests/ | pytest, with cases/ |
+| signoff/ | the two configurations (the converter, and the drawn comparator core), the copied limits files and the pending list |
+| tests/ | pytest, with cases/ and the planted faults in faults/ |
 | doc/ | datasheet, design review, design failure notes, results and plots, the mismatch runs (mismatch.md) and the corner crossings (crossings.md) |
