@@ -143,7 +143,7 @@ Second round
        state, so it was not simulated apart.
 
 Review of the first landing
---------------------------
+---------------------------
 
 The landed first cut was read as a designer reads it (netlists, benches and
 waveforms), and extra transistor-level runs were made outside CI: a coherent
@@ -168,8 +168,11 @@ input, and a sampler hold-leakage sweep. The fixes below were then made.
      - Fixed. The unit capacitor is 2 x 2 um (7.5 fF at cap low), and the pair
        is 4 x 4.0/0.5 um a side at three tail units. The sizing program
        predicts the nonlinear charge from its device equations and holds it to
-       a quarter of the first cut's at cap low (0.081 of it now). The output
-       equaliser in the latch came with the re-size, see R3-0.
+       a quarter of the first cut's at cap low (0.081 of it now). The drawn
+       core's output wiring then made the preamplifier too slow to recover from
+       a large decision at the slow corners, so the latch now equalises the
+       preamplifier outputs once it has decided ("Extracted comparator misses
+       the second decision at the slow corners").
      - row frontend_sndr at every corner (front-end static transfer, 41
        levels), `make sine` at every corner (doc/sine.md)
    * - L-2
@@ -260,10 +263,13 @@ with runs of the landed design at single corners.
        to about -0.15 V as the sampler closes, and the input pin follows to
        -0.136 V through the 2 kOhm source, below the 0 V pin rule.
      - minor
-     - The DAC drivers' falling edges were slowed to the rising ones, which
-       also serves split_stress. What remains is given in doc/mismatch.md
-       and signoff/pending.
-     - split_stress, the sampler bench's -0.1 V figures
+     - The DAC drivers' NMOS are 1 um long and each PMOS is 3.6 times its
+       NMOS's width, so no falling edge is faster than the rising one. The
+       lowest top-plate level is now -0.033 V (ff_hot, a 0.2 ns notch on a bit
+       trial's clock edge), against -0.275 V before. The input pin was not
+       measured again after the change.
+     - split_stress (conversion bench, every corner), dac_msb_settling (rise
+       and fall), the sampler bench's -0.1 V figures
    * - R3-3
      - sar_core's comment still gave 128 units in the split group.
      - minor
@@ -273,10 +279,15 @@ with runs of the landed design at single corners.
 Checked and found sound
 -----------------------
 
-At the tracking edge the register returns to mid-code while the LSB group is
-still joined, so the top plates dip to -0.19 V and the LSB plates to -0.35 V
-at tt for a few nanoseconds (conversion bench, tt, schematic, with the top and
-LSB plates saved). The junctions on those nodes stay below forward conduction.
+The split flop's sequence holds by reading: split rises on the falling edge of
+cycle 11, stays high through the rising edge that starts tracking, and falls
+with sample, and reset clears it. The LSB short keeps the charge of the shorted
+LSB plates through the return to mid-code, because the P and N groups step in
+opposite directions (0.639 V on both LSB plates through tracking at ff_hot). The
+join's step at the hold edge is about 3% of the sampled differential, so it
+can't change the sign of bit 9. The equaliser releases balanced preamplifier
+outputs, and the comparator decides right at every corner and crossing on the
+extracted core (comparator bench, doc/crossings.md).
 
 Design failures
 ---------------

@@ -3,11 +3,11 @@
 backstay-sar is a 10-bit, 500 kS/s differential SAR ADC in SKY130. It converts
 a +-1.2 V differential input at a 0.6 V common mode, driven through up to
 2 kOhm, against a 1.2 V reference, from a supply of 1.5 to 1.9 V over 0 to
-70 C. Every figure below is from the schematic netlists in ngspice, with
-junction areas on every transistor and estimated wire loads, as run by `signoff
-run signoff/backstay_sar.toml`. The core is not drawn yet, so no figure is
-extracted, and the behavioural model is not built yet. The full table by corner
-is in doc/results.md, which `make results` writes from the last sign-off run.
+70 C. The comparator core (preamplifier, latch and bias) is drawn in Magic and
+every figure below simulates its extraction. Every other block is simulated
+from its schematic, with junction areas on every transistor and estimated wire
+loads. The behavioural model is not built yet. The full table by corner is in
+doc/results.md, which `make results` writes from the last sign-off run.
 
 ## Operation
 
@@ -24,25 +24,26 @@ high and decides on its falling edge.
 
 The bottom plates of bit k are at VREF in the P array when register bit k is 0
 and in the N array when it is 1, so the top-plate common mode stays at the
-input common mode. While the sampler tracks, the 128 lightest units of each
-array (bits 0 to 6 and the dummy) are kept off the sampled node by the split
+input common mode. While the sampler tracks, the 64 lightest units of each
+array (bits 0 to 5 and the dummy) are kept off the sampled node by the split
 switch and shorted P to N. They rejoin the top plate after the sampler has
-opened. The input is therefore sampled on 896 units plus the top-plate
+opened. The input is therefore sampled on 960 units plus the top-plate
 parasitic, while the DAC steps with all 1024 units, so the full scale reaches
-past +-1.2 V at every corner (about +-1.25 V at ff_hot, where the unit
-capacitor is smallest). The gain is 395 to 410 codes/V instead of the 426.7 of
-an ideal converter, because the range is wider than the full scale.
+past +-1.2 V at every corner with room for the comparator's untrimmed offset.
+The split group is let go on the falling clock edge of cycle 11, once bit 0 is
+held, half a cycle before the register returns to mid-code, so that return
+never reaches the joined LSB plates.
 
 ## Blocks
 
 | Block | Contents |
 |---|---|
 | sampler | nfet_01v8_lvt (6/0.15) beside pfet_01v8 (2/0.15). The NMOS gate is boosted from a 10 x 10 um MIM that is charged while holding from a local rail about 3% below VDD. A small latch between the plates of the boost capacitor takes the gate down to the bottom plate at the hold edge, and the boosted devices sit in a p-well whose body follows the input |
-| cdac | 1024 unit cap_mim_m3_1 of 1 x 1 um a side, each its own instance, bit k as 2^k units, and one inverter per bit between vref and vss (the MSB driver is pfet_01v8 8/0.15 and nfet_01v8 3/0.15) |
-| split_switch | transmission gates joining the LSB group to each top plate, an nfet_01v8_lvt short between the two LSB groups, and long-channel inverters that give the break-before-make phases |
-| preamp | nfet_01v8_lvt pair (4 x 13/0.5 a side) in weak inversion, pfet_01v8_lvt diode loads (1.24/0.5), cross-coupled dummies that cancel the pair's gate-drain charge, and a tail of ten nfet_01v8 1/1 units from the 1 uA bias |
-| latch | StrongARM with an nfet_01v8_lvt input pair (4/0.5), buffered into a NAND SR latch that holds the decision through the reset |
-| bias | nfet_01v8 1/1 diode, the same length as the tail |
+| cdac | 1024 unit cap_mim_m3_1 of 2 x 2 um a side, each its own instance, bit k as 2^k units, and one inverter per bit between vref and vss (the MSB driver is pfet_01v8 24/0.15 and nfet_01v8 6.67/1, so no falling edge outpaces the rising one) |
+| split_switch | transmission gates joining the LSB group to each top plate, an nfet_01v8_lvt short between the two LSB groups, and poly-resistor and MIM delays that give the break-before-make phases from the controller's split output |
+| preamp | nfet_01v8_lvt pair (4 x 4.0/0.5 a side) in weak inversion, pfet_01v8_lvt diode loads (1.16/1.5), 3 x 3 um output MIMs, cross-coupled dummies that cancel the pair's gate-drain charge, and a tail of three nfet_01v8 1/1 units from the 1 uA bias |
+| latch | StrongARM with an nfet_01v8_lvt input pair (4/0.5), buffered into a NAND SR latch that holds the decision through the reset; once it has decided, a transmission gate equalises the preamplifier outputs until the next reset |
+| bias | nfet_01v8 1/1 diode, the same length as the tail, and a 28 x 28 um MIM on the tail gate line as a filter |
 | sar_ctrl | register R and a 12-state cycle counter, 124 kit cells after synthesis |
 
 ## Results
