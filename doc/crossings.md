@@ -49,6 +49,10 @@ The sampler, the split switch and the whole conversion work at every crossing, w
 
 With its output equaliser (commit f09d919) the drawn comparator decides the 1.2 mV step after the 100 mV opposite decision with the right sign at all four crossings, in 1.75 ns (ff_passive_high) to 9.42 ns (ss_passive_low). The equaliser takes the preamplifier outputs from 268 to 294 mV of steered difference down to 7 to 32 mV before the next settling phase, and the largest residue is left at ss_passive_low, where the preamplifier is slowest. Before the equaliser (commit b6abe84) the comparator gave the wrong sign at ss, 1.9 V, 0 C and at ff_passive_high, because its preamplifier had not recovered from the large decision (see "Extracted comparator missed the second decision at the slow corners"). The whole conversion at ss, 1.9 V, 0 C gives a code error of 0.571 LSB on the same commit, as it did before.
 
+## Changes after these runs
+
+Three changes landed after the runs above and were not run again at the crossings: the bottom-plate drivers (1 um NMOS, each PMOS 3.6 times its NMOS's width), the split group of 64 units (bit 5 moved to top_lsb), and res_high_po in place of res_xhigh_po in the sampler's rail divider and the split switch's delays. The supply crossings of the comparator stand in CI as the rows comparator_decision_high_supply (ss_cold at 1.9 V) and comparator_delay_low_supply (ff_hot at 1.5 V), so they are run on every landing.
+
 ## Earlier run on the first-landing arrays
 
 The same benches ran first on commit 36eb4ad, before the merge, on the first-landing arrays (1 x 1 um units, 128 units in the split group) and the schematic comparator. Every block worked at every crossing, every row other than sampler_stress and split_stress was met, and the comparator decided in 0.26 to 0.89 ns. The worst code error was 1.571 LSB (ff, 1.5 V and ss_passive_low), the split switch figure ranged from 1.138 to 1.184 away from one node, and the pedestal slope at ss_passive_low came to -0.183% against +-0.25%. At ff, 1.5 V, 70 C the split switch figure read 1.236 from join_stack, the node between the two series PMOS of the join phase, at -0.3 V. A copy of the deck run at a 0.2 ns step over the first 11.5 us kept that node between 0.434 and 1.504 V, as did the split switch bench (0.05 ns step), so that value is an error of the conversion bench's 2 ns step on a node of about 1 fF, and the figure without it is 1.099 to 1.100.
