@@ -74,12 +74,17 @@ The figures are from the sign-off run recorded in doc/results.md.
 
 ## Limitations
 
-- The comparator rows of the specification hold on the extracted comparator,
-  and the core is not drawn yet. They are met on the schematic only.
+- Keep each input pin at or above 0 V. Below it the sampler's rail-fed
+  devices see more than VDD (1.05 of VDD at -0.1 V, slow, 0 C).
 - The devices on the boosted nodes stay within 0.985 of VDD, but edge
   overshoot of the sampler's local logic puts up to 1.145 of VDD across some
-  of its other devices for tens of picoseconds.
+  of its other devices for tens of picoseconds. The split switch's own phase
+  logic overshoots the same way, up to 1.08 of VDD.
+- The preamplifier's tail node sits at about 8.5 times its dominant pole with
+  the drawn wiring, short of the ten times that every non-dominant pole must
+  keep.
 - Linearity yield, SNDR and the agreement of model and transistors need the
-  behavioural model, which is not built yet.
+  behavioural model, which is not built yet. The transistor-level sine record
+  (doc/sine.md) gives 60.3 to 60.6 dB at the four corners.
 - Noise figures are estimates from .noise, because ngspice devices make no
   noise in a transient run.
