@@ -56,25 +56,36 @@ offset is untrimmed.
 ## Results
 
 Each figure is the worst over the corners it is judged at (tt 1.8 V 27 C,
-ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from the `signoff run
-signoff/backstay_sar.toml` of a clean-clone CI run of commit a377d75, on the
-schematic netlists in ngspice, with junction areas on every device and
-estimated wire loads. No block is drawn yet, so no
-figure is extracted, and the model is not built yet. doc/results.md has every
-figure at every corner.
+ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from the `signoff run` of both
+configurations in a clean-clone CI run of commit 56c1bc8, in ngspice. The
+comparator core (preamplifier, latch and bias) is simulated from its Magic
+extraction in every bench, and every other block from its schematic, with
+junction areas on every device and estimated wire loads. The model is not built
+yet. doc/results.md has every figure at every corner, and doc/sine.md the
+transistor-level sine.
 
 | Figure | Limit | Result | Netlist |
 |---|---|---|---|
-| DC code error after a two-point fit, eight inputs, every corner | at most 3 LSB | 1.57 LSB (ff_hot) | schematic |
-| DC code error at typical | at most 3 LSB | 1.29 LSB | schematic |
-| +-1.19 V end cases against the fitted line | at most 3 LSB | 0.53 LSB (ff_hot) | schematic |
-| Comparator delay, 1.2 mV after a large opposite decision | at most 20 ns | 0.89 ns (ss_cold) | schematic, the extracted row is open |
-| Comparator input noise, .noise estimate, typical | at most 600 uV rms | 218 uV rms | schematic, the extracted row is open |
-| Total power at typical, reference included | at most 250 uW | 36.1 uW (VREF 2.17 uW) | schematic, controller as kit cells |
-| Sampler Ron, 0 to 1.2 V, slow | at most 500 ohm | 288 ohm (ss_hot) | schematic |
+| DC code error after a two-point fit, eight inputs, every corner | at most 3 LSB | 0.71 LSB (tt) | schematic, extracted comparator |
+| DC code error, five mismatch samples at typical | at most 3 LSB | 0.71 LSB | schematic, extracted comparator |
+| +-1.19 V end cases against the fitted line | at most 3 LSB | 0.80 LSB (tt) | schematic, extracted comparator |
+| SNDR implied by the front end's static transfer, -1 dBFS, ideal quantiser | at least 58 dB | 59.83 dB (ss_hot), 60.35 to 60.47 dB elsewhere | schematic, extracted comparator |
+| SNDR of a 64-point coherent sine, -1 dBFS, 242 kHz (`make sine`) | | 60.35 dB (ff_hot) to 60.57 dB (ss_hot) | schematic, extracted comparator, commit 5a5faaa |
+| Comparator delay, 1.2 mV after a large opposite decision | at most 20 ns | 9.33 ns (ss_cold) | extracted |
+| Comparator delay at ff, 1.5 V, 70 C | at most 20 ns | 2.85 ns | extracted |
+| Comparator input noise, .noise estimate, typical | at most 600 uV rms | 185 uV rms | extracted preamplifier |
+| Comparator offset, 30 mismatch samples at typical, mean +-3 sigma | within +-49.3 mV | -16.9 to +13.9 mV | extracted |
+| Total power at typical, reference included | at most 250 uW | 38.4 uW (VREF 6.86 uW) | schematic, controller as kit cells |
+| Sampler Ron, 0 to 1.2 V, slow | at most 500 ohm | 287 ohm (ss_hot) | schematic |
 | Largest terminal voltage of a boosted device over VDD | at most 1.0 | 0.985 (ss_cold) | schematic |
 | Largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.145 (ss_cold), not met | schematic |
-| DNL yield, SNDR, model agreement | | not measured, the model is not built | |
+| Largest terminal voltage of any split-switch device over VDD | at most 1.0 | 1.083 (ss_cold), not met | schematic |
+| DRC and LVS of the drawn comparator core | zero errors, a match | no violation, 63 devices and 8 ports match | layout |
+| DNL yield, SNDR and model agreement | | not measured, the model is not built | |
+
+At ss_hot one of the front end's 41 levels (-0.0625 V) reads 0.89 LSB off the
+fitted line while its neighbours stay within 0.1 LSB, which costs that corner
+about 0.5 dB of the front-end figure. Its cause has not been found.
 
 The open items are listed in signoff/pending, which CI prints.
 
@@ -123,7 +134,9 @@ corner on the extracted netlist.
 minutes on four cores), too long for CI. doc/sine.md records its last run.
 
 `python3 -m sizing` runs the error budget and the sizing program, and prints the
-predicted gain, bandwidth and headroom at 1.5 V, slow, 0 C and at typical.
+predicted gain, bandwidth and headroom at 1.5 V, slow, 0 C and at typical. It
+ends with `sizing_ok = 0` while the drawn core's tail node and its input-charge
+line at ff_hot stay open (signoff/pending, preamp_pole_rule).
 `make results` writes doc/results.md and the plots in doc/plots/ from the last
 sign-off run, and needs matplotlib.
 

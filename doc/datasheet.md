@@ -48,29 +48,43 @@ never reaches the joined LSB plates.
 
 ## Results
 
+From the `signoff run` of both configurations in a clean-clone CI run of commit
+56c1bc8. The comparator core is its Magic extraction, every other block its
+schematic.
+
 | Figure | Limit | tt | Worst corner | Netlist |
 |---|---|---|---|---|
-| DC code error after a two-point fit | at most 3 LSB | 1.29 | 1.57 (ff_hot) | schematic |
-| +-1.19 V against the fitted line | at most 3 LSB | 0.20 | 0.53 (ff_hot) | schematic |
-| +0.3 V against the fitted line | at most 3 LSB | 1.07 | 1.21 (ff_hot) | schematic |
-| comparator delay | at most 20 ns | 0.33 | 0.89 (ss_cold) | schematic |
-| comparator noise at the input | at most 600 uV rms | 218 | | schematic, .noise estimate |
-| latch noise over preamplifier gain | at most 150 uV rms | 75 | | schematic, .noise estimate |
-| total power, reference included | at most 250 uW | 36.1 | | schematic, controller as kit cells |
-| VREF power | | 2.17 | | schematic |
-| sampler Ron, 0 to 1.2 V | at most 500 ohm | 159 | 288 (ss_hot) | schematic |
-| sampler Ron spread | at most 240 ohm | 4.3 | 13.3 (ss_hot) | schematic |
-| pedestal slope against input | within +-0.25% | -0.093 | -0.105 (ss_cold) | schematic |
-| top-plate parasitic, sampler and array | at most 81 fF | 68.4 | 68.9 (ss_hot) | schematic |
-| largest terminal voltage of a boosted device over VDD | at most 1.0 | 0.983 | 0.985 (ss_cold) | schematic |
+| DC code error after a two-point fit | at most 3 LSB | 0.71 | 0.71 (tt) | schematic, extracted comparator |
+| +-1.19 V against the fitted line | at most 3 LSB | 0.80 | 0.80 (tt) | schematic, extracted comparator |
+| +0.3 V against the fitted line | at most 3 LSB | 0.29 | 0.43 (ss_cold) | schematic, extracted comparator |
+| SNDR implied by the front end's static transfer | at least 58 dB | 60.40 | 59.83 (ss_hot) | schematic, extracted comparator |
+| front-end INL, largest | | 0.09 | 0.89 (ss_hot, one level) | schematic, extracted comparator |
+| codes spanned by +-1.2 V | | 973.6 | 971.3 (ss_hot) | schematic, extracted comparator |
+| comparator delay | at most 20 ns | 2.33 | 9.33 (ss_cold) | extracted |
+| comparator offset, mean +-3 sigma of 30 samples | within +-49.3 mV | -16.9 to 13.9 | | extracted |
+| comparator noise at the input | at most 600 uV rms | 185 | | extracted, .noise estimate |
+| latch noise over preamplifier gain | at most 150 uV rms | 141 | | latch schematic, .noise estimate |
+| total power, reference included | at most 250 uW | 38.4 | | schematic, controller as kit cells |
+| VREF power | | 6.86 | | schematic |
+| sampler Ron, 0 to 1.2 V | at most 500 ohm | 159 | 287 (ss_hot) | schematic |
+| sampler Ron spread | at most 240 ohm | 4.2 | 13.1 (ss_hot) | schematic |
+| pedestal slope against input | within +-0.25% | -0.027 | -0.032 (ss_cold) | schematic |
+| top-plate parasitic, sampler and array | at most 81 fF | 76.6 | 77.1 (ss_hot) | schematic |
+| MSB settling to 0.5 LSB, slower edge | at most 40 ns | 15.0 | 26.9 (ss_hot) | schematic |
+| largest terminal voltage of a boosted device over VDD | at most 1.0 | 0.982 | 0.985 (ss_cold) | schematic |
 | largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.120 | 1.145 (ss_cold) | schematic, not met |
-| bootstrap charge from empty to 95% | at most 166.7 ns | 38.7 | 53.9 (ss_cold) | schematic |
+| largest terminal voltage of any split-switch device over VDD | at most 1.0 | 1.068 | 1.083 (ss_cold) | schematic, not met |
+| bootstrap charge from empty to 95% | at most 166.7 ns | 39.4 | 52.6 (ss_hot) | schematic |
 
-The figures are from the sign-off run recorded in doc/results.md.
+The transistor-level sine (doc/sine.md, `make sine`, commit 5a5faaa) gives an
+SNDR of 60.47 dB at tt and 60.35 to 60.57 dB over the other corners for a
+-1 dBFS sine at 242 kHz.
 
 ![Sampler on-resistance](plots/sampler_ron.png)
 
 ![DC code error](plots/conversion_error.png)
+
+![Comparator core layout](plots/comparator_layout.png)
 
 ## Limitations
 
