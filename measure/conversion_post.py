@@ -1,12 +1,10 @@
 """Code error of the conversion bench."""
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from measure import fit
+from measure import fit, records
 
 FULL_SCALE = 1.2
 LINEAR_INPUTS = [(2 * index - 9) / 8 * FULL_SCALE for index in range(1, 9)]
@@ -14,34 +12,14 @@ SIGN_INPUT = 0.3
 END_INPUTS = [1.19, -1.19]
 CODE_FILE = "codes.txt"
 
-LINE = re.compile(r"code(\d+)\s*=\s*(\S+)")
-
-
 def read_codes(path, count):
     """Codes 1 to count from the deck's file, in conversion order."""
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
     found = {}
-    for number, text in enumerate(path.read_text().splitlines(), 1):
-        if not text.strip():
-            continue
-        match = LINE.fullmatch(text.strip())
-        if not match:
-            raise ValueError(f"{path}:{number}: cannot read '{text.strip()}'")
-        index = int(match[1])
-        try:
-            value = float(match[2])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: '{match[2]}' is not a number")
-        if index in found:
-            raise ValueError(f"{path}:{number}: code{index} is given twice")
-
+    for (_, index), value in records.read_indexed(path, ("code",)).items():
         # Accept only a whole code, since the bits are read as 0 and 1 V levels
         code = round(value)
         if abs(value - code) > 1e-3:
-            raise ValueError(f"{path}:{number}: code{index} = {value:g} is not a whole code")
+            raise ValueError(f"{path}: code{index} = {value:g} is not a whole code")
         found[index] = code
 
     missing = [index for index in range(1, count + 1) if index not in found]

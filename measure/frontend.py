@@ -1,14 +1,12 @@
 """Static transfer of the front-end bench and the SNDR that it implies."""
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import spectrum
+from measure import records, spectrum
 
 BITS = 10
 CODES = 2 ** BITS
@@ -21,30 +19,11 @@ LEAST_LEVELS = 32
 RESIDUE_FILE = "residues.txt"
 FIELDS = ("level", "code", "second_code", "residue", "second_residue")
 
-LINE = re.compile(r"([a-z_]+?)(\d+)\s*=\s*(\S+)")
-
 
 def read_levels(path):
     """Rows of (level, code, second code, residue, second residue), in level order."""
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    found = {}
-    for number, text in enumerate(path.read_text().splitlines(), 1):
-        if not text.strip():
-            continue
-        match = LINE.fullmatch(text.strip())
-        if not match or match[1] not in FIELDS:
-            raise ValueError(f"{path}:{number}: cannot read '{text.strip()}'")
-        try:
-            value = float(match[3])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: '{match[3]}' is not a number")
-        key = (int(match[2]), match[1])
-        if key in found:
-            raise ValueError(f"{path}:{number}: {match[1]}{match[2]} is given twice")
-        found[key] = value
+    found = {(index, field): value
+             for (field, index), value in records.read_indexed(path, FIELDS).items()}
 
     count = 1 + max((index for index, _ in found), default=-1)
     rows = []
