@@ -46,9 +46,10 @@ xjoin_n_n top_n join lsb_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as
 xjoin_n_p top_n join_b lsb_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the P side
 
 * short switch
-* An NMOS alone is enough, because both LSB plates settle to the input common mode
-* while tracking, and its channel charge splits equally between them on release.
-xshort lsb_p short lsb_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum, the whole track is left to settle
+* The LSB plates float while tracking, so their common mode stays where the join
+* left it, up to about 0.85 V at ss_hot, where a minimum NMOS barely conducts at
+* 1.5 V. Its channel charge splits equally between the two plates on release.
+xshort lsb_p short lsb_n vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equalises the two LSB plates within the track at ss_hot
 
 * wire estimates
 cw_early_b early_b vss 0.4f $ 5 um of met1
