@@ -57,7 +57,7 @@ offset is untrimmed.
 
 Each figure is the worst over the corners it is judged at (tt 1.8 V 27 C,
 ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from the `signoff run` of both
-configurations in a clean-clone CI run of commit 56c1bc8, in ngspice. The
+configurations in a clean-clone CI run of commit e33dba0, in ngspice. The
 comparator core (preamplifier, latch and bias) is simulated from its Magic
 extraction in every bench, and every other block from its schematic, with
 junction areas on every device and estimated wire loads. The model is not built
@@ -69,8 +69,8 @@ transistor-level sine.
 | DC code error after a two-point fit, eight inputs, every corner | at most 3 LSB | 0.71 LSB (tt) | schematic, extracted comparator |
 | DC code error, five mismatch samples at typical | at most 3 LSB | 0.71 LSB | schematic, extracted comparator |
 | +-1.19 V end cases against the fitted line | at most 3 LSB | 0.80 LSB (tt) | schematic, extracted comparator |
-| SNDR implied by the front end's static transfer, -1 dBFS, ideal quantiser | at least 58 dB | 59.83 dB (ss_hot), 60.35 to 60.47 dB elsewhere | schematic, extracted comparator |
-| SNDR of a 64-point coherent sine, -1 dBFS, 242 kHz (`make sine`) | | 60.35 dB (ff_hot) to 60.57 dB (ss_hot) | schematic, extracted comparator, commit 5a5faaa |
+| SNDR implied by the front end's static transfer, -1 dBFS, ideal quantiser | at least 58 dB | 60.35 dB (ff_hot) to 60.50 dB (ss_cold) | schematic, extracted comparator |
+| SNDR of a 64-point coherent sine, -1 dBFS, 242 kHz (`make sine`) | | 60.35 dB (ff_hot) to 60.57 dB (ss_hot) | schematic, extracted comparator, commit e33dba0 |
 | Comparator delay, 1.2 mV after a large opposite decision | at most 20 ns | 9.33 ns (ss_cold) | extracted |
 | Comparator delay at ff, 1.5 V, 70 C | at most 20 ns | 2.85 ns | extracted |
 | Comparator input noise, .noise estimate, typical | at most 600 uV rms | 185 uV rms | extracted preamplifier |
@@ -79,13 +79,9 @@ transistor-level sine.
 | Sampler Ron, 0 to 1.2 V, slow | at most 500 ohm | 287 ohm (ss_hot) | schematic |
 | Largest terminal voltage of a boosted device over VDD | at most 1.0 | 0.985 (ss_cold) | schematic |
 | Largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.145 (ss_cold), not met | schematic |
-| Largest terminal voltage of any split-switch device over VDD | at most 1.0 | 1.083 (ss_cold), not met | schematic |
+| Largest terminal voltage of any split-switch device over VDD | at most 1.0 | 1.071 (ss_hot), not met | schematic |
 | DRC and LVS of the drawn comparator core | zero errors, a match | no violation, 63 devices and 8 ports match | layout |
 | DNL yield, SNDR and model agreement | | not measured, the model is not built | |
-
-At ss_hot one of the front end's 41 levels (-0.0625 V) reads 0.89 LSB off the
-fitted line while its neighbours stay within 0.1 LSB, which costs that corner
-about 0.5 dB of the front-end figure. Its cause has not been found.
 
 The open items are listed in signoff/pending, which CI prints.
 

@@ -49,7 +49,7 @@ never reaches the joined LSB plates.
 ## Results
 
 From the `signoff run` of both configurations in a clean-clone CI run of commit
-56c1bc8. The comparator core is its Magic extraction, every other block its
+e33dba0. The comparator core is its Magic extraction, every other block its
 schematic.
 
 | Figure | Limit | tt | Worst corner | Netlist |
@@ -57,8 +57,8 @@ schematic.
 | DC code error after a two-point fit | at most 3 LSB | 0.71 | 0.71 (tt) | schematic, extracted comparator |
 | +-1.19 V against the fitted line | at most 3 LSB | 0.80 | 0.80 (tt) | schematic, extracted comparator |
 | +0.3 V against the fitted line | at most 3 LSB | 0.29 | 0.43 (ss_cold) | schematic, extracted comparator |
-| SNDR implied by the front end's static transfer | at least 58 dB | 60.40 | 59.83 (ss_hot) | schematic, extracted comparator |
-| front-end INL, largest | | 0.09 | 0.89 (ss_hot, one level) | schematic, extracted comparator |
+| SNDR implied by the front end's static transfer | at least 58 dB | 60.40 | 60.35 (ff_hot) | schematic, extracted comparator |
+| front-end INL, largest | | 0.09 | 0.12 (ff_hot) | schematic, extracted comparator |
 | codes spanned by +-1.2 V | | 973.6 | 971.3 (ss_hot) | schematic, extracted comparator |
 | comparator delay | at most 20 ns | 2.33 | 9.33 (ss_cold) | extracted |
 | comparator offset, mean +-3 sigma of 30 samples | within +-49.3 mV | -16.9 to 13.9 | | extracted |
@@ -73,10 +73,10 @@ schematic.
 | MSB settling to 0.5 LSB, slower edge | at most 40 ns | 15.0 | 26.9 (ss_hot) | schematic |
 | largest terminal voltage of a boosted device over VDD | at most 1.0 | 0.982 | 0.985 (ss_cold) | schematic |
 | largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.120 | 1.145 (ss_cold) | schematic, not met |
-| largest terminal voltage of any split-switch device over VDD | at most 1.0 | 1.068 | 1.083 (ss_cold) | schematic, not met |
+| largest terminal voltage of any split-switch device over VDD | at most 1.0 | 1.068 | 1.071 (ss_hot) | schematic, not met |
 | bootstrap charge from empty to 95% | at most 166.7 ns | 39.4 | 52.6 (ss_hot) | schematic |
 
-The transistor-level sine (doc/sine.md, `make sine`, commit 5a5faaa) gives an
+The transistor-level sine (doc/sine.md, `make sine`, commit e33dba0) gives an
 SNDR of 60.47 dB at tt and 60.35 to 60.57 dB over the other corners for a
 -1 dBFS sine at 242 kHz.
 
@@ -93,7 +93,7 @@ SNDR of 60.47 dB at tt and 60.35 to 60.57 dB over the other corners for a
 - The devices on the boosted nodes stay within 0.985 of VDD, but edge
   overshoot of the sampler's local logic puts up to 1.145 of VDD across some
   of its other devices for tens of picoseconds. The split switch's own phase
-  logic overshoots the same way, up to 1.08 of VDD.
+  logic overshoots the same way, up to 1.07 of VDD.
 - The preamplifier's tail node sits at about 8.5 times its dominant pole with
   the drawn wiring, short of the ten times that every non-dominant pole must
   keep.

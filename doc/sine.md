@@ -10,8 +10,9 @@ simulated time and takes 15 to 20 minutes on one core.
 
 ## Last run
 
-Run on commit 5a5faaa (the circuits of the CI run of 56c1bc8), `make sine`,
-all four corners in parallel.
+Run on commit e33dba0, the commit of the last CI run, with `make sine`, all
+four corners in parallel. The run before the LSB short was widened (commit
+5a5faaa) gave the same 64 codes at every corner.
 
 | Corner | SNDR (dB) | SFDR (dB) | HD2 (dBc) | HD3 (dBc) | ENOB |
 |---|---|---|---|---|---|
@@ -29,7 +30,7 @@ kind of record gave 55.1 dB (tt), 55.1 dB (ss_cold), 54.7 dB (ss_hot) and
 A 64-point record resolves the third harmonic to a few dB only, and ngspice's
 devices are silent in a transient run, so these figures hold quantisation,
 static and dynamic distortion, but no thermal noise. The front end's static
-transfer (row frontend_sndr, 41 levels, CI) gives 60.4 dB at tt and ff_hot with
+transfer (row frontend_sndr, 41 levels, CI) gives 60.35 to 60.50 dB with
 ideal quantisation, close to these records, so the converter's SNDR on
 transistors is set by quantisation over its code span (about 974 codes for
 +-1.2 V), not by distortion.
