@@ -51,7 +51,7 @@ With its output equaliser (commit f09d919) the drawn comparator decides the 1.2 
 
 ## Changes after these runs
 
-Three changes landed after the runs above: the bottom-plate drivers (1 um NMOS, each PMOS 3.6 times its NMOS's width), the split group of 64 units (bit 5 moved to top_lsb), and res_high_po in place of res_xhigh_po in the sampler's rail divider and the split switch's delays. Of the runs above, only those named below were made again after them. The supply crossings of the comparator stand in CI as the rows comparator_decision_high_supply (ss_cold at 1.9 V) and comparator_delay_low_supply (ff_hot at 1.5 V), so they are run on every landing. The whole conversion at the two passive crossings was run again on the circuits of commit 56c1bc8, before the LSB short was widened (commit e33dba0):
+Four changes landed after the runs above: the LSB short widened to 3/0.15 um (commit e33dba0), the bottom-plate drivers (1 um NMOS, each PMOS 3.6 times its NMOS's width), the split group of 64 units (bit 5 moved to top_lsb), and res_high_po in place of res_xhigh_po in the sampler's rail divider and the split switch's delays. Of the runs above, only those named below were made again after them. The supply crossings of the comparator stand in CI as the rows comparator_decision_high_supply (ss_cold at 1.9 V) and comparator_delay_low_supply (ff_hot at 1.5 V), so they are run on every landing. The whole conversion at the two passive crossings was run again on the circuits of commit 56c1bc8, before the LSB short was widened (commit e33dba0):
 
 | Crossing | Code error | Sign case | +-1.19 V | Split stress | Rows |
 |---|---|---|---|---|---|
