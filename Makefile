@@ -8,7 +8,7 @@ CONFIG := signoff/backstay_sar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all build cosim netlist layout layout-plot deps convert sine pytest signoff test sizing results clean
+.PHONY: all build cosim netlist layout layout-plot deps convert sine comparator-curve pytest signoff test sizing results clean
 
 all: build
 
@@ -66,6 +66,20 @@ sine: deps build
 	  post=$(BUILD)/signoff/sine_$$corner/spec/sine/$$corner/post.log; \
 	  grep -q "^sndr_db" $$post || { echo "sine: no SNDR at $$corner"; cat $(BUILD)/sine_$$corner.log; exit 1; }; \
 	  echo "$$corner: $$(grep -E '^(sndr_db|sfdr_db|hd3_dbc|enob) ' $$post | tr '\n' ' ')"; \
+	done
+
+# comparator delay against overdrive at every corner, about a minute
+comparator-curve: deps build
+	mkdir -p $(BUILD)
+	for corner in $(CORNERS); do \
+	  (signoff sim bench/records.toml comparator_overdrive --corner $$corner \
+	    --out $(BUILD)/signoff/comparator_overdrive_$$corner > $(BUILD)/comparator_overdrive_$$corner.log 2>&1; \
+	    echo "comparator-curve: $$corner done") & \
+	done; wait
+	for corner in $(CORNERS); do \
+	  log=$(BUILD)/signoff/comparator_overdrive_$$corner/spec/comparator_overdrive/$$corner/run.log; \
+	  grep -q "^delay_ns_6" $$log || { echo "comparator-curve: no delays at $$corner"; cat $(BUILD)/comparator_overdrive_$$corner.log; exit 1; }; \
+	  echo "$$corner: $$(grep -E '^delay_ns_[0-9]' $$log | tr '\n' ' ')"; \
 	done
 
 sizing:

@@ -136,6 +136,24 @@ def plots(run, folder):
            "code error after fit (LSB)", "DC conversion, transistors")
 
 
+def overdrive_plot(folder):
+    """Comparator delay against overdrive from the runs of `make comparator-curve`."""
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        run = ROOT / "build/signoff" / f"comparator_overdrive_{corner}"
+        values = figures(run, "comparator_overdrive", corner)
+        points = [(values.get(f"overdrive_mv_{n}"), values.get(f"delay_ns_{n}")) for n in range(7)]
+        if any(None in point for point in points):
+            sys.exit(f"make_results: no delay curve at {corner}; run `make comparator-curve` first")
+        axis.semilogx(*zip(*points), marker="o", label=corner)
+    axis.axhline(20, color="grey", linestyle="--", linewidth=0.8)
+    finish(figure, axis, folder / "comparator_delay.png", "overdrive at the top plates (mV)",
+           "delay from the latch clock (ns)", "Comparator delay, extracted core")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/backstay_sar")
@@ -157,6 +175,8 @@ def main():
     print("make_results: wrote doc/results.md")
     plots(arguments.run, ROOT / "doc/plots")
     print("make_results: wrote doc/plots/sampler_ron.png and doc/plots/conversion_error.png")
+    overdrive_plot(ROOT / "doc/plots")
+    print("make_results: wrote doc/plots/comparator_delay.png")
 
 
 if __name__ == "__main__":
