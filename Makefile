@@ -89,3 +89,23 @@ clean:
 # datasheet tables and plots from the last sign-off run
 results:
 	python3 doc/make_results.py
+
+# controller testbenches: Verilator around the model, Icarus reset test
+MODEL ?= model/sar_adc_model.sv
+TB_BUILD := $(BUILD)/tb
+
+.PHONY: tb
+
+tb: $(TB_BUILD)/sar_ctrl_tb $(TB_BUILD)/reset_test.vvp
+
+$(TB_BUILD)/sar_ctrl_tb: tb/sar_ctrl_tb.sv rtl/sar_ctrl.sv $(MODEL)
+	rm -rf $(TB_BUILD)/verilator
+	mkdir -p $(TB_BUILD)
+	verilator --binary --timing --sched-zero-delay --build-jobs 2 --top-module sar_ctrl_tb \
+	  -Mdir $(TB_BUILD)/verilator -o sar_ctrl_tb $^ > $(TB_BUILD)/verilator.log 2>&1 \
+	  || (cat $(TB_BUILD)/verilator.log; false)
+	mv $(TB_BUILD)/verilator/sar_ctrl_tb $@
+
+$(TB_BUILD)/reset_test.vvp: tb/reset_test.sv rtl/sar_ctrl.sv
+	mkdir -p $(TB_BUILD)
+	iverilog -g2012 -o $@ $^
