@@ -108,7 +108,7 @@ module sar_ctrl_tb;
 
     // conversion bookkeeping
     // since_release and since_track count rising edges after reset release and
-    // after the last rise of sample; since_track is -1 until the first track phase.
+    // after the last rise of sample. since_track stays at -1 until the first track phase.
     int          since_release = 0;
     int          since_track = -1;
     int          since_done = -1;
@@ -278,8 +278,13 @@ module sar_ctrl_tb;
 
     // stimulus
     task automatic after_rise(int edges, real fraction);
+        real delay;
+
         repeat (edges) @(posedge clk);
-        #(last_rise + fraction * PERIOD - $realtime);
+        delay = last_rise + fraction * PERIOD - $realtime;
+        check(delay > 0.0, $sformatf("stimulus asked for %0.1f of a period, already past", fraction));
+        if (delay > 0.0)
+            #delay;
     endtask
 
     task automatic assert_reset_after(int edges, real fraction);
