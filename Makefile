@@ -89,3 +89,12 @@ clean:
 # datasheet tables and plots from the last sign-off run
 results:
 	python3 doc/make_results.py
+
+# controller through the stock OpenROAD flow, outside signoff (about 2 minutes)
+.PHONY: flow flow-plot
+flow:
+	python3 flow/run_flow.py
+
+# picture of the routed controller for the datasheet, after make flow
+flow-plot:
+	$${PYTHON_EXE:-python3} flow/plot_layout.py
