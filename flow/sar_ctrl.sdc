@@ -1,6 +1,8 @@
 # SAR controller constraints
 
 # clock
+# Port delays count from the clk pin rather than from the controller's clock
+# tree, because the comparator takes its clock from the same pin.
 set period [expr {1000.0 / 6.0}]
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
