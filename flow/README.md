@@ -93,8 +93,8 @@ hold slack of each corner and over both.
 | worst hold slack, slow and fast | hold_slack_ns | 0.1993 ns (fast) |
 
 The last run was `signoff sim signoff/backstay_sar.toml flow` at commit
-8d5cb0d, in 101 s with other jobs on the machine (76 s alone at 4ff21b5, with
-the same figures). The worst setup path is the reset net, whose 31 registers
+8d5cb0d, in 101 s with other jobs on the machine (76 s for the same figures
+at 4ff21b5). The worst setup path is the reset net, whose 31 registers
 are reached in 2.04 ns against the 5 ns bound at the slow corner. The worst
 clocked setup path is bit 9 to its output, 35.9 ns of slack. The worst hold
 path is a register's own feedback at the fast corner.
