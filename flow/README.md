@@ -39,7 +39,7 @@ and no LVS is run on the controller.
 ## Floorplan
 
 The die is 70 x 70 um with a core of 58.9 x 59.2 um. The synthesised netlist
-occupies 46% of the core after tap cells, and 60% after placement, clock tree
+occupies 46% of the core after tap cells, and 57% (1909 um^2) after placement, clock tree
 and timing repair, at a placement density of 0.55. Pins are placed by the flow.
 
 ## Corners
