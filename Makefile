@@ -123,3 +123,12 @@ $(TB_BUILD)/sar_ctrl_tb: tb/sar_ctrl_tb.sv rtl/sar_ctrl.sv $(MODEL)
 $(TB_BUILD)/reset_test.vvp: tb/reset_test.sv rtl/sar_ctrl.sv
 	mkdir -p $(TB_BUILD)
 	iverilog -g2012 -o $@ $^
+
+# controller through the stock OpenROAD flow, outside signoff (about 2 minutes)
+.PHONY: flow flow-plot
+flow:
+	python3 flow/run_flow.py
+
+# picture of the routed controller for the datasheet, after make flow
+flow-plot:
+	$${PYTHON_EXE:-python3} flow/plot_layout.py
