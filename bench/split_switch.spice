@@ -12,8 +12,8 @@ rinp inp_source inp 2k
 rinn inn_source inn 2k
 
 * sample and split through kit cells, hold edges at 400 ns and 1200 ns
-* Split rises half a clock period ahead of the tracking edge at 800 ns, as the
-* controller raises it once bit 0 is held.
+* Split rises half a clock period ahead of the tracking edge at 800 ns, on the
+* falling edge that starts the bit 0 decision, as the controller raises it.
 vcontrol control 0 pwl(0 0 20n 0 21n {vdd} 400n {vdd} 401n 0
 + 800n 0 801n {vdd} 1200n {vdd} 1201n 0)
 vsplit_control split_control 0 pwl(0 0 20n 0 21n {vdd} 400n {vdd} 401n 0

@@ -276,6 +276,50 @@ with runs of the landed design at single corners.
      - Fixed.
      - reading
 
+Findings of the controller flow
+-------------------------------
+
+Constraining the controller for the OpenROAD flow showed one fault in the
+documents of the split phase. It was worked through with runs of the landed
+design at single corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F-1
+     - split rises on the falling edge that starts the bit 0 decision, not
+       once bit 0 is held, as the controller's comment, the split switch
+       bench and a failure note said. The join then opens while the latch may
+       still be resolving a small bit 0 residue. From split's edge the join
+       opens after 12.8 ns (ss_cold), 11.1 ns (ss_hot) and 6.5 ns (ff_hot),
+       against comparator delays of 10.2, 5.9 and 1.8 ns at 0.1 mV overdrive
+       (split switch bench on the schematic, `make comparator-curve` on the
+       extracted core, commit 4298b7a). The routed controller adds up to
+       4.7 ns of clock to split at its slow corner.
+     - minor
+     - The comments now say when split rises and that the switch's own delay
+       keeps the join closed until the latch has decided. The margin is
+       2.6 ns at ss_cold before the controller's own delay. The join's gates
+       swing in opposite directions on equal sides, so a late opening would
+       put mostly common-mode charge on the top plates. A bit 0 residue below
+       0.1 mV while the join opens was not run.
+     - split_join_off_ns (split switch bench), the comparator delay curve,
+       dc_codes at every corner
+   * - F-2
+     - rst_n reaches every register of the controller with no synchroniser,
+       so a release close to a rising edge is untimed.
+     - minor
+     - None in the controller. A late release can move the first tracking
+       phase by one cycle only, because the four warm-up cycles follow it.
+       Release rst_n away from the rising edge of clk (datasheet).
+     - logic bench (reset at every cycle of a conversion)
+
 Checked and found sound
 -----------------------
 

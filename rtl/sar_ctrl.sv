@@ -26,8 +26,10 @@ module sar_ctrl (
     assign dn = ~register;
 
     // The split switch lets go of the LSB group half a cycle before the register
-    // returns to mid-code, once bit 0 sits in the SR latch. With the join still
-    // closed, that return drives the top and LSB plates below ground.
+    // returns to mid-code. With the join still closed, that return drives the top
+    // and LSB plates below ground. split rises on the falling edge that starts the
+    // bit 0 decision, so the switch's own delay must keep the join closed until
+    // the latch has decided.
     assign split = sample | split_early;
 
     always_ff @(negedge clk or negedge rst_n) begin
