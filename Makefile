@@ -2,17 +2,18 @@
 
 BUILD := build
 COSIM_SOURCES := rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
+MODEL_SOURCES := model/model_run.sv model/sar_adc_model.sv rtl/sar_ctrl.sv
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/backstay_sar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all build cosim netlist layout layout-plot deps convert sine pytest signoff test sizing results clean
+.PHONY: all build model model-sine cosim netlist layout layout-plot deps convert sine pytest signoff test sizing results clean
 
 all: build
 
-build: cosim netlist layout
+build: cosim netlist layout model
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -50,6 +51,16 @@ $(BUILD)/sar_ctrl_cells.v: rtl/sar_ctrl.sv flow/synth.tcl
 
 $(BUILD)/sar_ctrl_cells.spice: $(BUILD)/sar_ctrl_cells.v flow/cells_to_spice.py
 	python3 flow/cells_to_spice.py $< $@
+
+# real-number model of the converter with the controller
+model: $(BUILD)/model/model_run
+
+$(BUILD)/model/model_run: $(MODEL_SOURCES)
+	mkdir -p $(BUILD)/model
+	verilator --binary --timing -Wno-fatal -Wno-ZERODLY -O2 --top-module model_run \
+	  --Mdir $(BUILD)/model -o model_run $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
+	  || (cat $(BUILD)/model/verilator.log; false)
+	test -x $@
 
 # one conversion run at typical, printing the codes
 convert: deps build
