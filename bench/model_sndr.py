@@ -1,0 +1,67 @@
+"""Model SNDR at this corner from the block runs."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import model_params, model_runs, spectrum  # noqa: E402
+
+BENCH = model_runs.ROOT / "bench"
+AMPLITUDE = 1.2 * 10 ** (-1 / 20)
+LONG_COUNT = 4096
+LONG_CYCLES = 1967
+SHORT_COUNT = 64
+SHORT_CYCLES = 31
+SEED = 1
+
+
+def corner_parameters(folder):
+    """Parameter file of this corner from the weights, front, sampler, noise and offset runs."""
+    decks = [BENCH / name for name in ("model_front.spice", "model_weights.spice", "sampler.spice",
+                                       "noise.spice", "offset.spice")]
+    runs = model_runs.run_decks(decks)
+    weights = model_params.weights(runs["model_weights"])
+    front = model_params.front(runs["model_front"])
+    cp = model_params.need(runs["sampler"], "cp_ff", "sampler run")
+    parameters = {name: value for name, value in weights.items() if name.startswith("weight")}
+    parameters.update(front)
+    parameters.update(model_params.sampler(runs["sampler"], weights["array_p"] + cp))
+    parameters.update(model_params.noise(runs["noise"]))
+    parameters.update(model_params.offset(runs["offset"]))
+    parameters["temperature_c"] = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    parameters["source_ohm"] = model_params.SOURCE_OHM
+    parameters["common_mode_v"] = model_params.COMMON_MODE
+    path = folder / "model_params.txt"
+    model_params.write(path, parameters, [f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+                                          "block runs of bench/model_sndr.py"])
+    return path
+
+
+def sine(path, folder, name, count, cycles, noise):
+    stimulus = {"mode": "sine", "count": count, "cycles": cycles, "amplitude": f"{AMPLITUDE:.9f}"}
+    codes = model_runs.run_model(path, folder, name, stimulus, seed=SEED, noise=noise)
+    return spectrum.analyse(codes, cycles)
+
+
+def body():
+    _, _, folder = model_runs.environment()
+    path = corner_parameters(folder)
+    print("model_sndr: noise of preamplifier, latch and kT/C are .noise and kT/C estimates")
+    long = sine(path, folder, "sine4096", LONG_COUNT, LONG_CYCLES, noise=True)
+    quiet = sine(path, folder, "sine4096_noiseless", LONG_COUNT, LONG_CYCLES, noise=False)
+    short = sine(path, folder, "sine64_noiseless", SHORT_COUNT, SHORT_CYCLES, noise=False)
+    return {
+        "sndr_db": long.sndr_db,
+        "sfdr_db": long.sfdr_db,
+        "hd3_dbc": long.harmonics_dbc[3],
+        "enob": long.enob,
+        "sndr_noiseless_db": quiet.sndr_db,
+        "sndr64_noiseless_db": short.sndr_db,
+        "hd3_64_noiseless_dbc": short.harmonics_dbc[3],
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(model_runs.main(body))
