@@ -29,7 +29,8 @@ def corner_parameters(folder):
     parameters.update(front)
     parameters.update(model_params.sampler(runs["sampler"], weights["array_p"] + cp))
     parameters.update(model_params.noise(runs["noise"]))
-    parameters.update(model_params.offset(runs["offset"]))
+    found = model_params.offset(runs["offset"])
+    parameters["offset_mv"] = found["offset_mv"]
     parameters["temperature_c"] = float(os.environ.get("SIGNOFF_TEMP", "27"))
     parameters["source_ohm"] = model_params.SOURCE_OHM
     parameters["common_mode_v"] = model_params.COMMON_MODE

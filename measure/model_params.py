@@ -10,6 +10,7 @@ SPLIT_BIT = 6
 COMMON_MODE = 0.6
 SOURCE_OHM = 2000.0
 FIT_SPAN = 1.2
+OFFSET_SEARCH_MV = 40
 
 # Sampler deck levels, in its order
 RON_LEVELS = {"ron_0v0": 0.0, "ron_0v2": 0.2, "ron_0v4": 0.4, "ron_0v6": 0.6,
@@ -155,11 +156,22 @@ def noise(figures, source="noise run"):
 
 
 def offset(figures, source="offset run"):
-    """Comparator offset at the top plates; the deck prints 1000 mV for a failed search."""
+    """Comparator offset at the top plates, and whether a trial was left undecided.
+
+    The deck prints 1000 mV when its search ends on a bound or when a trial gives no
+    clean decision within 20 ns. A trial that slow sits within a few microvolts of the
+    threshold, so the model takes the top plates of the last trial in that case. A
+    search that ends on a bound still fails.
+    """
     value = need(figures, "offset_mv", source)
-    if abs(value) >= 1000:
-        raise ValueError(f"{source}: the offset search did not converge")
-    return {"offset_mv": value}
+    if abs(value) < 1000:
+        return {"offset_mv": value, "offset_undecided": 0}
+    last = need(figures, "offset_input_mv", source)
+    if abs(last) >= OFFSET_SEARCH_MV - 0.1:
+        raise ValueError(f"{source}: the offset search ended on its bound at {last} mV")
+    top_p = need(figures, "top_p", source)
+    top_n = need(figures, "top_n", source)
+    return {"offset_mv": (top_p - top_n) * 1e3, "offset_undecided": 1}
 
 
 def write(path, parameters, comments=()):

@@ -42,9 +42,11 @@ def run_deck(deck, header, netlist, folder):
     path = compose(deck, header, netlist, folder)
     log = folder / f"{deck.stem}.log"
     started = time.monotonic()
+    # Included files name the project as $ROOT, which ngspice reads from the environment
+    environ = dict(os.environ, ROOT=str(ROOT))
     with log.open("w") as output:
         status = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
+                                stderr=subprocess.STDOUT, env=environ).returncode
     text = log.read_text(errors="replace")
     print(f"model_runs: {deck.name} took {time.monotonic() - started:.1f} s", flush=True)
     if status != 0:
