@@ -1,6 +1,7 @@
 """Block runs and model runs of the command benches."""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -11,7 +12,9 @@ from measure import model_params
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "model_run"
-FAILURE_MARKS = ("simulation(s) aborted", "Timestep too small", "no such vector", "singular matrix")
+FAILURE_MARKS = ("simulation(s) aborted", "Timestep too small", "no such vector", "singular matrix",
+                 "failed to load")
+INCLUDE = re.compile(r'^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$', re.IGNORECASE)
 
 
 class RunError(RuntimeError):
@@ -27,10 +30,26 @@ def environment():
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
 
 
+def expand(lines):
+    """Deck lines with the project's own includes written in and $ROOT filled in.
+
+    A d_cosim model names its library through $ROOT, which ngspice leaves as it is
+    in a model string, so every file of the project is written into the deck.
+    """
+    result = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match:
+            result += expand((ROOT / match[1]).read_text().splitlines())
+        else:
+            result.append(line.replace("$ROOT", str(ROOT)))
+    return result
+
+
 def compose(deck, header, netlist, folder):
     """A runnable copy of a bench deck: its title, the corner's header and netlist, its body."""
     lines = deck.read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    body = "\n".join(expand(lines[1:]))
     text = f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
     path = folder / f"{deck.stem}.sp"
     path.write_text(text)

@@ -57,7 +57,7 @@ module sar_adc_model (
     real clean_p, clean_n;       // the same charge without noise
     real lsb_p, lsb_n;           // charge held on each LSB group
     real lsb_level;              // common level of the shorted LSB plates
-    bit  joined;
+    bit  split_tracking;         // split as the last tracking step saw it
     real top_p, top_n;
 
     // Fill the design's nominal values at tt
@@ -282,7 +282,7 @@ module sar_adc_model (
         lsb_p = 0.0;
         lsb_n = 0.0;
         lsb_level = common_mode;
-        joined = 1'b0;
+        split_tracking = 1'b1;
         top_p = common_mode;
         top_n = common_mode;
         comp = 1'b0;
@@ -295,6 +295,7 @@ module sar_adc_model (
         #0.5;
         forever begin
             if (sample) begin
+                split_tracking = split;
                 source_p = common_mode + 0.5 * vin;
                 source_n = common_mode - 0.5 * vin;
                 decay_p = track_step_ns * 1e-9 / ((source_ohm + lookup(RON, track_p))
@@ -309,17 +310,19 @@ module sar_adc_model (
     end
 
     // Hold: the sampled node keeps its charge, the pedestal and kT/C on top
+    // Split falls with sample in the controller, and the split switch lets the short go
+    // only after the sampler has opened, so the hold takes split from the last tracking step.
     always @(negedge sample) begin
         real difference, main_p, main_n, spread_p, spread_n;
         difference = track_p - track_n;
-        main_p = c_total_p - (split ? c_lsb_p : 0.0);
-        main_n = c_total_n - (split ? c_lsb_n : 0.0);
+        main_p = c_total_p - (split_tracking ? c_lsb_p : 0.0);
+        main_n = c_total_n - (split_tracking ? c_lsb_n : 0.0);
         clean_p = main_p * (track_p - common_mode) + lookup(INPUT_CHARGE_P, difference)
                   + lookup(PEDESTAL, track_p);
         clean_n = main_n * (track_n - common_mode) + lookup(INPUT_CHARGE_N, difference)
                   + lookup(PEDESTAL, track_n);
-        lsb_p = split ? c_lsb_p * (lsb_level - common_mode) : 0.0;
-        lsb_n = split ? c_lsb_n * (lsb_level - common_mode) : 0.0;
+        lsb_p = split_tracking ? c_lsb_p * (lsb_level - common_mode) : 0.0;
+        lsb_n = split_tracking ? c_lsb_n * (lsb_level - common_mode) : 0.0;
         held_p = clean_p;
         held_n = clean_n;
         if (noise_on) begin
@@ -330,19 +333,18 @@ module sar_adc_model (
         end
     end
 
-    // Join and release of the LSB group
-    // On release the short equalises the two LSB plates, which then float until the next join.
-    always @(negedge split) if (!sample) joined = 1'b1;
-    always @(negedge sample) if (!split) joined = 1'b1;
-    always @(posedge split) begin
-        joined = 1'b0;
+    // Release of the LSB group
+    // The short equalises the two LSB plates, which then float until the next join.
+    always @(posedge split)
         lsb_level = (c_lsb_p * top_p + c_lsb_n * top_n) / (c_lsb_p + c_lsb_n);
-    end
-    always @(posedge sample) joined = 1'b0;
 
     // Decide on the falling clock edge
+    // The LSB group is joined once both split and sample are low. The controller
+    // raises split on the falling edge of bit 0, so that decision still sees it low.
     always @(negedge clk) begin
         real difference;
+        bit joined;
+        joined = !split && !sample;
         if (sample) begin
             top_p = track_p;
             top_n = track_n;

@@ -1,0 +1,79 @@
+"""Tests of the real-number model through its run harness."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build" / "model" / "model_run"
+
+pytestmark = pytest.mark.skipif(not MODEL.is_file(), reason="build/model/model_run is not built (make model)")
+
+
+def ideal_parameters(path, offset_mv=0.0, charge_slope=0.0):
+    """Unit weights of 1 fC, 1024 fF joined and 64 fF of LSB group, so 480 codes a volt."""
+    lines = [f"weight_{side}{bit} = {2 ** bit}" for side in "pn" for bit in range(10)]
+    lines += ["c_total_p = 1024", "c_total_n = 1024", "c_lsb_p = 64", "c_lsb_n = 64",
+              "charge_points = 2", "charge_vd0 = -2", "charge_vd1 = 2",
+              f"charge_p0 = {-2 * charge_slope}", f"charge_p1 = {2 * charge_slope}", "charge_n0 = 0", "charge_n1 = 0",
+              "ron_points = 1", "ron_v0 = 0.6", "ron_ohm0 = 100",
+              "pedestal_points = 1", "pedestal_v0 = 0.6", "pedestal_fc0 = 0",
+              f"offset_mv = {offset_mv}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def convert(tmp_path, inputs, parameters=None, extra=()):
+    (tmp_path / "inputs.txt").write_text("".join(f"{value}\n" for value in inputs))
+    command = [str(MODEL), "+mode=dc", "+inputs=inputs.txt", "+out=codes.txt", "+noise=0", *extra]
+    if parameters:
+        command.append(f"+params={parameters}")
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    print(result.stdout.strip().splitlines()[-3:])
+    assert result.returncode == 0
+    return [int(line) for line in (tmp_path / "codes.txt").read_text().split()], result.stdout
+
+
+def test_ideal_codes_follow_the_charge_equation(tmp_path):
+    # 512 + 480 x vin, rounded down by the binary search
+    codes, output = convert(tmp_path, [0.31, -0.51, 0.0021, 1.5, -1.5], ideal_parameters(tmp_path / "p.txt"))
+    assert codes == [660, 267, 513, 1023, 0]
+    assert re.search(r"\b0 differ from the noiseless search", output)
+
+
+def test_offset_moves_the_threshold_the_right_way(tmp_path):
+    # +10 mV at the top plates is 5.12 codes of the 1024 fF node
+    codes, _ = convert(tmp_path, [0.31], ideal_parameters(tmp_path / "p.txt", offset_mv=10.0))
+    assert codes == [655]
+
+
+def test_input_charge_adds_to_the_sampled_charge(tmp_path):
+    # 96 fC/V of differential input on the P side is sampled with the input and gone
+    # at the decisions, so the gain rises from 480 to 528 codes a volt.
+    codes, _ = convert(tmp_path, [0.31], ideal_parameters(tmp_path / "p.txt", charge_slope=96.0))
+    assert codes == [675]
+
+
+def test_nominal_model_runs_without_parameters(tmp_path):
+    codes, output = convert(tmp_path, [0.3, -0.3])
+    assert "nominal parameters at tt" in output
+    assert 600 < codes[0] < 700 and 320 < codes[1] < 420
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    (tmp_path / "inputs.txt").write_text("0.1\n")
+    result = subprocess.run([str(MODEL), "+mode=dc", "+inputs=inputs.txt", "+params=none.txt"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+
+
+def test_noise_draws_follow_the_seed(tmp_path):
+    def sine(seed):
+        out = f"codes_{seed}.txt"
+        subprocess.run([str(MODEL), "+mode=sine", "+count=64", "+cycles=31", f"+seed={seed}", f"+out={out}"],
+                       cwd=tmp_path, capture_output=True, timeout=60, check=True)
+        return (tmp_path / out).read_text()
+    assert sine(1) == sine(1)
+    assert sine(1) != sine(2)
