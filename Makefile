@@ -62,6 +62,15 @@ $(BUILD)/model/model_run: $(MODEL_SOURCES)
 	  || (cat $(BUILD)/model/verilator.log; false)
 	test -x $@
 
+# model SNDR at every corner, one corner at a time, for doc/model.md
+model-sine: deps build
+	mkdir -p $(BUILD)
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model_sndr --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/signoff/model_sine_$$corner > $(BUILD)/model_sine_$$corner.log 2>&1; \
+	  grep "^model_sndr $$corner:" $(BUILD)/model_sine_$$corner.log || { cat $(BUILD)/model_sine_$$corner.log; exit 1; }; \
+	done
+
 # one conversion run at typical, printing the codes
 convert: deps build
 	signoff sim $(CONFIG) conversion --corner tt

@@ -1,0 +1,128 @@
+# Real-number model of the converter
+
+model/sar_adc_model.sv models everything analog in the converter (samplers,
+arrays, split switch and comparator) as charge on the two top plates, and is
+driven unchanged by rtl/sar_ctrl.sv. Its parameters come from short ngspice runs
+of the blocks at the corner or mismatch sample of the bench that uses it, so
+the model is only as good as those runs, and it says where it estimates. Use it
+for records too long for transistors: DNL over every code, long spectra, and
+mismatch yield.
+
+## Equations
+
+Each side s (P or N) has a top plate at voltage v_s around the 0.6 V common
+mode V_cm. The differential top-plate voltage is v_d = v_P - v_N.
+
+While `sample` is high, each top plate tracks its source through the source
+resistance and the sampler, into the sampled node (the array without the LSB
+group, its wiring and the comparator input):
+
+    C_main,s dv_s/dt = (v_src,s - v_s) / (R_source + Ron(v_s))
+    v_src,P = V_cm + v_in/2,  v_src,N = V_cm - v_in/2,  C_main,s = C_total,s - C_lsb,s
+
+The model steps this with an exponential update every `track_step_ns`, with the
+input taken half a step after the harness moves it.
+
+On the falling edge of `sample` the sampled node keeps its charge, together
+with the nonlinear input charge q_s(v_d), the sampler pedestal and a kT/C draw:
+
+    Q_s = C_main,s (v_s - V_cm) + q_s(v_d) + q_ped(v_s) + C_lsb,s (v_lsb - V_cm) + n_s
+    n_s ~ N(0, k T C_main,s)
+
+The LSB group holds C_lsb,s (v_lsb - V_cm), where v_lsb is the level that the
+short left on both LSB plates when split last rose. Split falls with sample in
+the controller, and the split switch opens the short only after the sampler has
+opened, so the hold takes split from the last tracking step.
+
+On every falling clock edge with split and sample low, the group is joined and
+the top plates follow from charge conservation on each side, with register R:
+
+    C_total,s (v_s - V_cm) + q_s(v_d) = Q_s + sum_k w_s,k (b_s,k(R) - b_s,k(mid-code))
+    b_P,k = 1 - R[k],  b_N,k = R[k]
+
+where w_s,k is the charge that bit k's driver pushes onto the top plate when its
+bottom plate rises from vss to its high level. The two equations are solved by
+six fixed-point steps on v_d, which converge because q_s changes by a few fC
+against pF of linear capacitance. The held decision is
+
+    comp = (v_d - V_os + n_c > 0),  n_c ~ N(0, sigma_preamp^2 + sigma_latch^2)
+
+`expected_code()` runs the same binary search on the last held charge without
+any noise draw. A testbench can call it hierarchically (for example
+`converter.expected_code()`) from the falling edge of sample until sample rises
+again. Codes saturate at 0 and 1023.
+
+## Parameters
+
+The parameter file holds one `name = value` line a parameter, with `#` for
+comments. Without `+params` the model takes nominal values at tt: binary
+weights of the 2 x 2 um unit (9.245 fF at 1.2 V), 80 fF of top-plate parasitic,
+a linear front end, 200 ohm of Ron, no pedestal, zero offset, and the tt noise
+estimates.
+
+| Parameter | Unit | Meaning | Run |
+|---|---|---|---|
+| weight_p0 to weight_p9, weight_n0 to weight_n9 | fC | charge of each bit's driver into a top plate held at 0.6 V, LSB plates tied to it | bench/model_weights.spice |
+| c_total_p, c_total_n | fF | joined node: array, wiring, sampler, split switch and comparator input, linear part | bench/model_front.spice |
+| c_lsb_p, c_lsb_n | fF | LSB group and its wiring | bench/model_front.spice |
+| charge_points, charge_vd*, charge_p*, charge_n* | V, fC | nonlinear charge of each sampled node against v_d, comparator biased and latch in reset | bench/model_front.spice |
+| ron_points, ron_v*, ron_ohm* | V, ohm | sampler Ron against input | bench/sampler.spice |
+| pedestal_points, pedestal_v*, pedestal_fc* | V, fC | charge left by the sampler as it opens | bench/sampler.spice |
+| offset_mv | mV | comparator offset at the top plates | bench/offset.spice |
+| preamp_noise_uv, latch_noise_uv | uV rms | preamplifier noise and latch noise over the preamplifier gain | bench/noise.spice |
+| temperature_c | C | for kT/C | the corner |
+| source_ohm, common_mode_v, track_step_ns | ohm, V, ns | 2000, 0.6 and 1 unless given | fixed |
+
+measure/model_params.py turns each run's print-out into these lines. The front
+run drives the top plates from sources with the samplers open, the DAC at
+mid-code and the split switch holding the LSB group off, and steps v_d from
+-1.4 to +1.4 V in 0.1 V levels. Each side's charge is fitted by a line over
++-1.2 V, and what is left is q_s. Two small steps at 0 V with the group joined
+give C_lsb,s from the change of slope. The sampler run measures the pedestal as
+a voltage on the whole array, so it is turned into charge on that load (array
+capacitance plus the sampler run's cp_ff).
+
+MIM mismatch is drawn per instance. In two mismatch samples of model_dnl at
+ss_cold the LSB weight of the P array was 13.4868 and 13.4916 fC, bit 2
+54.0799 and 53.8845 fC, against 13.4835 and 53.9306 fC without mismatch, and
+the N array differed from the P array in each sample.
+
+### Estimates
+
+- The comparator noise is an estimate from .noise (ngspice devices are silent
+  in transient), and kT/C is the textbook figure for the sampled capacitance.
+  Both are drawn as seeded Gaussians, one comparator draw a decision.
+- model_dnl simulates only the arrays and the comparator offset. It takes the
+  joined capacitance as the array plus 60 fF and the LSB group as 64/1024 of
+  the array plus 2.6 fF of wiring. These set the gain, not the DNL.
+- The model has no DAC or preamplifier settling, no kickback, no hold leakage
+  and no charge from the split switch's own edges, and it joins the LSB group
+  at once, where at 1.5 V the join lags large residues by up to 150 ns.
+
+## Running the model
+
+`make model` builds build/model/model_run with Verilator from
+model/model_run.sv, the model and the controller. The harness drives the clock
+and reset as the conversion deck does (first conversion at 6.5 periods) and
+writes one code a line. It counts the codes that differ from `expected_code()`.
+
+| Plusarg | Meaning |
+|---|---|
+| `+params=FILE` | parameter file, nominal tt values without it |
+| `+seed=N`, `+noise=0` | seed of the noise draws, or no noise |
+| `+mode=dc +inputs=FILE` | one DC input a conversion, changed 30 ns after the falling edge of cycle 11 |
+| `+mode=ramp +count=N +start=V +stop=V` | a continuous ramp over N conversions |
+| `+mode=sine +count=N +cycles=M +amplitude=V +phase=RAD` | a sine of M cycles in N conversions, from time zero |
+| `+out=FILE`, `+step=NS` | code file, and the step at which the input is updated |
+
+The model also builds in Icarus (`iverilog -g2012`) with the same codes.
+
+## Benches
+
+| Bench | Runs | Prints | Row |
+|---|---|---|---|
+| model_sndr | weights, front, sampler, noise and offset decks, then a 4096-point sine (1967 cycles, 240.1 kHz, -1 dBFS) with noise, the same without noise, and the 64-point record of the transistor sine (31 cycles, 242.2 kHz) without noise | sndr_db, sfdr_db, hd3_dbc, enob, sndr_noiseless_db, sndr64_noiseless_db | sndr, sndr_high_supply |
+| model_dnl | weights and offset decks of the sample, then a ramp of 32 conversions a code to 1.1 times the full scale, no noise | dnl_pass, worst_dnl_lsb, worst_inl_lsb, missing_codes, offset_mv, offset_undecided | dnl_yield |
+| agreement | the conversion deck and the model's parameter decks at tt, then the model on the same eleven inputs without noise | code_difference_lsb over the eight inputs, sign_difference_lsb, end_difference_lsb | model_agreement |
+
+`make model-sine` runs model_sndr at every corner, one at a time.
