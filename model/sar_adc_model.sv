@@ -58,6 +58,7 @@ module sar_adc_model (
     real lsb_p, lsb_n;           // charge held on each LSB group
     real lsb_level;              // common level of the shorted LSB plates
     bit  split_tracking;         // split as the last tracking step saw it
+    bit  tracked;                // a tracking step has run since the last hold
     real top_p, top_n;
 
     // Fill the design's nominal values at tt
@@ -283,6 +284,7 @@ module sar_adc_model (
         lsb_n = 0.0;
         lsb_level = common_mode;
         split_tracking = 1'b1;
+        tracked = 1'b0;
         top_p = common_mode;
         top_n = common_mode;
         comp = 1'b0;
@@ -296,6 +298,7 @@ module sar_adc_model (
         forever begin
             if (sample) begin
                 split_tracking = split;
+                tracked = 1'b1;
                 source_p = common_mode + 0.5 * vin;
                 source_n = common_mode - 0.5 * vin;
                 decay_p = track_step_ns * 1e-9 / ((source_ohm + lookup(RON, track_p))
@@ -312,8 +315,11 @@ module sar_adc_model (
     // Hold: the sampled node keeps its charge, the pedestal and kT/C on top
     // Split falls with sample in the controller, and the split switch lets the short go
     // only after the sampler has opened, so the hold takes split from the last tracking step.
-    always @(negedge sample) begin
+    // A reset edge of sample from x is no hold, and skipping it keeps the noise draws
+    // of four-state simulators in step with Verilator.
+    always @(negedge sample) if (tracked) begin
         real difference, main_p, main_n, spread_p, spread_n;
+        tracked = 1'b0;
         difference = track_p - track_n;
         main_p = c_total_p - (split_tracking ? c_lsb_p : 0.0);
         main_n = c_total_n - (split_tracking ? c_lsb_n : 0.0);
@@ -345,7 +351,7 @@ module sar_adc_model (
         real difference;
         bit joined;
         joined = !split && !sample;
-        if (sample) begin
+        if (sample !== 1'b0) begin
             top_p = track_p;
             top_n = track_n;
         end else begin
@@ -354,7 +360,9 @@ module sar_adc_model (
             top_n = solved_n;
         end
         difference = (top_p - top_n) * 1e3 - offset_mv;
-        if (noise_on)
+
+        // Draw comparator noise only for decisions the controller keeps
+        if (noise_on && sample === 1'b0)
             difference += 1e-3 * $sqrt(preamp_noise_uv ** 2 + latch_noise_uv ** 2) * gaussian();
         comp <= difference > 0.0;
     end
