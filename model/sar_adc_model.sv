@@ -62,6 +62,7 @@ module sar_adc_model (
     real top_p, top_n;
 
     // Fill the design's nominal values at tt
+    // The parasitic, Ron and noise are rounded from the model's own block runs at tt.
     function automatic void set_nominal();
         real unit_ff;
         unit_ff = 9.245;
@@ -71,7 +72,7 @@ module sar_adc_model (
         end
         c_lsb_p = 64.0 * unit_ff + 5.0;
         c_lsb_n = c_lsb_p;
-        c_total_p = 1024.0 * unit_ff + 80.0;
+        c_total_p = 1024.0 * unit_ff + 135.0;
         c_total_n = c_total_p;
         common_mode = 0.6;
         source_ohm = 2000.0;
@@ -89,7 +90,7 @@ module sar_adc_model (
         end
         ron_points = 1;
         ron_v[0] = 0.6;
-        ron_ohm[0] = 200.0;
+        ron_ohm[0] = 160.0;
         pedestal_points = 1;
         pedestal_v[0] = 0.6;
         pedestal_fc[0] = 0.0;

@@ -56,9 +56,10 @@ again. Codes saturate at 0 and 1023.
 
 The parameter file holds one `name = value` line a parameter, with `#` for
 comments. Without `+params` the model takes nominal values at tt: binary
-weights of the 2 x 2 um unit (9.245 fF at 1.2 V), 80 fF of top-plate parasitic,
-a linear front end, 200 ohm of Ron, no pedestal, zero offset, and the tt noise
-estimates.
+weights of the 2 x 2 um unit (9.245 fF at 1.2 V), 135 fF of top-plate parasitic
+and 597 fF of LSB group, a linear front end, 160 ohm of Ron, no pedestal, zero
+offset, and the tt noise estimates. The parasitic, Ron and noise are rounded
+from the block runs at tt.
 
 | Parameter | Unit | Meaning | Run |
 |---|---|---|---|
@@ -115,7 +116,8 @@ writes one code a line. It counts the codes that differ from `expected_code()`.
 | `+mode=sine +count=N +cycles=M +amplitude=V +phase=RAD` | a sine of M cycles in N conversions, from time zero |
 | `+out=FILE`, `+step=NS` | code file, and the step at which the input is updated |
 
-The model also builds in Icarus (`iverilog -g2012`) with the same codes.
+The model also builds in Icarus (`iverilog -g2012`) and gives the same codes,
+noise draws included (a 64-point sine with seed 3 was compared).
 
 ## Benches
 
