@@ -49,8 +49,10 @@ against pF of linear capacitance. The held decision is
 
 `expected_code()` runs the same binary search on the last held charge without
 any noise draw. A testbench can call it hierarchically (for example
-`converter.expected_code()`) from the falling edge of sample until sample rises
-again. Codes saturate at 0 and 1023.
+`converter.expected_code()`) after the falling edge of sample and until sample
+rises again. Call it a little after the edge (the harness waits 1 ns), because
+in the edge's own time step the hold may not have run yet. Codes saturate at 0
+and 1023.
 
 ## Parameters
 
