@@ -130,3 +130,38 @@ noise draws included (a 64-point sine with seed 3 was compared).
 | agreement | the conversion deck and the model's parameter decks at tt, then the model on the same eleven inputs without noise | code_difference_lsb over the eight inputs, sign_difference_lsb, end_difference_lsb | model_agreement |
 
 `make model-sine` runs model_sndr at every corner, one at a time.
+
+## Model against transistors
+
+The transistor records are the 64-point coherent sines of doc/sine.md (commit
+e33dba0, -1 dBFS, 31 cycles, 242.19 kHz), which hold no thermal noise because
+ngspice devices are silent in transient. The model figures come from
+`make model-sine` on commit 5ba62fa, whose circuits are those of e33dba0. The
+64-point model record is the same record without noise, so it is the one to set
+beside the transistors. The 4096-point record is 1967 cycles (240.11 kHz) at
+-1 dBFS, and the last column holds the noise estimates (kT/C, preamplifier and
+latch, seed 1).
+
+| Corner | Transistors, 64 points (dB) | Model, 64 points, no noise (dB) | Difference (dB) | Model, 4096 points, no noise (dB) | Model, 4096 points, with noise (dB) | HD3 with noise (dBc) |
+|---|---|---|---|---|---|---|
+| tt | 60.47 | 60.22 | -0.25 | 60.48 | 60.01 | -77.7 |
+| ss_cold | 60.51 | 60.51 | 0.00 | 60.45 | 60.11 | -79.7 |
+| ss_hot | 60.57 | 60.09 | -0.48 | 60.36 | 59.97 | -80.9 |
+| ff_hot | 60.35 | 60.69 | +0.34 | 60.39 | 59.94 | -76.4 |
+
+Model and transistors agree within 0.5 dB at every corner, inside the 1.5 dB
+that would call for a mechanism the model lacks. A 64-point record resolves
+its SNDR to a few tenths of a dB, so the differences are of the size of the
+record's own spread. At ss, 1.9 V, 0 C (the stretch row) the model gives
+60.12 dB with noise.
+
+The agreement bench gives the transistor codes exactly at all eleven inputs
+(eight across full scale, +0.3 V and +-1.19 V). Its row is held at tt, and the
+same bench was also run at ss_cold and ff_hot on commit 5ba62fa, with the same
+result.
+
+| Corner | Transistor and model codes, -1.05 V to +1.05 V, then +0.3, +1.19, -1.19 V |
+|---|---|
+| tt | 86, 208, 330, 451, 573, 695, 817, 938, 634, 995, 30 |
+| ss_cold | 87, 208, 330, 451, 573, 694, 815, 937, 633, 993, 30 |
+| ff_hot | 85, 207, 329, 452, 574, 696, 818, 940, 635, 997, 28 |
