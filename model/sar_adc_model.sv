@@ -96,8 +96,8 @@ module sar_adc_model (
         pedestal_fc[0] = 0.0;
     endfunction
 
-    // Store one parameter line
-    function automatic void set_parameter(string name, real value);
+    // Store one parameter line, 0 for a name the model does not know
+    function automatic int set_parameter(string name, real value);
         int index;
         if (name == "c_total_p") c_total_p = value;
         else if (name == "c_total_n") c_total_n = value;
@@ -122,7 +122,18 @@ module sar_adc_model (
         else if ($sscanf(name, "ron_ohm%d", index) == 1 && index >= 0 && index < TABLE_SIZE) ron_ohm[index] = value;
         else if ($sscanf(name, "pedestal_v%d", index) == 1 && index >= 0 && index < TABLE_SIZE) pedestal_v[index] = value;
         else if ($sscanf(name, "pedestal_fc%d", index) == 1 && index >= 0 && index < TABLE_SIZE) pedestal_fc[index] = value;
-        else $display("sar_adc_model: ignoring parameter %s", name);
+        else return 0;
+        return 1;
+    endfunction
+
+    // Accept only digits, sign, point and exponent in a value
+    function automatic bit is_number(string text);
+        if (text.len() == 0) return 1'b0;
+        for (int i = 0; i < text.len(); i++)
+            if (!((text[i] >= "0" && text[i] <= "9") || text[i] == "+" || text[i] == "-" || text[i] == "."
+                  || text[i] == "e" || text[i] == "E"))
+                return 1'b0;
+        return 1'b1;
     endfunction
 
     // Read the parameter file of the run
@@ -131,6 +142,7 @@ module sar_adc_model (
         int count;
         string line;
         string name;
+        string text;
         real value;
         file = $fopen(path, "r");
         if (file == 0) return -1;
@@ -138,11 +150,15 @@ module sar_adc_model (
         while (!$feof(file)) begin
             line = "";
             if ($fgets(line, file) == 0) break;
-            if (line.len() < 3 || line[0] == "#") continue;
-            if ($sscanf(line, "%s = %f", name, value) == 2) begin
-                set_parameter(name, value);
-                count++;
+            if (line.len() > 0 && line[line.len() - 1] == "\n") line = line.substr(0, line.len() - 2);
+            if (line.len() == 0 || line[0] == "#") continue;
+            if ($sscanf(line, "%s = %s", name, text) != 2 || !is_number(text)
+                || $sscanf(text, "%f", value) != 1 || set_parameter(name, value) == 0) begin
+                $display("sar_adc_model: error: cannot use '%s' in %s", line, path);
+                $fclose(file);
+                return -1;
             end
+            count++;
         end
         $fclose(file);
         return count;
@@ -264,7 +280,12 @@ module sar_adc_model (
         if ($value$plusargs("params=%s", path)) begin
             count = read_parameters(path);
             if (count < 0) begin
-                $display("sar_adc_model: error: cannot open %s", path);
+                $display("sar_adc_model: error: cannot read %s", path);
+                $fatal(1);
+            end
+            if (charge_points < 1 || charge_points > TABLE_SIZE || ron_points < 1 || ron_points > TABLE_SIZE
+                || pedestal_points < 1 || pedestal_points > TABLE_SIZE) begin
+                $display("sar_adc_model: error: a table of %s has no points or more than %0d", path, TABLE_SIZE);
                 $fatal(1);
             end
             $display("sar_adc_model: %0d parameters from %s", count, path);

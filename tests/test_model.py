@@ -77,3 +77,13 @@ def test_noise_draws_follow_the_seed(tmp_path):
         return (tmp_path / out).read_text()
     assert sine(1) == sine(1)
     assert sine(1) != sine(2)
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    case = Path(__file__).parent / "cases" / "model_params_garbled.txt"
+    (tmp_path / "inputs.txt").write_text("0.1\n")
+    result = subprocess.run([str(MODEL), "+mode=dc", "+inputs=inputs.txt", f"+params={case}"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode != 0
+    assert "weight_p1 = 22.1x" in result.stdout
