@@ -49,7 +49,7 @@ def sine(path, folder, name, count, cycles, noise):
 def body():
     _, _, folder = model_runs.environment()
     path = corner_parameters(folder)
-    print("model_sndr: noise of preamplifier, latch and kT/C are .noise and kT/C estimates")
+    print("model_sndr: the noise draws are estimates, kT/C and the .noise figures of preamplifier and latch")
     long = sine(path, folder, "sine4096", LONG_COUNT, LONG_CYCLES, noise=True)
     quiet = sine(path, folder, "sine4096_noiseless", LONG_COUNT, LONG_CYCLES, noise=False)
     short = sine(path, folder, "sine64_noiseless", SHORT_COUNT, SHORT_CYCLES, noise=False)
