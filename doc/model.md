@@ -131,6 +131,27 @@ noise draws included (a 64-point sine with seed 3 was compared).
 
 `make model-sine` runs model_sndr at every corner, one at a time.
 
+## DNL yield
+
+model_dnl was run for the 200 mismatch samples of dnl_yield at ss_cold
+(`signoff sim signoff/backstay_sar.toml model_dnl --corner ss_cold -j 2`, commit
+33d4f4c, whose model is that of 5ba62fa). Every sample passed, so the yield is
+1.0 against 0.95.
+
+| Figure over 200 samples | Lowest | Highest |
+|---|---|---|
+| worst DNL (LSB) | -0.123 | +0.136 |
+| worst INL (LSB) | -0.100 | +0.088 |
+| offset (mV) | -17.1 | +7.8 |
+| missing codes | 0 | 0 |
+
+In 57 of the 200 samples one trial of the offset search was left undecided, and
+the model took the top plates of the last trial (doc/failures, "Model: the
+offset search reports no offset for a slow trial at ss_cold"). A sample takes
+24.7 s on one core on average (weights deck 4.8 s, offset deck 15.7 s, model
+ramp 4.2 s, the rest loading), so the 200 samples take about 10 minutes on 8
+cores.
+
 ## Model against transistors
 
 The transistor records are the 64-point coherent sines of doc/sine.md (commit
