@@ -10,8 +10,13 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import linearity, spectrum  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 INPUTS = [(2 * i - 9) / 8 * 1.2 for i in range(1, 9)] + [0.3, 1.19, -1.19]
 RON_POINTS = ["0v0", "0v2", "0v4", "0v6", "0v8", "1v0", "1v2"]
@@ -244,6 +249,78 @@ def overdrive_plot(folder):
            "delay from the latch clock (ns)", "Comparator delay, extracted core")
 
 
+def worst_dnl_sample(run):
+    """Folder of the model_dnl sample at ss_cold with the largest DNL."""
+    worst, folder, count = None, None, 0
+    for path in sorted((run / "spec" / "model_dnl").glob("ss_cold_sample_*")):
+        values = {name: float(value) for name, value in
+                  FIGURE.findall((path / "command.log").read_text(errors="replace"))}
+        if "worst_dnl_lsb" not in values:
+            sys.exit(f"make_results: {path} printed no worst_dnl_lsb")
+        count += 1
+        if worst is None or abs(values["worst_dnl_lsb"]) > worst:
+            worst, folder = abs(values["worst_dnl_lsb"]), path
+    if folder is None:
+        sys.exit("make_results: the run has no model_dnl samples at ss_cold")
+    return folder, count
+
+
+def model_plots(run, folder):
+    """DNL, INL and spectrum of the model at ss_cold, and model against transistor SNDR."""
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # DNL and INL of the worst sample
+    sample, count = worst_dnl_sample(run)
+    result = linearity.from_ramp(linearity.read_codes(sample / "ramp_codes.txt"))
+    codes = np.arange(1, 1 + len(result.dnl))
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
+    upper.plot(codes, result.dnl, linewidth=0.6, label=f"DNL, {sample.name}")
+    lower.plot(codes, result.inl, linewidth=0.6, color="tab:orange", label="INL")
+    upper.set_ylabel("DNL (LSB)")
+    upper.grid(True, alpha=0.3)
+    upper.legend(fontsize=8)
+    upper.set_title(f"Model, ss_cold, worst DNL of {count} mismatch samples")
+    finish(figure, lower, folder / "model_linearity.png", "code", "INL (LSB)", "")
+
+    # spectrum of the 4096-point sine
+    record = run / "spec" / "model_sndr" / "ss_cold" / "sine4096_codes.txt"
+    values = np.array(linearity.read_codes(record), dtype=float)
+    cycles = 1967
+    result = spectrum.analyse(values, cycles)
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    power[1:] *= 2
+    level = 10 * np.log10(np.maximum(power, 1e-30) / power[cycles])
+    frequency = np.arange(len(power)) * 500 / len(values)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.plot(frequency[1:], level[1:], linewidth=0.5,
+              label=f"SNDR {result.sndr_db:.1f} dB, SFDR {result.sfdr_db:.1f} dB")
+    axis.set_ylim(-130, 5)
+    finish(figure, axis, folder / "model_spectrum.png", "frequency (kHz)", "dBc",
+           "Model, ss_cold, 4096 points, -1 dBFS at 240 kHz")
+
+    # model against transistors by corner, 64-point record
+    model, noisy, transistor = [], [], []
+    for corner in CORNERS:
+        model_log = ROOT / "build/signoff" / f"model_sine_{corner}" / "spec" / "model_sndr" / corner / "command.log"
+        sine_log = ROOT / "build/signoff" / f"sine_{corner}" / "spec" / "sine" / corner / "post.log"
+        for path in (model_log, sine_log):
+            if not path.exists():
+                sys.exit(f"make_results: no {path}; run `make model-sine` and `make sine` first")
+        model.append(dict(FIGURE.findall(model_log.read_text()))["sndr64_noiseless_db"])
+        noisy.append(dict(FIGURE.findall(model_log.read_text()))["sndr_db"])
+        transistor.append(dict(FIGURE.findall(sine_log.read_text()))["sndr_db"])
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.plot(CORNERS, [float(value) for value in transistor], marker="o", label="transistors, extracted comparator")
+    axis.plot(CORNERS, [float(value) for value in model], marker="s", label="model, no noise")
+    axis.plot(CORNERS, [float(value) for value in noisy], marker="^",
+              label="model, 4096 points with noise estimates")
+    axis.axhline(56, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_ylim(54, 63)
+    finish(figure, axis, folder / "model_against_transistors.png", "corner", "SNDR (dB)",
+           "Sine at -1 dBFS, 64 points at 242 kHz")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/backstay_sar")
@@ -269,6 +346,8 @@ def main():
     print("make_results: wrote doc/plots/sampler_ron.png and doc/plots/conversion_error.png")
     overdrive_plot(ROOT / "doc/plots")
     print("make_results: wrote doc/plots/comparator_delay.png")
+    model_plots(arguments.run, ROOT / "doc/plots")
+    print("make_results: wrote doc/plots/model_linearity.png, model_spectrum.png and model_against_transistors.png")
 
 
 if __name__ == "__main__":

@@ -119,6 +119,11 @@ and as kit cells first.
 | noise | .noise of the preamplifier loaded by the latch, and of the latch at its trip point | comparator_noise, latch_noise |
 | offset | the comparator with one mismatch sample, its untrimmed offset at the top plates by a 14-step bisection of single decisions, about 10 s a sample | comparator_offset (30 samples at typical) |
 | frontend | samplers, split switch, arrays and the biased comparator without the controller: 41 DC levels across +-1.25 V, each tracked through 2 kOhm, held, and its residue read at the level's ideal code and 4 codes away; the static transfer, its INL and the SNDR it implies for a -1 dBFS sine with ideal quantisation, about 3 minutes a corner | frontend_sndr |
+| model_sndr | command: the weights, front-end charge, sampler, noise and offset decks at the corner, then the real-number model on a 4096-point coherent sine at -1 dBFS and 240 kHz with its noise estimates | sndr (ss_cold, ss_hot), sndr_high_supply (stretch, ss_cold at 1.9 V) |
+| model_dnl | command: the weights and offset decks of one mismatch sample, then the model on a ramp of 32 conversions a code past the corner's full scale, histogram DNL and INL | dnl_yield (200 samples at ss_cold) |
+| agreement | command: the conversion deck and the model's parameter decks at typical, then the model on the same inputs | model_agreement |
+| logic | command: sar_ctrl around the model in Verilator (codes against the model's own search, done and split timing, reset at every cycle) and the Icarus reset test | logic_bench, logic_reset |
+| flow | command: the stock OpenROAD flow on sky130_fd_sc_hd, then OpenSTA at the slow and fast corners with 5% derate | flow_violations, flow_setup_slack, flow_hold_slack |
 
 The comparator core is drawn (`make layout`, layout/comparator.tcl), and every
 bench above simulates its Magic extraction. signoff/comparator_core.toml holds
@@ -142,11 +147,13 @@ sign-off run, and needs matplotlib.
 |---|---|
 | circuit/ | one subcircuit a file, and make_cdac.py, which writes cdac.spice |
 | rtl/ | sar_ctrl.sv and its d_cosim wrapper |
+| model/ | the real-number model of the analog part and its run harness |
+| tb/ | the controller's testbench around the model and the Icarus reset test |
 | bench/ | ngspice decks, the converter harness they share, make_frontend.py (which writes frontend.spice), the kit characterisation deck of the sizing program, records.toml for `make sine`, and crossings/crossings.toml for the passive corner crossings |
 | sizing/ | error budget, equations, kit characterisation, preamplifier sizing |
-| measure/ | measurements run after ngspice: the DC fit, the conversion's code error, the front-end transfer and the spectrum of a coherent record |
+| measure/ | measurements run after ngspice and the model: the DC fit, the conversion's code error, the front-end transfer, the spectrum of a coherent record, DNL and INL, the model's parameters from the block runs, the testbench counts and the flow's reports |
 | layout/ | the Magic script that draws the comparator core, and the script of its picture |
-| flow/ | synthesis of the controller to kit cells and its SPICE netlist writer |
+| flow/ | the ORFS configuration, SDC and flow script of the controller, and the synthesis to kit cells with its SPICE netlist writer for the power bench |
 | signoff/ | the two configurations (the converter, and the drawn comparator core), the copied limits files and the pending list |
 | tests/ | pytest, with cases/ and the planted faults in faults/ |
 | doc/ | datasheet, design review, design failure notes, results and plots, the mismatch runs (mismatch.md) and the corner crossings (crossings.md) |

@@ -1,26 +1,65 @@
 # backstay-sar datasheet
 
-backstay-sar is a 10-bit, 500 kS/s differential SAR ADC in SKY130. It converts
-a +-1.2 V differential input at a 0.6 V common mode, driven through up to
-2 kOhm, against a 1.2 V reference, from a supply of 1.5 to 1.9 V over 0 to
-70 C. The comparator core (preamplifier, latch and bias) is drawn in Magic and
-every figure below simulates its extraction. Every other block is simulated
-from its schematic, with junction areas on every transistor and estimated wire
-loads. The behavioural model is not built yet. The full table by corner is in
-doc/results.md, which `make results` writes from the last sign-off run.
+backstay-sar is a 10-bit, 500 kS/s differential SAR analog-to-digital
+converter, delivered as hard IP in SKY130. It converts a +-1.2 V differential
+input at a 0.6 V common mode against a 1.2 V reference, from a supply of 1.5 to
+1.9 V over 0 to 70 C, with no trim. The input is sampled on the top plates of
+two binary MIM arrays through bootstrapped transmission gates, a static
+preamplifier and a StrongARM latch compare the two top plates, and a
+synchronous controller runs the binary search over ten clock cycles. It draws
+about 38 uW at 1.8 V, reference charge included.
 
-## Operation
+## Driving the converter
 
-The controller changes its outputs on the rising edge of the 6 MHz clock. The
-latch clock is the inverted clock, so the comparator resets while the clock is
-high and decides on its falling edge.
+Connect the pins as the table gives. The reference pin feeds only the DAC's
+bottom-plate drivers, so it can come from a shared 1.2 V reference through up
+to 10 ohm. The bias pin takes 1 uA from a current source to vdd. The inputs
+must be driven through no more than 2 kOhm each, because the sampler tracks
+for two clock periods (333 ns) into about 3.7 pF a side.
+
+| Pin | Direction | Use |
+|---|---|---|
+| inp, inn | input | differential input, +-1.2 V full scale at 0.6 V common mode, each through up to 2 kOhm; each pin must stay between 0 V and 1.3 V |
+| vref | input | 1.2 V reference for the DAC drivers |
+| ibias | input | 1 uA into the pin |
+| clk | input | 6 MHz clock, 50% duty; the controller's outputs change on its rising edge and the latch decides on its falling edge |
+| rst_n | input | asynchronous reset, active low; release it away from a rising edge of clk |
+| code[9:0] | output | result of the last conversion, offset binary (512 near 0 V) |
+| done | output | high for one clock period after each update of code |
+| vdd, vss | supply | 1.5 to 1.9 V, one ground |
+
+While rst_n is low the sampler is held open, so that its bootstrap capacitor
+charges, and code and done are 0. After release the controller counts four
+warm-up cycles and starts tracking on the fifth rising edge, so the first code
+that follows reset is valid.
+
+Keep each input pin at or above 0 V, also when the differential input goes past
+full scale. Below 0 V the bootstrap's bottom plate follows the pin while the
+devices fed from its rail stay near VDD, so at 1.5 V those devices see more than
+VDD (1.05 of VDD at -0.1 V, slow, 0 C). Inputs past full scale give code 0 or
+1023.
+
+## Timing
+
+Every conversion takes twelve periods of the clock. The input is sampled on the
+rising edge that ends the second tracking cycle, and its code appears ten
+periods (1.67 us) later, on the rising edge that starts the next tracking phase.
 
 | Cycle | Sampler | DAC register | Comparator |
 |---|---|---|---|
 | 0, 1 | tracking | mid-code (1000000000) | ignored |
-| 2 | holding | mid-code | decides bit 9 |
+| 2 | holding | mid-code | decides bit 9 on the falling edge |
 | 3 to 11 | holding | bit k kept or cleared, bit k-1 set | decides bits 8 to 0 |
 | 0 of the next | tracking | mid-code | bit 0 captured, code and done updated |
+
+| Parameter | Value |
+|---|---|
+| clock | 6 MHz (166.7 ns) |
+| conversion rate | clock / 12, 500 kS/s |
+| tracking time | 2 periods, 333 ns |
+| latency from the sampling edge to code | 10 periods |
+| comparator decision after the falling edge | at most 20 ns (9.3 ns worst, 1.2 mV at ss_cold) |
+| capture of the decision | next rising edge, 63 ns or more after the decision |
 
 The bottom plates of bit k are at VREF in the P array when register bit k is 0
 and in the N array when it is 1, so the top-plate common mode stays at the
@@ -28,11 +67,13 @@ input common mode. While the sampler tracks, the 64 lightest units of each
 array (bits 0 to 5 and the dummy) are kept off the sampled node by the split
 switch and shorted P to N. They rejoin the top plate after the sampler has
 opened. The input is therefore sampled on 960 units plus the top-plate
-parasitic, while the DAC steps with all 1024 units, so the full scale reaches
-past +-1.2 V at every corner with room for the comparator's untrimmed offset.
-The split group is let go on the falling clock edge of cycle 11, once bit 0 is
-held, half a cycle before the register returns to mid-code, so that return
-never reaches the joined LSB plates.
+parasitic, while the DAC steps with all 1024 units, so full scale reaches past
++-1.2 V at every corner with room for the comparator's untrimmed offset
+(+-1.2 V spans about 974 codes). The controller's split output lets go of the
+split group on the falling edge that starts the bit 0 decision. The switch's
+own delay keeps the join closed for 6.5 to 12.8 ns after that edge, longer
+than the latch takes to decide, and the group is open before the register
+returns to mid-code.
 
 ## Blocks
 
@@ -40,45 +81,37 @@ never reaches the joined LSB plates.
 |---|---|
 | sampler | nfet_01v8_lvt (6/0.15) beside pfet_01v8 (2/0.15). The NMOS gate is boosted from a 10 x 10 um MIM that is charged while holding from a local rail about 3% below VDD. A small latch between the plates of the boost capacitor takes the gate down to the bottom plate at the hold edge, and the boosted devices sit in a p-well whose body follows the input |
 | cdac | 1024 unit cap_mim_m3_1 of 2 x 2 um a side, each its own instance, bit k as 2^k units, and one inverter per bit between vref and vss (the MSB driver is pfet_01v8 24/0.15 and nfet_01v8 6.67/1, so no falling edge outpaces the rising one) |
-| split_switch | transmission gates joining the LSB group to each top plate, an nfet_01v8_lvt short between the two LSB groups, and poly-resistor and MIM delays that give the break-before-make phases from the controller's split output |
+| split_switch | transmission gates joining the split group to each top plate, an nfet_01v8_lvt short between the two groups, and poly-resistor and MIM delays that give the break-before-make phases from the controller's split output |
 | preamp | nfet_01v8_lvt pair (4 x 4.0/0.5 a side) in weak inversion, pfet_01v8_lvt diode loads (1.16/1.5), 3 x 3 um output MIMs, cross-coupled dummies that cancel the pair's gate-drain charge, and a tail of three nfet_01v8 1/1 units from the 1 uA bias |
 | latch | StrongARM with an nfet_01v8_lvt input pair (4/0.5), buffered into a NAND SR latch that holds the decision through the reset; once it has decided, a transmission gate equalises the preamplifier outputs until the next reset |
 | bias | nfet_01v8 1/1 diode, the same length as the tail, and a 28 x 28 um MIM on the tail gate line as a filter |
-| sar_ctrl | register R and a 12-state cycle counter, 124 kit cells after synthesis |
+| sar_ctrl | register R, a 12-state cycle counter and a falling-edge flop for split; routed by the OpenROAD flow on a 70 x 70 um die with 31 flops, 92 gates, 17 inverters and 36 repair buffers (flow bench, commit 8d5cb0d) |
 
-## Results
+The comparator core (preamplifier, latch and bias) is drawn in Magic with a
+common-centroid input pair, and every transistor-level figure below simulates
+its extraction. The other analog blocks are simulated from their schematics,
+with junction areas on every transistor and estimated wire loads.
 
-From the `signoff run` of both configurations in a clean-clone CI run of commit
-e33dba0. The comparator core is its Magic extraction, every other block its
-schematic.
+## Performance
 
-| Figure | Limit | tt | Worst corner | Netlist |
-|---|---|---|---|---|
-| DC code error after a two-point fit | at most 3 LSB | 0.71 | 0.71 (tt) | schematic, extracted comparator |
-| +-1.19 V against the fitted line | at most 3 LSB | 0.80 | 0.80 (tt) | schematic, extracted comparator |
-| +0.3 V against the fitted line | at most 3 LSB | 0.29 | 0.43 (ss_cold) | schematic, extracted comparator |
-| SNDR implied by the front end's static transfer | at least 58 dB | 60.40 | 60.35 (ff_hot) | schematic, extracted comparator |
-| front-end INL, largest | | 0.09 | 0.12 (ff_hot) | schematic, extracted comparator |
-| codes spanned by +-1.2 V | | 973.6 | 971.3 (ss_hot) | schematic, extracted comparator |
-| comparator delay | at most 20 ns | 2.33 | 9.33 (ss_cold) | extracted |
-| comparator offset, mean +-3 sigma of 30 samples | within +-49.3 mV | -16.9 to 13.9 | | extracted |
-| comparator noise at the input | at most 600 uV rms | 185 | | extracted, .noise estimate |
-| latch noise over preamplifier gain | at most 150 uV rms | 141 | | latch schematic, .noise estimate |
-| total power, reference included | at most 250 uW | 38.4 | | schematic, controller as kit cells |
-| VREF power | | 6.86 | | schematic |
-| sampler Ron, 0 to 1.2 V | at most 500 ohm | 159 | 287 (ss_hot) | schematic |
-| sampler Ron spread | at most 240 ohm | 4.2 | 13.1 (ss_hot) | schematic |
-| pedestal slope against input | within +-0.25% | -0.027 | -0.032 (ss_cold) | schematic |
-| top-plate parasitic, sampler and array | at most 81 fF | 76.6 | 77.1 (ss_hot) | schematic |
-| MSB settling to 0.5 LSB, slower edge | at most 40 ns | 15.0 | 26.9 (ss_hot) | schematic |
-| largest terminal voltage of a boosted device over VDD | at most 1.0 | 0.982 | 0.985 (ss_cold) | schematic |
-| largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.120 | 1.145 (ss_cold) | schematic, not met |
-| largest terminal voltage of any split-switch device over VDD | at most 1.0 | 1.068 | 1.071 (ss_hot) | schematic, not met |
-| bootstrap charge from empty to 95% | at most 166.7 ns | 39.4 | 52.6 (ss_hot) | schematic |
+Figures marked model come from the real-number model (model/), whose weights,
+parasitics, front-end charge, sampler, offset and noise are measured by
+ngspice at the same corner and mismatch sample in the same run (doc/model.md).
+Noise figures are estimates from .noise, because ngspice's devices make no
+noise in a transient run. doc/results.md has every figure at every corner.
 
-The transistor-level sine (doc/sine.md, `make sine`, commit e33dba0) gives an
-SNDR of 60.47 dB at tt and 60.35 to 60.57 dB over the other corners for a
--1 dBFS sine at 242 kHz.
+<!-- rows: generated by doc/make_results.py -->
+<!-- end of generated rows -->
+
+## Curves
+
+![Model DNL and INL at ss_cold](plots/model_linearity.png)
+
+![Model spectrum at ss_cold](plots/model_spectrum.png)
+
+![Model against transistors](plots/model_against_transistors.png)
+
+![Comparator delay against overdrive](plots/comparator_delay.png)
 
 ![Sampler on-resistance](plots/sampler_ron.png)
 
@@ -86,10 +119,11 @@ SNDR of 60.47 dB at tt and 60.35 to 60.57 dB over the other corners for a
 
 ![Comparator core layout](plots/comparator_layout.png)
 
+![Routed controller](plots/controller_layout.png)
+
 ## Limitations
 
-- Keep each input pin at or above 0 V. Below it the sampler's rail-fed
-  devices see more than VDD (1.05 of VDD at -0.1 V, slow, 0 C).
+- Keep each input pin at or above 0 V (see above).
 - The devices on the boosted nodes stay within 0.985 of VDD, but edge
   overshoot of the sampler's local logic puts up to 1.145 of VDD across some
   of its other devices for tens of picoseconds. The split switch's own phase
@@ -97,8 +131,5 @@ SNDR of 60.47 dB at tt and 60.35 to 60.57 dB over the other corners for a
 - The preamplifier's tail node sits at about 8.5 times its dominant pole with
   the drawn wiring, short of the ten times that every non-dominant pole must
   keep.
-- Linearity yield, SNDR and the agreement of model and transistors need the
-  behavioural model, which is not built yet. The transistor-level sine record
-  (doc/sine.md) gives 60.3 to 60.6 dB at the four corners.
-- Noise figures are estimates from .noise, because ngspice devices make no
-  noise in a transient run.
+- The sampler, arrays and split switch are not drawn, so their figures rest on
+  estimated wire loads.
