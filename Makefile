@@ -33,7 +33,7 @@ $(BUILD)/layout/comparator.gds: layout/comparator.tcl
 
 # layout picture for the datasheet
 layout-plot: layout
-	klayout -zz -r layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 # vlnggen takes the library's name from a .v source only, so a build from .sv
 # files comes out as a bare .so and is renamed.

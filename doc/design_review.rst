@@ -299,8 +299,9 @@ design at single corners.
        still be resolving a small bit 0 residue. From split's edge the join
        opens after 12.8 ns (ss_cold), 11.1 ns (ss_hot) and 6.5 ns (ff_hot),
        against comparator delays of 10.2, 5.9 and 1.8 ns at 0.1 mV overdrive
-       (split switch bench on the schematic, `make comparator-curve` on the
-       extracted core, commit 4298b7a). The routed controller adds up to
+       (split switch bench on the schematic, commit 4298b7a, and
+       `make comparator-curve` on the extracted core, commit d4e5631, both
+       with the circuits of e33dba0). The routed controller adds up to
        4.7 ns of clock to split at its slow corner.
      - minor
      - The comments now say when split rises and that the switch's own delay

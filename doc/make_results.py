@@ -55,7 +55,7 @@ SOURCES = {
     "frontend": "schematic, extracted comparator",
     "power": "schematic, extracted comparator, controller as kit cells",
     "comparator": "extracted",
-    "noise": "extracted, .noise estimate",
+    "noise": "extracted core and latch schematic, .noise estimate",
     "offset": "extracted",
     "sampler": "schematic",
     "sampler_start": "schematic",

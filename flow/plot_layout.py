@@ -4,9 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.lay as lay
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+from picture import save_picture  # noqa: E402
+
 GDS = Path(os.environ.get("GDS", ROOT / "build/flow/results/sky130hd/sar_ctrl/base/6_final.gds"))
 PNG = Path(os.environ.get("PNG", ROOT / "doc/plots/controller_layout.png"))
 SIZE = 700
@@ -27,29 +29,8 @@ LAYERS = [
 if not GDS.is_file():
     sys.exit(f"plot_layout: no {GDS}, run make flow first")
 
-# load the layout with the kit's layers only
+# draw the routed layout with the kit's layers only
 print(f"plot_layout: reading {GDS}")
-view = lay.LayoutView()
-view.load_layout(str(GDS), False)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.clear_layers()
-for layer, datatype, colour, dither, name in LAYERS:
-    props = lay.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@1"
-    props.name = name
-    props.fill_color = colour
-    props.frame_color = colour
-    props.dither_pattern = dither
-    props.transparent = True
-    view.insert_layer(view.end_layers(), props)
-
-# draw every level and save
-view.max_hier()
-view.zoom_fit()
-box = view.box()
-height = round(SIZE * box.height() / box.width())
 PNG.parent.mkdir(parents=True, exist_ok=True)
-view.save_image(str(PNG), SIZE, height)
+save_picture(GDS, PNG, LAYERS, SIZE)
 print(f"plot_layout: wrote {PNG} ({PNG.stat().st_size} bytes)")

@@ -1,9 +1,8 @@
 """Comparator layout plot."""
 
 import os
-import sys
 
-import pya
+from picture import save_picture
 
 GDS = os.environ.get("GDS", "build/layout/comparator.gds")
 PNG = os.environ.get("PNG", "doc/plots/comparator_layout.png")
@@ -24,25 +23,5 @@ LAYERS = [
 ]
 
 print(f"plotting {GDS}")
-view = pya.LayoutView()
-view.load_layout(GDS, 0)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.clear_layers()
-for layer, datatype, colour, dither, name in LAYERS:
-    props = pya.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@1"
-    props.name = name
-    props.fill_color = colour
-    props.frame_color = colour
-    props.dither_pattern = dither
-    props.transparent = True
-    view.insert_layer(view.end_layers(), props)
-view.max_hier()
-view.zoom_fit()
-box = view.box()
-height = round(SIZE * box.height() / box.width())
-view.save_image(PNG, SIZE, height)
+save_picture(GDS, PNG, LAYERS, SIZE, texts=True)
 print(f"wrote {PNG} ({os.path.getsize(PNG)} bytes)")
-sys.exit(0)

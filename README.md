@@ -57,39 +57,45 @@ offset is untrimmed.
 
 Each figure is the worst over the corners it is judged at (tt 1.8 V 27 C,
 ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from the `signoff run` of both
-configurations in a clean-clone CI run of commit e33dba0, in ngspice. The
-comparator core (preamplifier, latch and bias) is simulated from its Magic
-extraction in every bench, and every other block from its schematic, with
-junction areas on every device and estimated wire loads. The model is not built
-yet. doc/results.md has every figure at every corner, and doc/sine.md the
-transistor-level sine.
+configurations in a clean-clone CI run of commit 186db4b. The comparator core
+(preamplifier, latch and bias) is simulated from its Magic extraction in every
+bench, and every other block from its schematic, with junction areas on every
+device and estimated wire loads. Model figures come from the real-number model,
+whose parameters are measured by ngspice at the same corner or mismatch sample
+in the same run (doc/model.md). doc/datasheet.md has every row with its least,
+typical and greatest figure, and doc/results.md every figure at every corner.
 
-| Figure | Limit | Result | Netlist |
+| Figure | Limit | Result | From |
 |---|---|---|---|
 | DC code error after a two-point fit, eight inputs, every corner | at most 3 LSB | 0.71 LSB (tt) | schematic, extracted comparator |
 | DC code error, five mismatch samples at typical | at most 3 LSB | 0.71 LSB | schematic, extracted comparator |
-| +-1.19 V end cases against the fitted line | at most 3 LSB | 0.80 LSB (tt) | schematic, extracted comparator |
-| SNDR implied by the front end's static transfer, -1 dBFS, ideal quantiser | at least 58 dB | 60.35 dB (ff_hot) to 60.50 dB (ss_cold) | schematic, extracted comparator |
-| SNDR of a 64-point coherent sine, -1 dBFS, 242 kHz (`make sine`) | | 60.35 dB (ff_hot) to 60.57 dB (ss_hot) | schematic, extracted comparator, commit e33dba0 |
+| SNDR implied by the front end's static transfer, -1 dBFS, ideal quantiser | at least 58 dB | 60.35 dB (ff_hot) | schematic, extracted comparator |
+| No missing code and DNL within +-0.8 LSB, 200 mismatch samples, ss_cold | at least 95% | 100% (worst DNL 0.14 LSB) | model |
+| SNDR, -1 dBFS sine at 240 kHz, 4096 points, 1.5 V slow at 0 C and 70 C | at least 56 dB | 59.97 dB (ss_hot) | model |
+| SNDR at 1.9 V, slow, 0 C (stretch) | at least 59 dB | 60.12 dB | model |
+| Model against transistors, eight DC inputs at typical | within 1 LSB | 0 LSB | model and schematic |
+| SNDR of a 64-point coherent sine, -1 dBFS, 242 kHz (`make sine`, commit e33dba0) | | 60.35 dB (ff_hot) to 60.57 dB (ss_hot), model within 0.5 dB | schematic, extracted comparator |
 | Comparator delay, 1.2 mV after a large opposite decision | at most 20 ns | 9.33 ns (ss_cold) | extracted |
-| Comparator delay at ff, 1.5 V, 70 C | at most 20 ns | 2.85 ns | extracted |
-| Comparator input noise, .noise estimate, typical | at most 600 uV rms | 185 uV rms | extracted preamplifier |
+| Comparator input noise, .noise estimate, typical | at most 600 uV rms | 185 uV rms | extracted |
 | Comparator offset, 30 mismatch samples at typical, mean +-3 sigma | within +-49.3 mV | -16.9 to +13.9 mV | extracted |
 | Total power at typical, reference included | at most 250 uW | 38.4 uW (VREF 6.86 uW) | schematic, controller as kit cells |
-| Sampler Ron, 0 to 1.2 V, slow | at most 500 ohm | 287 ohm (ss_hot) | schematic |
-| Largest terminal voltage of a boosted device over VDD | at most 1.0 | 0.985 (ss_cold) | schematic |
+| Controller testbench around the model, failed checks | none | 0 of 255,401 | RTL |
+| Controller outputs unknown after reset, Icarus | none | 0 | RTL |
+| Routing and antenna violations of the routed controller | none | 0 | OpenROAD flow |
+| Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 3.21 ns and 0.199 ns | OpenROAD flow, OpenSTA |
 | Largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.145 (ss_cold), not met | schematic |
 | Largest terminal voltage of any split-switch device over VDD | at most 1.0 | 1.071 (ss_hot), not met | schematic |
 | DRC and LVS of the drawn comparator core | zero errors, a match | no violation, 63 devices and 8 ports match | layout |
-| DNL yield, SNDR and model agreement | | not measured, the model is not built | |
 
 The open items are listed in signoff/pending, which CI prints.
 
 ## Getting started
 
 You need the tools of the machine image: ngspice 45 with XSPICE and vlnggen,
-Verilator, Yosys (with read_slang), Icarus Verilog, GNU make, Python 3 with
-numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+Verilator, Yosys (with read_slang), Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with numpy and
+pytest, the sky130A kit under `$PDK_ROOT`, KLayout's Python module for the
+layout pictures, and `signoff`, the
 project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff
 run`, is signed off. `SIGNOFF OPEN` means that every failure is on the pending
 list.
@@ -124,6 +130,13 @@ and as kit cells first.
 | agreement | command: the conversion deck and the model's parameter decks at typical, then the model on the same inputs | model_agreement |
 | logic | command: sar_ctrl around the model in Verilator (codes against the model's own search, done and split timing, reset at every cycle) and the Icarus reset test | logic_bench, logic_reset |
 | flow | command: the stock OpenROAD flow on sky130_fd_sc_hd, then OpenSTA at the slow and fast corners with 5% derate | flow_violations, flow_setup_slack, flow_hold_slack |
+
+`make model` builds the real-number model with Verilator (also part of the
+build), and `make model-sine` runs it on the sine at every corner for
+doc/model.md, its user guide. `make tb` builds the controller's testbenches,
+`make flow` runs the controller through the OpenROAD flow outside sign-off
+(flow/README.md), and `make comparator-curve` runs the comparator's delay
+against overdrive at every corner.
 
 The comparator core is drawn (`make layout`, layout/comparator.tcl), and every
 bench above simulates its Magic extraction. signoff/comparator_core.toml holds

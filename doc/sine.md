@@ -22,7 +22,9 @@ four corners in parallel. The run before the LSB short was widened (commit
 | ff_hot | 60.35 | 70.8 | -71.1 | -71.8 | 9.73 |
 
 Every corner is above the 56 dB of the specification's SNDR rows, which are
-judged on the model once it is built. Before the front end was made linear
+judged on the model. The model gives 60.22, 60.51, 60.09 and 60.69 dB for the
+same record without noise, within 0.5 dB of these figures at every corner
+(doc/model.md). Before the front end was made linear
 (1 x 1 um units, a pair of 4 x 13/0.5 um a side at a 10 uA tail), the same
 kind of record gave 55.1 dB (tt), 55.1 dB (ss_cold), 54.7 dB (ss_hot) and
 51.0 dB (ff_hot), with HD3 of -52 to -59 dBc.
