@@ -57,7 +57,7 @@ offset is untrimmed.
 
 Each figure is the worst over the corners it is judged at (tt 1.8 V 27 C,
 ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from the `signoff run` of both
-configurations in a clean-clone CI run of commit 186db4b. The comparator core
+configurations in a clean-clone CI run of commit 5a8a265. The comparator core
 (preamplifier, latch and bias) is simulated from its Magic extraction in every
 bench, and every other block from its schematic, with junction areas on every
 device and estimated wire loads. Model figures come from the real-number model,
