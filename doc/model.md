@@ -158,8 +158,8 @@ The transistor records are the 64-point coherent sines of doc/sine.md (commit
 e33dba0, -1 dBFS, 31 cycles, 242.19 kHz), which hold no thermal noise because
 ngspice devices are silent in transient. The model figures come from
 `make model-sine` on commit 5ba62fa, whose circuits are those of e33dba0, and
-the same target on commit 186db4b, whose circuits are those of the last CI run (5a8a265), printed the same figures. The
-64-point model record is the same record without noise, so it is the one to set
+the same target on commit 186db4b, whose circuits are those of the last CI run
+(5a8a265), printed the same figures. The 64-point model record is the same record without noise, so it is the one to set
 beside the transistors. The 4096-point record is 1967 cycles (240.11 kHz) at
 -1 dBFS, and the last column holds the noise estimates (kT/C, preamplifier and
 latch, seed 1).
