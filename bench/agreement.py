@@ -18,12 +18,7 @@ def body():
     runs = model_runs.run_decks(decks)
     transistor = conversion_post.read_codes(folder / conversion_post.CODE_FILE, len(agreement.INPUTS))
 
-    weights = model_params.weights(runs["model_weights"])
-    cp = model_params.need(runs["sampler"], "cp_ff", "sampler run")
-    parameters = {name: value for name, value in weights.items() if name.startswith("weight")}
-    parameters.update(model_params.front(runs["model_front"]))
-    parameters.update(model_params.sampler(runs["sampler"], weights["array_p"] + cp))
-    parameters["offset_mv"] = model_params.offset(runs["offset"])["offset_mv"]
+    parameters = model_params.corner(runs)
     parameters["temperature_c"] = float(os.environ.get("SIGNOFF_TEMP", "27"))
     path = folder / "model_params.txt"
     model_params.write(path, parameters, [f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "

@@ -21,19 +21,8 @@ def corner_parameters(folder):
     """Parameter file of this corner from the weights, front, sampler, noise and offset runs."""
     decks = [BENCH / name for name in ("model_front.spice", "model_weights.spice", "sampler.spice",
                                        "noise.spice", "offset.spice")]
-    runs = model_runs.run_decks(decks)
-    weights = model_params.weights(runs["model_weights"])
-    front = model_params.front(runs["model_front"])
-    cp = model_params.need(runs["sampler"], "cp_ff", "sampler run")
-    parameters = {name: value for name, value in weights.items() if name.startswith("weight")}
-    parameters.update(front)
-    parameters.update(model_params.sampler(runs["sampler"], weights["array_p"] + cp))
-    parameters.update(model_params.noise(runs["noise"]))
-    found = model_params.offset(runs["offset"])
-    parameters["offset_mv"] = found["offset_mv"]
+    parameters = model_params.corner(model_runs.run_decks(decks))
     parameters["temperature_c"] = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    parameters["source_ohm"] = model_params.SOURCE_OHM
-    parameters["common_mode_v"] = model_params.COMMON_MODE
     path = folder / "model_params.txt"
     model_params.write(path, parameters, [f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
                                           "block runs of bench/model_sndr.py"])

@@ -174,6 +174,21 @@ def offset(figures, source="offset run"):
     return {"offset_mv": (top_p - top_n) * 1e3, "offset_undecided": 1}
 
 
+def corner(runs):
+    """Parameters of a corner from its weights, front, sampler and offset runs, and its noise run if any."""
+    found = weights(runs["model_weights"])
+    cp = need(runs["sampler"], "cp_ff", "sampler run")
+    parameters = {name: value for name, value in found.items() if name.startswith("weight")}
+    parameters.update(front(runs["model_front"]))
+    parameters.update(sampler(runs["sampler"], found["array_p"] + cp))
+    if "noise" in runs:
+        parameters.update(noise(runs["noise"]))
+    parameters["offset_mv"] = offset(runs["offset"])["offset_mv"]
+    parameters["source_ohm"] = SOURCE_OHM
+    parameters["common_mode_v"] = COMMON_MODE
+    return parameters
+
+
 def write(path, parameters, comments=()):
     """The model's parameter file, one 'name = value' a line."""
     lines = [f"# {text}" for text in comments]

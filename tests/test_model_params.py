@@ -128,3 +128,21 @@ def test_agreement_picks_the_largest_gap_in_either_order():
     assert agreement.differences(base, model)["code_difference_lsb"] == 3
     with pytest.raises(ValueError, match="need 11"):
         agreement.differences(base[:8], base)
+
+
+def test_corner_takes_noise_only_from_a_noise_run():
+    weight_figures = {f"weight_{side}{bit}": 11.0 * 2 ** bit for side in "pn" for bit in range(10)}
+    weight_figures.update(array_p=11400.0, array_n=11420.0)
+    sampler_figures = {name: 200.0 for name in model_params.RON_LEVELS}
+    sampler_figures.update({name: -0.1 for name in model_params.PEDESTAL_LEVELS}, cp_ff=80.0)
+    runs = {"model_weights": weight_figures, "model_front": front_figures(), "sampler": sampler_figures,
+            "offset": {"offset_mv": -2.5}}
+    quiet = model_params.corner(runs)
+    assert quiet["weight_p9"] == pytest.approx(5632.0)
+    assert quiet["offset_mv"] == pytest.approx(-2.5)
+    assert quiet["pedestal_fc0"] == pytest.approx(-0.1e-3 * 11480.0)
+    assert "preamp_noise_uv" not in quiet
+    runs["noise"] = {"input_noise_uv": 185.0, "latch_noise_referred_uv": 141.0}
+    noisy = model_params.corner(runs)
+    assert noisy["preamp_noise_uv"] == pytest.approx(185.0)
+    assert noisy["latch_noise_uv"] == pytest.approx(141.0)
