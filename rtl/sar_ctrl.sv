@@ -4,26 +4,38 @@ module sar_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp,
+    input  logic       mode,
     output logic       sample,
     output logic       split,
     output logic [9:0] dp,
     output logic [9:0] dn,
+    output logic [9:1] share,
     output logic [9:0] code,
     output logic       done
 );
 
     localparam logic [9:0] MID_CODE = 10'b10_0000_0000;
+    localparam logic [9:0] PUMP_CODE = 10'b11_1111_1110;
     localparam logic [3:0] LAST_CYCLE = 4'd11;
-    localparam logic [2:0] WARMUP_CYCLES = 3'd4;
+    localparam logic [3:0] WARMUP_CYCLES = 4'd4;
+    localparam logic [3:0] PUMP_CYCLES = 4'd10;
 
     logic [9:0] register;
     logic [3:0] cycle;
-    logic [2:0] warmup;
+    logic [3:0] warmup;
     logic       running;
     logic       split_early;
+    logic       merged;
 
     assign dp = register;
     assign dn = ~register;
+
+    // The mode latch is open only while rst_n is low, so a mode change reaches
+    // the search at the next reset and never in the middle of one.
+    always_latch begin
+        if (!rst_n)
+            merged = mode;
+    end
 
     // The split switch lets go of the LSB group half a cycle before the register
     // returns to mid-code. With the join still closed, that return drives the top
@@ -42,6 +54,7 @@ module sar_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             register <= MID_CODE;
+            share    <= '0;
             cycle    <= '0;
             warmup   <= '0;
             running  <= 1'b0;
@@ -50,11 +63,18 @@ module sar_ctrl (
             done     <= 1'b0;
         end else if (!running) begin
             // Hold the sampler open while the bootstrap capacitor charges
-            warmup <= warmup + 3'd1;
-            if (warmup == WARMUP_CYCLES) begin
-                running <= 1'b1;
-                cycle   <= '0;
-                sample  <= 1'b1;
+            warmup <= warmup + 4'd1;
+            if (warmup == WARMUP_CYCLES + (merged ? PUMP_CYCLES : 4'd0)) begin
+                running  <= 1'b1;
+                cycle    <= '0;
+                sample   <= 1'b1;
+                register <= MID_CODE;
+                share    <= {9{merged}};
+            end else if (warmup >= WARMUP_CYCLES) begin
+                // Pump the vcm bus while tracking: drive every pair apart, then share it
+                sample   <= 1'b1;
+                register <= warmup[0] ? MID_CODE : PUMP_CODE;
+                share    <= {9{warmup[0]}};
             end
         end else begin
             done <= 1'b0;
@@ -67,6 +87,7 @@ module sar_ctrl (
                     code     <= {register[9:1], comp};
                     done     <= 1'b1;
                     register <= MID_CODE;
+                    share    <= {9{merged}};
                 end
 
                 4'd0: cycle <= 4'd1;
@@ -77,11 +98,14 @@ module sar_ctrl (
                     sample <= 1'b0;
                 end
 
-                // Keep or clear bit k, then try bit k-1
+                // Keep or clear bit k, then try bit k-1 (mode 0) or release pair k (mode 1)
                 default: begin
                     cycle <= cycle + 4'd1;
                     register[4'd11 - cycle] <= comp;
-                    register[4'd10 - cycle] <= 1'b1;
+                    if (merged)
+                        share[4'd11 - cycle] <= 1'b0;
+                    else
+                        register[4'd10 - cycle] <= 1'b1;
                 end
             endcase
         end
