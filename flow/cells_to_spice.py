@@ -70,7 +70,10 @@ def main():
     parser.add_argument("verilog", type=Path)
     parser.add_argument("spice", type=Path)
     args = parser.parse_args()
-    order = ["clk", "rst_n", "comp", "sample", "split", *[f"{bus}{bit}" for bus in ("dp", "dn", "code") for bit in range(9, -1, -1)], "done"]
+    order = ["clk", "rst_n", "comp", "mode", "sample", "split",
+             *[f"{bus}{bit}" for bus in ("dp", "dn") for bit in range(9, -1, -1)],
+             *[f"share{bit}" for bit in range(9, 0, -1)],
+             *[f"code{bit}" for bit in range(9, -1, -1)], "done"]
     print(f"cells_to_spice: reading {args.verilog}", flush=True)
     try:
         spice = convert(args.verilog.read_text(), kit_ports(KIT_SPICE), order)
