@@ -2,12 +2,13 @@ DC conversion of sar_core with the controller in d_cosim
 
 * timing
 .param period = {1/6e6}
-.param first_cycle = {6.5*period} $ clock edge that starts the first conversion
+.param first_cycle = {(6.5 + 10*mode)*period} $ clock edge that starts the first conversion, after the pumps in mode 1
 .param frame = {12*period}
 .param ramp = 5e-9
 * Step the input 30 ns after the falling edge of cycle 11, once bit 0 is
 * latched, so that no decision sees it move and the next tracking sees it settled.
 .func switch(n) {first_cycle + n*frame - 0.5*period + 30e-9}
+.csparam stop_time = {first_cycle + 11*frame + 1.9*period}
 
 * differential inputs
 .param input1 = -1.05
@@ -50,11 +51,14 @@ rinn inn_source inn 2k
 
 .include "$ROOT/bench/converter.spice"
 
+* unit capacitance of the corner in fF, read back from the kit for the energy figures
+vunit unit 0 {1e15 * sw_cap_mim_ca * (2 + 1e6 * sw_cap_mim_dw) ** 2}
+
 .control
 save done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ vdd split xcore.top_p xcore.top_n xcore.lsb_p xcore.lsb_n
++ vdd split sample unit vref_source vreference#branch xcore.vcm xcore.top_p xcore.top_n xcore.lsb_p xcore.lsb_n
 + xcore.xsplit.early xcore.xsplit.early_b xcore.xsplit.early_slow xcore.xsplit.join xcore.xsplit.join_b xcore.xsplit.join_stack xcore.xsplit.late xcore.xsplit.late_b xcore.xsplit.late_slow xcore.xsplit.short xcore.xsplit.short_b xcore.xsplit.short_stack
-tran 2n 23.4u
+tran 2n $&stop_time
 
 * Take each code on the falling edge of done, a full cycle after it changed
 let code_value = 512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6)
@@ -73,6 +77,24 @@ meas tran code11 find code_value when v(done)=0.5 fall=11
 
 * Write the codes for the fit
 print code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 > codes.txt
+
+* reference charge of the eight DC conversions
+* Integrate from the hold edge of the first conversion to that of the ninth, so
+* that each conversion counts its own decisions and its return to the track state.
+let supply = v(vdd)
+let half = supply[0] / 2
+meas tran energy_start when v(sample)=$&half fall=1
+meas tran energy_stop when v(sample)=$&half fall=9
+meas tran reference_charge integ vreference#branch from=$&energy_start to=$&energy_stop
+let reference_charge_pc = -reference_charge * 1e12 / 8
+let unit_ff = v(unit)[0]
+let reference_level = v(vref_source)
+let reference_v = reference_level[0]
+* Take the idle current in the last hold cycle before the first track, where no bottom plate moves
+meas tran reference_idle_current avg vreference#branch from=900n to=1050n
+let reference_idle_na = -reference_idle_current * 1e9
+meas tran vcm_first find v(xcore.vcm) at=$&energy_start
+print reference_charge_pc unit_ff reference_v reference_idle_na vcm_first
 
 * worst terminal pair of the split switch
 * Take every pair of terminals of every device in the split switch, except vdd
@@ -146,7 +168,6 @@ let pair[60] = vecmax(abs(v(xcore.top_n)) * running)
 let pair[61] = vecmax(abs(v(xcore.top_p) - v(vdd)) * running)
 let pair[62] = vecmax(abs(v(xcore.top_p)) * running)
 let split_stress_v = vecmax(pair)
-let supply = v(vdd)
 let split_stress_ratio = split_stress_v / supply[0]
 
 * name the worst pair by its index above

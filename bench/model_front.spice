@@ -70,8 +70,8 @@ xzero low_source 0 0 vdd vdd zero sky130_fd_sc_hd__buf_2
 * front end as wired in sar_core
 xsample_p inp top_p sample sample_b vdd 0 sampler
 xsample_n inn top_n sample sample_b vdd 0 sampler
-xdac_p top_p lsb_p one zero zero zero zero zero zero zero zero zero vref vdd 0 cdac
-xdac_n top_n lsb_n zero one one one one one one one one one vref vdd 0 cdac
+xdac_p top_p lsb_p one zero zero zero zero zero zero zero zero zero 0 0 0 0 0 0 0 0 0 bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1 vref vdd 0 cdac
+xdac_n top_n lsb_n zero one one one one one one one one one 0 0 0 0 0 0 0 0 0 bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1 vref vdd 0 cdac
 xsplit top_p top_n lsb_p lsb_n split vdd 0 split_switch
 xcompare top_p top_n clk_b decp decn ibias vdd 0 comparator
 xload_decp decp 0 0 vdd vdd comp sky130_fd_sc_hd__buf_2

@@ -37,8 +37,8 @@ xbuffer8 bit8 0 0 vdd vdd d8 sky130_fd_sc_hd__buf_2
 xbuffer9 bit9 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_2
 
 * arrays
-xdac_p top_p top_p d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vdd 0 cdac
-xdac_n top_n top_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vdd 0 cdac
+xdac_p top_p top_p d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 0 0 0 0 0 0 0 0 0 bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1 vref vdd 0 cdac
+xdac_n top_n top_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 0 0 0 0 0 0 0 0 0 bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1 vref vdd 0 cdac
 
 .control
 set num_threads=1

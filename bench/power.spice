@@ -35,6 +35,7 @@ xinvert_sample sample 0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_2
 xcore inp inn vref ibias sample sample_b split clk_b
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ 0 0 0 0 0 0 0 0 0
 + decp decn vdd 0 sar_core
 xload_decn decn 0 0 vdd_bench vdd_bench decn_load sky130_fd_sc_hd__buf_2
 

@@ -44,7 +44,7 @@ vunit unit 0 {1e15 * sw_cap_mim_ca * (unit_side_um + 1e6 * sw_cap_mim_dw) ** 2}
 
 * device under test
 xdut in top sample sample_b vdd 0 sampler
-xdac top top d9 0 0 0 0 0 0 0 0 0 vref vdd 0 cdac
+xdac top top d9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 xdac.bottom9 bottom8 bottom7 bottom6 bottom5 bottom4 bottom3 bottom2 bottom1 vref vdd 0 cdac
 
 .control
 save v(source) v(in) v(top) v(d9) v(xdac.bottom9) v(unit) v(vdd)

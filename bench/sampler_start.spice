@@ -16,7 +16,7 @@ xsample_inverter control 0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_2
 
 * device under test at mid-code
 xdut in top sample sample_b vdd 0 sampler
-xdac top top vdd 0 0 0 0 0 0 0 0 0 vref vdd 0 cdac
+xdac top top vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bottom9 bottom8 bottom7 bottom6 bottom5 bottom4 bottom3 bottom2 bottom1 vref vdd 0 cdac
 
 * Start the bootstrap capacitor and the top plate empty, as at power-up.
 .ic v(xdut.boot_top)=0 v(xdut.boot_bottom)=0 v(top)=0

@@ -25,8 +25,8 @@ xsplit_buffer split_control 0 0 vdd vdd split sky130_fd_sc_hd__buf_2
 * sar core front end at mid-code
 xsample_p inp top_p sample sample_b vdd 0 sampler
 xsample_n inn top_n sample sample_b vdd 0 sampler
-xdac_p top_p lsb_p vdd 0 0 0 0 0 0 0 0 0 vref vdd 0 cdac
-xdac_n top_n lsb_n 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vref vdd 0 cdac
+xdac_p top_p lsb_p vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1 vref vdd 0 cdac
+xdac_n top_n lsb_n 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1 vref vdd 0 cdac
 xsplit top_p top_n lsb_p lsb_n split vdd 0 split_switch
 cw_top_p top_p 0 128f $ comparator input and the sar_core route
 cw_top_n top_n 0 128f $ comparator input and the sar_core route

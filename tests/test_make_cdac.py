@@ -72,6 +72,58 @@ def test_fall_never_outpaces_the_rise():
     assert len(re.findall(r"^xdrive\d_p .*__pfet_01v8 w=[0-9.]+ l=0.15 ", text, re.MULTILINE)) == 10
 
 
+def test_ports_carry_share_and_shared_plates():
+    text = load_writer().netlist()
+    print("checking the subcircuit ports")
+    header = re.search(r"^\.subckt cdac (.*?)\n(?!\+)", text, re.MULTILINE | re.DOTALL).group(1)
+    ports = header.replace("\n+", " ").split()
+    assert ports == (["top", "top_lsb"] + [f"d{bit}" for bit in range(9, -1, -1)]
+                     + [f"share{bit}" for bit in range(9, 0, -1)]
+                     + [f"bottom{bit}" for bit in range(9, 0, -1)] + ["vref", "vdd", "vss"])
+
+
+def device(text, name):
+    match = re.search(rf"^{name} (\S+) (\S+) (\S+) (\S+) (\S+) w=([0-9.]+) l=([0-9.]+) ", text, re.MULTILINE)
+    assert match, name
+    drain, gate, source, body, model, width, length = match.groups()
+    return drain, gate, source, body, model, float(width), float(length)
+
+
+def test_shared_bits_let_go_while_share_is_high():
+    text = load_writer().netlist()
+    print("checking the release devices of bits 9 to 1")
+    for bit in range(9, 0, -1):
+        assert device(text, f"xdrive{bit}_p")[:3] == (f"up{bit}", f"d{bit}", "vref")
+        assert device(text, f"xrelease{bit}_p")[:3] == (f"bottom{bit}", f"share{bit}", f"up{bit}")
+        assert device(text, f"xdrive{bit}_n")[:3] == (f"down{bit}", f"d{bit}", "vss")
+        assert device(text, f"xrelease{bit}_n")[:3] == (f"bottom{bit}", f"share{bit}_b", f"down{bit}")
+        assert device(text, f"xshare{bit}_b_p")[:3] == (f"share{bit}_b", f"share{bit}", "vdd")
+        assert device(text, f"xshare{bit}_b_n")[:3] == (f"share{bit}_b", f"share{bit}", "vss")
+        assert "pfet" in device(text, f"xrelease{bit}_p")[4]
+        assert "nfet" in device(text, f"xrelease{bit}_n")[4]
+    print("checking that bit 0 is driven straight, with no release")
+    assert device(text, "xdrive0_p")[:3] == ("bottom0", "d0", "vref")
+    assert device(text, "xdrive0_n")[:3] == ("bottom0", "d0", "vss")
+    assert not re.search(r"^xrelease0", text, re.MULTILINE)
+
+
+def test_stacks_keep_the_lone_drive():
+    writer = load_writer()
+    text = writer.netlist()
+    print("checking that each stack is twice the lone driver, and its release device equal")
+    for bit in range(9, 0, -1):
+        pmos, nmos = writer.driver_widths(bit)
+        for kind, lone, length in (("p", pmos, 0.15), ("n", nmos, 1.0)):
+            drive = device(text, f"xdrive{bit}_{kind}")
+            release = device(text, f"xrelease{bit}_{kind}")
+            assert drive[5] == pytest.approx(2 * lone, abs=0.011)
+            assert release[5:] == drive[5:]
+            assert drive[6] == length
+        assert device(text, f"xdrive{bit}_p")[5] >= writer.DRIVE_RATIO * device(text, f"xdrive{bit}_n")[5] - 0.04
+    assert device(text, "xdrive9_p")[5] == 48.0
+    assert device(text, "xdrive9_n")[5] == 13.34
+
+
 def test_wire_estimates_follow_the_floorplan():
     writer = load_writer()
     print("checking the strap and plate estimates")
