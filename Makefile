@@ -75,18 +75,21 @@ model-sine: deps build
 convert: deps build
 	signoff sim $(CONFIG) conversion --corner tt
 
-# transistor-level coherent sine at every corner, about 15 minutes on four cores
+# transistor-level coherent sine at every corner in both modes, about 25 minutes on eight cores
+MODES := 0 1
+
 sine: deps build
 	mkdir -p $(BUILD)
-	for corner in $(CORNERS); do \
-	  (signoff sim bench/records.toml sine --corner $$corner --out $(BUILD)/signoff/sine_$$corner \
-	    > $(BUILD)/sine_$$corner.log 2>&1; echo "sine: $$corner done") & \
-	done; wait
-	for corner in $(CORNERS); do \
-	  post=$(BUILD)/signoff/sine_$$corner/spec/sine/$$corner/post.log; \
-	  grep -q "^sndr_db" $$post || { echo "sine: no SNDR at $$corner"; cat $(BUILD)/sine_$$corner.log; exit 1; }; \
-	  echo "$$corner: $$(grep -E '^(sndr_db|sfdr_db|hd3_dbc|enob) ' $$post | tr '\n' ' ')"; \
-	done
+	for mode in $(MODES); do for corner in $(CORNERS); do \
+	  (signoff sim bench/records.toml sine --corner $$corner --at mode=$$mode \
+	    --out $(BUILD)/signoff/sine_mode$${mode}_$$corner > $(BUILD)/sine_mode$${mode}_$$corner.log 2>&1; \
+	    echo "sine: mode $$mode $$corner done") & \
+	done; done; wait
+	for mode in $(MODES); do for corner in $(CORNERS); do \
+	  post=$$(ls $(BUILD)/signoff/sine_mode$${mode}_$$corner/spec/sine/*/post.log 2>/dev/null | head -1); \
+	  grep -q "^sndr_db" "$$post" 2>/dev/null || { echo "sine: no SNDR in mode $$mode at $$corner"; cat $(BUILD)/sine_mode$${mode}_$$corner.log; exit 1; }; \
+	  echo "mode $$mode $$corner: $$(grep -E '^(sndr_db|sfdr_db|hd3_dbc|enob) ' $$post | tr '\n' ' ')"; \
+	done; done
 
 # comparator delay against overdrive at every corner, about a minute
 comparator-curve: deps build

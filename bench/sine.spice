@@ -1,8 +1,8 @@
 Coherent sine conversion of sar_core with the controller in d_cosim
 
 * timing
-* The first conversion after reset starts at 6.5 periods and each takes 12, so the
-* run covers 65 conversions (131.1 us).
+* The first conversion after reset starts at 6.5 periods (16.5 in mode 1, after
+* the pumps) and each takes 12, so the run covers 65 conversions (131.1 us in mode 0).
 .param period = {1/6e6}
 .param first_cycle = {6.5*period}
 .param frame = {12*period}
@@ -17,10 +17,11 @@ rinp inp_source inp 2k
 rinn inn_source inn 2k
 
 .include "$ROOT/bench/converter.spice"
+.csparam stop_time = {131.1e-6 + 10*mode*period}
 
 .control
 save done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-tran 2n 131.1u
+tran 2n $&stop_time
 
 * Take each code on the falling edge of done, a full cycle after it changed
 let code_value = 512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6)

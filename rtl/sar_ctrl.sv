@@ -15,7 +15,6 @@ module sar_ctrl (
 );
 
     localparam logic [9:0] MID_CODE = 10'b10_0000_0000;
-    localparam logic [9:0] PUMP_CODE = 10'b11_1111_1110;
     localparam logic [3:0] LAST_CYCLE = 4'd11;
     localparam logic [3:0] WARMUP_CYCLES = 4'd4;
     localparam logic [3:0] PUMP_CYCLES = 4'd10;
@@ -68,13 +67,14 @@ module sar_ctrl (
                 running  <= 1'b1;
                 cycle    <= '0;
                 sample   <= 1'b1;
-                register <= MID_CODE;
                 share    <= {9{merged}};
             end else if (warmup >= WARMUP_CYCLES) begin
-                // Pump the vcm bus while tracking: drive every pair apart, then share it
-                sample   <= 1'b1;
-                register <= warmup[0] ? MID_CODE : PUMP_CODE;
-                share    <= {9{warmup[0]}};
+                // Pump the vcm bus while the samplers track
+                // The register stays at mid-code, where every pair is driven apart but
+                // bit 9 steps against bits 8 to 1, so each top plate moves by two units
+                // at a pump edge rather than by nearly the whole array.
+                sample <= 1'b1;
+                share  <= {9{warmup[0]}};
             end
         end else begin
             done <= 1'b0;
