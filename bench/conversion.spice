@@ -90,11 +90,8 @@ let reference_charge_pc = -reference_charge * 1e12 / 8
 let unit_ff = v(unit)[0]
 let reference_level = v(vref_source)
 let reference_v = reference_level[0]
-* Take the idle current in the last hold cycle before the first track, where no bottom plate moves
-meas tran reference_idle_current avg vreference#branch from=900n to=1050n
-let reference_idle_na = -reference_idle_current * 1e9
 meas tran vcm_first find v(xcore.vcm) at=$&energy_start
-print reference_charge_pc unit_ff reference_v reference_idle_na vcm_first
+print reference_charge_pc unit_ff reference_v vcm_first
 
 * worst terminal pair of the split switch
 * Take every pair of terminals of every device in the split switch, except vdd

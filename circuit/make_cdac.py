@@ -59,6 +59,13 @@ DIFFUSION_UM = 0.29
 SHARED_BITS = range(BITS - 1, 0, -1)
 STACK_FACTOR = 2
 
+# The share complement falls at once and rises slowly. A slow fall lets the
+# NMOS stack pull a plate toward vss for nanoseconds at every return to the vcm
+# bus, while d already holds the mid-code, and so drags the bus below VREF/2.
+# The inverter NMOS is therefore a quarter of the release NMOS's width, and its
+# PMOS stays at the bin minimum, so the pull-down engages after d has settled.
+RELEASE_INVERTER_SHARE = 0.25
+
 
 def mos_line(name, drain, gate, source, body, model, width, length, reason):
     area = round(width * DIFFUSION_UM, 4)
@@ -83,6 +90,7 @@ def released_driver(bit, pmos, nmos):
     pmos_stack = round(STACK_FACTOR * pmos, 2)
     nmos_stack = round(STACK_FACTOR * nmos, 2)
     units = 2 ** bit
+    inverter = max(MIN_W, round(RELEASE_INVERTER_SHARE * nmos_stack, 2))
     pmos_reason = (f"with its release device pulls {units} units of 11.2 fF to vref within 15 ns at ss_cold"
                    if pmos > round(MIN_W * DRIVE_RATIO, 2) else f"{DRIVE_RATIO:g} times the NMOS")
     nmos_reason = (f"1/{DRIVE_RATIO:g} of the PMOS width, so the fall never outpaces the rise"
@@ -100,7 +108,9 @@ def released_driver(bit, pmos, nmos):
                  "sky130_fd_pr__pfet_01v8", MIN_W, PMOS_L,
                  "bin minimum, its slow rise engages the pull-down after d has settled"),
         mos_line(f"xshare{bit}_b_n", f"share{bit}_b", f"share{bit}", "vss", "vss",
-                 "sky130_fd_pr__nfet_01v8", MIN_W, PMOS_L, "bin minimum, releases the pull-down within a few ns"),
+                 "sky130_fd_pr__nfet_01v8", inverter, PMOS_L,
+                 "a quarter of the release NMOS, which it turns off well under 1 ns"
+                 if inverter > MIN_W else "bin minimum, turns the release NMOS off well under 1 ns"),
     ]
 
 

@@ -26,11 +26,12 @@ xshare_n1 bottom_n1 share1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=
 
 * vcm divider
 * Two equal res_high_po in series hold vcm at VREF/2 against leakage. They are
-* long so that they draw about 0.24 uA at tt and 0.27 uA at ff_hot, res low, inside
-* the 0.3 uA that the reference energy allows. The bus is set by the pump cycles
-* at start-up, because this divider charges the decoupling with a 25 us time constant.
-xdivide_top vref vcm vss sky130_fd_pr__res_high_po_0p35 l=2500 $ about 2.4 MOhm at tt
-xdivide_bottom vcm vss vss sky130_fd_pr__res_high_po_0p35 l=2500 $ equal to the top, so vcm is VREF/2 at every corner
+* long so that they draw about 0.15 uA at tt and 0.17 uA at ff_hot, res low, well
+* inside the 0.3 uA that the reference energy allows, because the divider counts
+* against mode 1 alone. The bus is set by the pump cycles at start-up, because
+* this divider charges the decoupling with a 40 us time constant.
+xdivide_top vref vcm vss sky130_fd_pr__res_high_po_0p35 l=4000 $ about 3.9 MOhm at tt
+xdivide_bottom vcm vss vss sky130_fd_pr__res_high_po_0p35 l=4000 $ equal to the top, so vcm is VREF/2 at every corner
 
 * vcm decoupling
 * About 20 pF in eleven 30 x 30 um MIMs. A pair returning to the bus from VREF

@@ -143,3 +143,14 @@ def test_sampler_bench_unit_follows_the_writer():
     bench = (CIRCUIT.parent / "bench" / "sampler.spice").read_text()
     side = re.search(r"^\.param unit_side_um = ([0-9.]+)$", bench, re.MULTILINE)
     assert side and float(side.group(1)) == load_writer().UNIT_UM
+
+
+def test_share_complement_releases_fast_and_engages_slowly():
+    writer = load_writer()
+    text = writer.netlist()
+    print("checking the share inverters: NMOS a quarter of the release NMOS, PMOS at the minimum")
+    for bit in range(9, 0, -1):
+        release = device(text, f"xrelease{bit}_n")[5]
+        assert device(text, f"xshare{bit}_b_n")[5] == pytest.approx(max(writer.MIN_W, release / 4), abs=0.011)
+        assert device(text, f"xshare{bit}_b_p")[5] == writer.MIN_W
+    assert device(text, "xshare9_b_n")[5] == 3.33
