@@ -1,0 +1,92 @@
+# Switching modes
+
+The converter has two switching modes that give the same codes. Mode 0 is the
+conventional search, where each trial bit swings its bottom plates across the
+full VREF. Mode 1 is a merged-capacitor search, where the bottom plates of bits
+9 to 1 start every conversion on a common-mode bus (vcm, VREF/2) and each pair
+leaves it once, so the reference charge falls to about a quarter.
+
+Select the mode on the controller's `mode` pin. The controller reads it only
+while `rst_n` is low, so a change takes effect at the next reset.
+
+## Mode 1 circuit
+
+Each array driver of bits 9 to 1 lets go of its bottom plate while its
+`share[k]` line is high. A release device sits in series with each driver
+device on the plate side, a PMOS gated by share[k] and an NMOS gated by its
+complement, and both devices of a stack are twice the width of the lone driver
+of mode 0, so the drive and the rule that the fall is never faster than the rise
+are those of mode 0. Bit 0 and the dummy are driven as in mode 0 and hold still
+through a mode 1 conversion.
+
+The share switch sits between the two arrays. One nfet_01v8_lvt a plate joins
+the plate to the vcm bus while share[k] is high (10/0.15 um for bit 9, halved
+per bit to the bin minimum). The bus has about 20 pF of MIM decoupling and is
+held at VREF/2 by two equal res_high_po resistors of about 3.9 MOhm each.
+
+| Phase | share[k] | Bottom plates of bit k |
+|---|---|---|
+| tracking (cycles 0 and 1) | high | both on vcm |
+| after decision D(k) | falls | P to vss and N to VREF when D(k) is 1, the opposite when 0 |
+| next tracking | high | both back on vcm, with equal and opposite charge |
+
+The divider is far too weak to charge the bus at power-up. After reset and the
+four hold cycles, the controller therefore runs five pumps while the samplers
+track: for one cycle every pair is driven apart (dp = 1111111110), and for the
+next it is shared. Each pump moves the bus about halfway to VREF/2 by charge
+sharing, so the first conversion starts ten cycles later than in mode 0.
+
+## Figures
+
+Every figure below is from the schematic with the extracted comparator core,
+run with `signoff sim` on commit a16d171 (conversion, energy, vcm_start and
+share_switch benches). The codes of mode 1 equal those of mode 0 at every
+corner for all eleven inputs of the conversion bench.
+
+| Figure (conversion bench) | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| DC code error after the two-point fit, mode 1 | 0.714 | 0.571 | 0.429 | 0.571 | at most 3 LSB |
+| +0.3 V sign case, mode 1 | 0.286 | 0.429 | 0.429 | 0.357 | at most 3 LSB |
+| +-1.19 V end cases, mode 1 | 0.8 | 0.667 | 0.333 | 0 | at most 3 LSB |
+| worst split switch terminal pair over VDD, mode 1 | 1.208 | 1.241 | 1.228 | 1.190 | at most 1, not met |
+| bus level at the first hold edge, mode 1 | 0.584 V | 0.586 V | 0.589 V | 0.581 V | |
+
+The reference energy at tt (energy bench, Cu = 9.245 fF) is 1630 Cu VREF^2 a
+conversion in mode 0 (1657 with the divider) and 457 in mode 1 with the
+divider's 27, a ratio of 0.280 against the ideal 0.25 and the limit of 0.30.
+Both modes carry the bottom-plate parasitics and the drivers' own charge, which
+raise mode 0 by 19% over the ideal 1365.
+
+The divider draws 151 nA at tt, 139 nA at ss_cold, 134 nA at ss_hot and 168
+nA at ff_hot (share_switch bench), and the share devices' leakage moves the bus
+by at most 3.4 mV (ff_hot). From a discharged bus and top plates at ss_cold
+(vcm_start bench), the bus stands at 0.570 V at the first hold edge, the
+top-plate common mode at the first conversion's LSB trials is 10.4 mV from
+the input's (23.0 mV at the fourth conversion), and the first code of +0.45 V
+equals the fourth.
+
+The pumps drive every pair apart at once while the samplers track, which kicks
+each top plate past the rails for some tens of nanoseconds (down to -0.63 V and
+up to 1.31 V from a discharged bus at ss_cold, in a copy of the vcm_start bench
+that also printed the extremes). The split switch's stress row is therefore
+missed in mode 1, by more than in mode 0, and stands on the pending list.
+
+## Benches and rows
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| conversion at `mode = 1` | the conversion bench with the merged-capacitor search | dc_codes_mode1_tt, dc_codes_mode1, dc_sign_case_mode1, full_scale_codes_mode1_tt, full_scale_codes_mode1 |
+| conversion at `mode = 1` | terminal voltages of every split switch device, the pumps included | split_stress_mode1 (pending) |
+| share_switch | the share switch alone with every share line low and the plates as a conversion leaves them, current from VREF and the bus level, a few seconds | vcm_divider_current |
+| energy | the share_switch bench, then the conversion bench in both modes at tt, VREF charge over the eight DC inputs, printed in Cu VREF^2 with their ratio, about 5 minutes | energy_ratio |
+| vcm_start | mode 1 at ss_cold from a discharged bus and discharged top plates, four conversions of +0.45 V | vcm_start_common_mode, vcm_start_first_code |
+
+Run one bench in mode 1 with `--at mode=1`, for example:
+
+    signoff sim signoff/backstay_sar.toml conversion --corner ss_cold --samples 0 --at mode=1
+
+The energy figure of mode 0 leaves out the charge of the vcm divider, taken
+from the share_switch bench at the same corner. Mode 1 is counted with
+everything that VREF supplies, so the divider counts against mode 1 alone.
+The start-up bench compares the first code with the fourth code of the same
+input, which the converter makes once its bus has settled.
