@@ -2,15 +2,15 @@
 
 # preamplifier sizes
 set pair_model nfet_01v8_lvt
-set pair_width 4.0
+set pair_width 2.75
 set pair_length 0.5
 # fingers a side, even, because the pair repeats the order a b b a
 set pair_fingers 4
 set neutral_fingers 2
 set load_model pfet_01v8_lvt
-set load_width 1.16
+set load_width 0.78
 set load_length 1.5
-set tail_units 3
+set tail_units 2
 set unit_width 1
 set unit_length 1
 set strap_width 1
@@ -33,8 +33,8 @@ set equaliser_pmos_length 0.35
 
 # capacitors: left name, right name ("-" for a single one), top net (left), bottom net, channel below, w, l
 set capacitors {
-    xcp xcn outp vss latch_gates 3 3
-    xfilter - tail_bias vss tail_gates 28 28
+    xcp xcn outp vss load_gates 2.6 2.6
+    xfilter - tail_bias vss tail_gates 30 30
 }
 
 # drawing rules
@@ -61,7 +61,7 @@ set spine_order {vss vdd dn - ln - lnb set_b decp sp clk dp - lp - lpb reset_b d
 # The preamplifier tail and outputs join their rows on metal3 straps near the axis instead of spines,
 # because tracks out to the spines load these nodes with tens of fF. Each strap is a net and its x;
 # a split track joins the strap on its own side, and outp and outn have one on each side, mirrored.
-set straps {tail 0 outp -2.0 outp 6.0 outn 2.0 outn -6.0}
+set straps {outp -2.0 outp 6.0 outn 2.0 outn -6.0}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -220,6 +220,11 @@ proc terminals_of {model w box gate_side below above source gate drain} {
     }
 }
 
+# Two fingers that share a strip overlap by its contact column, as the generator's own fingers do.
+proc shared_overlap {model} {
+    return [expr {[string match pfet* $model] ? 0.29 + 2 * 0.18 : 0.29}]
+}
+
 proc gap_between {previous model} {
     global device_gap implant_gap
     if {$previous ne "" && $previous ne $model} {
@@ -231,22 +236,45 @@ proc gap_between {previous model} {
 # A row holds centre entries (name model w l source gate drain), placed left to right about x = 0,
 # and half entries (left name, right name, model w l source gate drain), placed from the centre out.
 # Each right device mirrors its left one, with source and drain exchanged and every net swapped.
-proc row {name centre halves gate_side below above} {
-    global y_cursor row_margin row_box
+proc row {name centre halves gate_side below above {bare_nets {}}} {
+    global y_cursor row_margin row_box terminals
     set y0 [expr {$y_cursor + $row_margin}]
     set boxes {}
     set x 0
     set previous ""
+    set previous_width ""
+    set previous_net ""
     foreach entry $centre {
         lassign $entry device model w l source gate drain
-        set x [expr {$x + [gap_between $previous $model]}]
+
+        # share the diffusion strip with the previous finger where the nets allow
+        if {$drain eq $previous_net && $source ne $previous_net} {
+            lassign [list $drain $source] source drain
+        }
         if {$previous eq ""} {
             set x 0
+        } elseif {$model eq $previous && $w == $previous_width && $source eq $previous_net
+                  && $model ne "res_generic_po"} {
+            set x [expr {$x - [shared_overlap $model]}]
+        } else {
+            set x [expr {$x + [gap_between $previous $model]}]
         }
-        set box [generate $device $model [device_parameters $model $w $l $gate_side] $x $y0]
+        # leave bare strips on local interconnect, the generator's source being its right strip
+        set parameters [device_parameters $model $w $l $gate_side]
+        if {$model ne "res_generic_po"} {
+            if {$source in $bare_nets} {
+                dict set parameters viadrn 0
+            }
+            if {$drain in $bare_nets} {
+                dict set parameters viasrc 0
+            }
+        }
+        set box [generate $device $model $parameters $x $y0]
         lappend boxes [list $device $model $w $source $gate $drain]
         set x [lindex $box 2]
         set previous $model
+        set previous_width $w
+        set previous_net $drain
     }
 
     # centre the middle group on the axis
@@ -257,6 +285,13 @@ proc row {name centre halves gate_side below above} {
         lassign $item device model w source gate drain
         set box [shift $device $shift_by]
         terminals_of $model $w $box $gate_side $below $above $source $gate $drain
+        if {$model ne "res_generic_po"} {
+            foreach index {end-1 end} {
+                if {[lindex $terminals $index 3] in $bare_nets} {
+                    lset terminals $index [linsert [lindex $terminals $index] end bare]
+                }
+            }
+        }
         lappend placed $box
     }
     set right_model [expr {[llength $centre] ? [lindex $centre end 1] : ""}]
@@ -343,17 +378,21 @@ for {set i 1} {$i <= $tail_units} {incr i} {
     lappend entries [list xmt$i nfet_01v8 $unit_width $unit_length vss tail_bias tail]
 }
 lappend entries [list xtail_dummy2 nfet_01v8 $unit_width $unit_length vss vss vss]
-lappend entries [list xstrap res_generic_po $strap_width $strap_length tail_bias ibias {}]
-channel tail_drains {tail vss ibias}
-row tail $entries {} up tail_drains tail_gates
+lappend entries [list xstrap res_generic_po $strap_width $strap_length ibias tail_bias {}]
+
+# Turn the row over so that its drains face the pair's sources across one channel.
 channel tail_gates {vss tail_bias ibias}
+row tail $entries {} down tail_gates tail_drains
+channel tail_drains {ibias vss - tail}
 
 # input pair row, common centroid with the neutralisation and end dummies outside
 set neutral_half {}
 for {set i 0} {$i < $neutral_fingers} {incr i} {
     lappend neutral_half [expr {$i % 2 ? "n" : "p"}]
 }
-set order [concat x $neutral_half [repeat [expr {$pair_fingers / 2}] {a b b a}] [lreverse $neutral_half] x]
+# Each group of eight fingers is two strips of shared diffusion, a b b a and b a a b, so that both
+# outputs get three drain strips, and the end dummies that share a strip even out the rest.
+set order [concat x $neutral_half [repeat [expr {$pair_fingers / 4}] {a b b a b a a b}] $neutral_half x]
 set entries {}
 array set count {a 0 b 0 p 0 n 0 x 0}
 foreach finger $order {
@@ -367,43 +406,48 @@ foreach finger $order {
     }
 }
 
-# The pair's drain tracks cross its own fingers where the strips are long enough, else run below.
-# Ground on both sides of the tail keeps the outputs from coupling to each other and to the tail.
-set pair_tracks {outp vss tail =vss outn}
-set inside [expr {$pair_width - 0.6 >= ([llength $pair_tracks] - 1) * $track_pitch}]
-if {!$inside} {
-    channel pair_drains $pair_tracks
+# The pair's sources drop straight to the tail track below, and its drain tracks cross its own
+# fingers, as far apart as the strips allow.
+set pair_tracks {outp outn}
+if {$pair_width - 0.6 < $track_pitch} {
+    error "pair fingers of $pair_width um are too short for their drain tracks"
 }
-row pair $entries {} up pair_drains pair_gates
-if {$inside} {
-    set strip_bottom [expr {[lindex $row_box(pair) 1] + 0.13 + 0.3}]
-    set step [expr {($pair_width - 0.6) / ([llength $pair_tracks] - 1)}]
-    set i 0
-    foreach net $pair_tracks {
-        set y [expr {$strip_bottom + $i * $step}]
-        if {[string index $net 0] eq "="} {
-            lappend shields [list [string range $net 1 end] $y 0]
-        } else {
-            set track(pair_drains,$net,full) $y
-        }
-        incr i
-    }
+# The tail strips keep no metal1 of their own, which takes some fF off the tail node.
+row pair $entries {} up tail_drains pair_gates tail
+set strip_bottom [expr {[lindex $row_box(pair) 1] + 0.13 + 0.3}]
+set step [expr {($pair_width - 0.6) / ([llength $pair_tracks] - 1)}]
+set i 0
+foreach net $pair_tracks {
+    set track(tail_drains,$net,full) [expr {$strip_bottom + $i * $step}]
+    incr i
 }
-# Shield the inputs from the latch crossings above, so that kickback reaches both alike.
+# Shield the inputs from the loads above, so that kickback reaches both alike.
 channel pair_gates {vss inp inn =vss}
 
-# crossings of the nets that reach both halves
-set crossings {dn dp ln lp decp decn set_b reset_b}
-# A shield inside each pair keeps its two nets apart, and a spacer between pairs the metal3 bridges.
-channel cross {dn|dp ~vss dp|dn - ln|lp ~vss lp|ln - decp|decn ~vss decn|decp - set_b|reset_b ~vss reset_b|set_b}
+# Loads and the pmos half of the equaliser sit right above the pair, to keep the outputs short.
+channel load_gates {vss outp|outn equalise_b}
+set halves [list \
+    [list xeqp1 xeqp2 pfet_01v8_lvt $equaliser_width $equaliser_pmos_length outp equalise_b outn] \
+    [list xlp xln $load_model $load_width $load_length vdd outp outp]]
+row load {} $halves down load_gates load_drains
+channel load_drains {outn|outp outp|outn vdd}
 
-# latch, the input pair as a cross-coupled quad over two rows
-channel latch_drains {vss tail_latch dn|dp sp|rp ln|lp lnb|lpb set_b|reset_b decp|decn enl|enr outp|outn equalise equalise_b outn|outp}
+# latch, the input pair as a cross-coupled quad over two rows, the lower one next to the loads
+channel quad_drains {outn|outp outp|outn vss tail_latch dp|dn}
+set centre [list [list xlt2 nfet_01v8 $latch_tail_half_width $short_length vss clk tail_latch]]
+set halves [list \
+    [list xm2_2 xm1_2 nfet_01v8_lvt $latch_finger_width $latch_pair_length tail_latch outn dp] \
+    [list xlatch_dummy3 xlatch_dummy4 nfet_01v8_lvt $latch_finger_width $latch_pair_length vss vss vss] \
+    [list xeqn1 xeqn2 nfet_01v8_lvt $equaliser_width $short_length outp equalise outn]]
+row quad $centre $halves up quad_drains quad_gates
+channel quad_gates {outn|outp vss clk equalise}
+
+# Each row keeps a gate channel of its own, because the gate stubs of two rows share columns.
+channel latch_gates {outp|outn vss clk lp|ln ln|lp lnb|lpb set_b|reset_b decn|decp reset_b|set_b equalise}
 set centre [list [list xlt1 nfet_01v8 $latch_tail_half_width $short_length vss clk tail_latch]]
 set halves [list \
     [list xm1_1 xm2_1 nfet_01v8_lvt $latch_finger_width $latch_pair_length tail_latch outp dn] \
     [list xlatch_dummy1 xlatch_dummy2 nfet_01v8_lvt $latch_finger_width $latch_pair_length vss vss vss] \
-    [list xeqn1 xeqn2 nfet_01v8_lvt $equaliser_width $short_length outp equalise outn] \
     [list xm3 xm4 nfet_01v8 $cross_width $short_length dn lp ln] \
     [list xbn1 xbn2 nfet_01v8 $buffer1_nwidth $short_length vss ln lnb] \
     [list xbn3 xbn4 nfet_01v8 $buffer2_nwidth $short_length vss lnb set_b] \
@@ -412,22 +456,11 @@ set halves [list \
     [list xen1 xen3 nfet_01v8 $equaliser_width $short_length enl set_b equalise] \
     [list xen2 xen4 nfet_01v8 $equaliser_width $short_length vss reset_b enl] \
     [list xei1 xei2 nfet_01v8 $equaliser_width $short_length vss equalise equalise_b]]
-row latch_n $centre $halves up latch_drains latch_gates
-channel latch_gates {vss clk lp|ln outp|outn ln|lp lnb|lpb set_b|reset_b decn|decp reset_b|set_b equalise}
+row latch_n $centre $halves down latch_gates latch_drains
+channel latch_drains {vss tail_latch dn|dp sp|rp ln|lp lnb|lpb set_b|reset_b decp|decn enl|enr equalise equalise_b}
 
-# Each row keeps a gate channel of its own, because the gate stubs of two rows share columns.
-channel quad_gates {vss clk outn|outp}
-set centre [list [list xlt2 nfet_01v8 $latch_tail_half_width $short_length vss clk tail_latch]]
+channel latch_p_gates {lp|ln clk ln|lp lnb|lpb set_b|reset_b decn|decp equalise}
 set halves [list \
-    [list xm2_2 xm1_2 nfet_01v8_lvt $latch_finger_width $latch_pair_length tail_latch outn dp] \
-    [list xlatch_dummy3 xlatch_dummy4 nfet_01v8_lvt $latch_finger_width $latch_pair_length vss vss vss]]
-row quad $centre $halves down quad_gates quad_drains
-channel quad_drains {vss tail_latch dp|dn}
-
-channel latch_p_gates {lp|ln clk ln|lp outp|outn lnb|lpb set_b|reset_b decn|decp equalise equalise_b}
-set halves [list \
-    [list xlp xln $load_model $load_width $load_length vdd outp outp] \
-    [list xeqp1 xeqp2 pfet_01v8_lvt $equaliser_width $equaliser_pmos_length outp equalise_b outn] \
     [list xm5 xm6 pfet_01v8 $cross_width $short_length vdd lp ln] \
     [list xr1 xr2 pfet_01v8 $reset_width $short_length vdd clk ln] \
     [list xr3 xr4 pfet_01v8 $reset_width $short_length vdd clk dn] \
@@ -438,13 +471,20 @@ set halves [list \
     [list xep1 xep2 pfet_01v8 $equaliser_width $short_length vdd set_b equalise] \
     [list xei3 xei4 pfet_01v8 $equaliser_width $short_length vdd equalise equalise_b]]
 row latch_p {} $halves down latch_p_gates latch_sources
-channel latch_sources {ln|lp vdd dn|dp outp|outn lnb|lpb set_b|reset_b decp|decn outn|outp equalise equalise_b}
+channel latch_sources {ln|lp vdd dn|dp lnb|lpb set_b|reset_b decp|decn equalise equalise_b}
+
+# Cross the nets that reach both halves above the latch, away from the preamplifier outputs.
+set crossings {dn dp ln lp decp decn set_b reset_b}
+# A shield inside each pair keeps its two nets apart, and a spacer between pairs the metal3 bridges.
+channel cross {dn|dp ~vss dp|dn - ln|lp ~vss lp|ln - decp|decn ~vss decn|decp - set_b|reset_b ~vss reset_b|set_b}
 
 # guard rings
-foreach name {tail pair latch_n quad} {
+foreach name {tail pair quad latch_n} {
     set rings($name) [ring $name p]
 }
-set rings(latch_p) [ring latch_p n]
+foreach name {load latch_p} {
+    set rings($name) [ring $name n]
+}
 
 # stubs from every terminal to its track
 proc reach {key x} {
@@ -452,11 +492,15 @@ proc reach {key x} {
     lappend track_reach($key) $x
 }
 foreach item $terminals {
-    lassign $item x y channel net
+    lassign $item x y channel net bare
     set key [track_key $channel $net $x]
     set y_track $track($key)
     set half [expr {$stub_width / 2}]
-    if {$y_track < $y} {
+    if {$bare ne ""} {
+        # land on the bare strip's local interconnect at its lower end
+        mcon $x [expr {$y + 0.085}]
+        rect metal1 [expr {$x - $half}] [expr {$y_track - 0.13}] [expr {$x + $half}] [expr {$y + 0.23}]
+    } elseif {$y_track < $y} {
         rect metal1 [expr {$x - $half}] [expr {$y_track - 0.13}] [expr {$x + $half}] [expr {$y + 0.1}]
     } else {
         rect metal1 [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y_track + 0.13}]
@@ -552,7 +596,7 @@ foreach shield $shields {
     add_piece $net left $y
     add_piece $net right $y
 }
-set ring_nets {tail vss pair vss latch_n vss quad vss latch_p vdd}
+set ring_nets {tail vss pair vss load vdd latch_n vss quad vss latch_p vdd}
 foreach {name net} $ring_nets {
     lassign $rings($name) x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2}]
@@ -658,13 +702,21 @@ foreach {first second} $crossings {
     via1 $right_x $low
 }
 
-# tie the rings to the supplies on both sides
+# Tie the rings to the supplies on both sides. A vdd tie runs on metal2, because the vss spine
+# inside it reaches past the nwell rows.
 foreach {name net} $ring_nets {
     lassign $rings($name) x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2}]
     foreach x [list $x0 $x1] s {left right} {
         mcon $x $y
-        rect metal1 $x [expr {$y - 0.15}] [spine_x $net $s] [expr {$y + 0.15}]
+        if {$net eq "vdd"} {
+            rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            via1 $x $y
+            via1 [spine_x $net $s] $y
+            rect metal2 $x [expr {$y - 0.15}] [spine_x $net $s] [expr {$y + 0.15}]
+        } else {
+            rect metal1 $x [expr {$y - 0.15}] [spine_x $net $s] [expr {$y + 0.15}]
+        }
     }
 }
 

@@ -1,7 +1,7 @@
 # preamplifier sizing run
 import sys
 
-from . import budget, frontend, kit, preamp
+from . import budget, frontend, kit, preamp, wiring
 from .equations import ConstraintError
 
 
@@ -9,11 +9,18 @@ def main():
     floors = budget.report()
     kits = kit.characterise()
 
+    # extracted wiring of the drawn core
+    print("drawn wiring (sizing/wiring.toml)")
+    for name, value in preamp.WIRES.items():
+        print(f"  {name}_wire_ff = {value * 1e15:.2f}")
+    failures = []
+    if preamp.WIRING_LAYOUT != wiring.layout_digest():
+        failures.append("sizing/wiring.toml comes from another layout, run python3 -m sizing.wiring")
+
     print("sizing")
     sizes = preamp.size(kits, floors)
     preamp.report_sizes(sizes)
 
-    failures = []
     for corner in ("ss_cold", "tt"):
         result = preamp.evaluate(kits[corner], sizes)
         preamp.report_prediction(result)
@@ -41,6 +48,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ConstraintError, kit.CharacterisationError, ValueError) as error:
+    except (ConstraintError, kit.CharacterisationError, wiring.WiringError, ValueError) as error:
         print(f"sizing failed: {error}")
         sys.exit(1)

@@ -22,10 +22,10 @@ SHORT_TERMINAL = 0.5e-15
 
 # untrimmed comparator offset at the top plates
 # Offset bench, tt, 30 mismatch samples of the drawn comparator as extracted,
-# with the output equaliser and the three-unit preamplifier (commit f09d919).
-# The split group must keep mean plus and minus three sigma inside the codes.
-OFFSET_MEAN = -1.49e-3
-OFFSET_SIGMA = 5.13e-3
+# with the compacted core and the two-unit preamplifier (-19.77 to +15.20 mV at
+# three sigma). The split group must keep mean plus and minus three sigma inside the codes.
+OFFSET_MEAN = -2.29e-3
+OFFSET_SIGMA = 5.83e-3
 OFFSET_SIGMAS = 3
 
 # first cut, computed by the same equations

@@ -1,7 +1,7 @@
 # preamplifier and bias sizing
 import math
 
-from . import budget, equations as eq
+from . import budget, equations as eq, wiring
 from .kit import LENGTHS
 
 INPUT_COMMON_MODE = 0.6
@@ -17,31 +17,29 @@ PAIR_INSTANCES = 4
 DUMMY_INSTANCES = PAIR_INSTANCES // 2
 
 # shared diffusions of the drawn fingers, against one finger drawn alone
-# A side's four pair fingers are drawn as S D S D S, so the sources hold three
-# diffusions and the drains two. The two dummy fingers of a side are D S D, all
-# three on one output. Area and perimeter scale alike.
-PAIR_SOURCE_SHARE = 0.75
-PAIR_DRAIN_SHARE = 0.5
+# The eight pair fingers are two strips, a b b a and b a a b, so every source strip
+# serves two fingers and each output has three drain strips for its four fingers. Of
+# the dummies' four strips on an output, one is shared with the pair. Area and
+# perimeter are taken to scale alike.
+PAIR_SOURCE_SHARE = 0.5
+PAIR_DRAIN_SHARE = 0.75
 DUMMY_SHARE = 0.75
 
 # hand-sized latch that loads the preamplifier outputs
 LATCH_PAIR_WIDTH = 4.0
 
-# Output wiring of the drawn core, from `signoff extract signoff/comparator_core.toml comparator`
-# at commit e81c3fe: every extracted capacitor on outp (39.5 fF, outn 36.9 fF), each counted to ground.
-OUTPUT_WIRE = 39.5e-15
-
-# The same extraction gives the tail net 17.1 fF, which this estimate leaves out. Held to that, the
-# search needs seven tail units and 9 um fingers, and the input charge error at ff_hot is then
-# 0.39 mV rms against its line of 0.15 mV.
-TAIL_WIRE = 1e-15
+# Wiring of the drawn core as extracted, every capacitor on the net counted to ground.
+# The larger output is taken for both.
+WIRES, WIRING_LAYOUT = wiring.read()
+OUTPUT_WIRE = max(WIRES["outp"], WIRES["outn"])
+TAIL_WIRE = WIRES["tail"]
 
 # size grids (um)
 BIAS_WIDTHS = [0.5 * k for k in range(1, 17)]
 PAIR_FINGER_WIDTHS = [0.25 * k for k in range(4, 81)]
 # Loads stay at 0.7 um or wider, near the 1 um at which they are characterised.
 LOAD_WIDTHS = [round(0.7 + 0.02 * k, 2) for k in range(0, 166)]
-MIM_SIDES = [0.25 * k for k in range(4, 41)]
+MIM_SIDES = [round(0.05 * k, 2) for k in range(20, 201)]
 FILTER_SIDES = [2.0 * k for k in range(1, 26)]
 
 
