@@ -27,7 +27,7 @@ xlp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1.5 ad=0.2262 as=0.22
 xln outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1.5 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ matches xlp
 
 * tail, two bias units
-xmt1 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 2, the fewest units whose tail pole carries the drawn wiring
+xmt1 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 2, the fewest units that meet every floor with the extracted wiring
 xmt2 tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, ratio 2
 
 * load capacitors

@@ -36,11 +36,19 @@ xdelay_n delay hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.1
 xlate_p bottom_hold delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel sets the delay
 xlate_n bottom_hold delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel sets the delay
 
+* edge damping
+* The input edge of each long-channel inverter reaches its lightly loaded output through
+* the gate to drain capacitance and carried it about 0.2 V past the rails at ss_cold.
+* A MIM of several times the node's own load divides that charge down.
+xdelay_damp delay vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about three times the node's gate load
+xbottom_hold_damp bottom_hold vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about twice the node's gate load
+
 * kick driver
 xkick_b_p kick_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, a slow rise keeps kick from bumping above VDD
 xkick_b_n kick_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
 xkick_p kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast rise opens the switch
 xkick_n kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall keeps the floating nodes above vss
+xkick_damp kick vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ takes the pull edge that the kick capacitor brings back, which the weak pull-down cannot hold
 
 * start the boost
 * Start is a NOR of hold and kick whose pull-down returns to boot_bottom, so it is never
@@ -51,6 +59,7 @@ xstart_late_p start kick start_series vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 
 xstart_down_n start hold boot_bottom boot_bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls start to the bottom plate before the kick arrives
 xstart_kick_n start kick boot_bottom boot_bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds start at the bottom plate while kick is high
 xstart_hold start boot_bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ damps the edge bump of hold on start
+xstart_series_damp start_series rail sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ holds the stack node at the rail while hold lifts the upper gate
 xpull_start_n pull start boot_bottom boot_bottom sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ starts the boost, yet is weak enough to lose to the kick at mid inputs
 
 * floating latch on the boost capacitor
