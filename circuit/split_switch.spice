@@ -35,6 +35,19 @@ xshort_b_lower_n short_stack late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xshort_p short short_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one small gate
 xshort_n short short_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bin minimum
 
+* edge damping
+* A stack node whose upper device is off is pushed past its rail by the edge on the lower
+* gate, and an inverter output that drives only a resistor or two small gates takes its
+* input edge through the gate to drain capacitance. Each of these nodes gets a MIM of a
+* few times its own load, so the charge of an edge moves it by tens of millivolts at most.
+xshort_stack_damp short_stack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the smallest MIM, about three times the node's junctions
+xjoin_stack_damp join_stack vdd sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the smallest MIM, about three times the node's junctions
+xearly_b_damp early_b vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the smallest MIM, far below the delay capacitor
+xlate_b_damp late_b vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the smallest MIM, far below the delay capacitor
+xshort_b_damp short_b vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the smallest MIM, slows the short's gate drive by a fraction of a nanosecond
+xjoin_b_damp join_b vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the smallest MIM, slows the join's pmos drive by a fraction of a nanosecond
+xsplit_damp split vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the smallest MIM, takes the overshoot of the controller's buffer on the input
+
 * join switches
 * The NMOS and PMOS gates swing in opposite directions and both sides are equal, so
 * the injected charge stays common mode. The gate has a dead band near 0.8 to 1.0 V
