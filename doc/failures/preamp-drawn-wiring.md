@@ -15,3 +15,5 @@ The sizing program still uses the 1 fF estimate for the tail. Counted in, the dr
 ## Drawing error on the way
 
 With the second output straps at 6 um, the output MIMs first stood 0.8 um from them, and DRC refused the layout (capm.11 in Magic, capm.2b_a in KLayout, 1.34 and 1.2 um from a MIM to unrelated metal3). The MIMs now start 7.6 um from the axis.
+
+The core has since been compacted and the preamplifier sized from its extraction, which meets both the pole rule and the input-charge line ("Preamplifier: compacting the core for the pole rule").
