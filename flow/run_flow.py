@@ -23,7 +23,9 @@ CORNERS = {
     "slow": (KIT_LIB / "sky130_fd_sc_hd__ss_n40C_1v40.lib", KIT_RC / "rules.openrcx.sky130A.max.calibre"),
     "fast": (KIT_LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib", KIT_RC / "rules.openrcx.sky130A.min.calibre"),
 }
-ASYNCHRONOUS = ["rst_n"]
+ASYNCHRONOUS = ["rst_n", "mode"]
+# The mode latch is open only while rst_n is low, so its gate has no clock.
+QUASI_STATIC_LATCHES = ["merged$_DLATCH_N_"]
 STAGE = re.compile(r"^Running \S+, stage (\w+)|logs/\S+/(\d_\d_\w+)\.log")
 
 
@@ -99,7 +101,8 @@ def main():
             if not (results / name).is_file():
                 raise RuntimeError(f"ORFS finished without {results / name}")
         timing = run_timing(work, results)
-        figures = flow_report.summarise(logs / "5_2_route.log", reports / "5_route_drc.rpt", timing, ASYNCHRONOUS)
+        figures = flow_report.summarise(logs / "5_2_route.log", reports / "5_route_drc.rpt", timing,
+                                         ASYNCHRONOUS, QUASI_STATIC_LATCHES)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

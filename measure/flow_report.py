@@ -12,6 +12,7 @@ DRC_ENTRY = re.compile(r"^violation type: ", re.M)
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
 MISSING_INPUT_DELAY = re.compile(r"^Warning: There (?:is|are) \d+ input ports? missing set_input_delay\.$")
+LATCH_WARNING = re.compile(r"^Warning: There (?:is|are) \d+ (?:unclocked register/latch pins?|unconstrained endpoints?)\.$")
 STA_WARNING = re.compile(r"^Warning: ")
 
 
@@ -47,24 +48,38 @@ def antenna_violations(text, name):
     return int(counts[0])
 
 
-def setup_warnings(text, name, asynchronous):
-    """Reject check_setup warnings, except inputs that are asynchronous by design."""
+def listed_after(lines, index):
+    """The names that follow a check_setup warning, one per indented line."""
+    names = []
+    for following in lines[index + 1:]:
+        if not following.startswith(" "):
+            break
+        names.append(following.strip())
+    return names
+
+
+def setup_warnings(text, name, asynchronous, latches=()):
+    """Reject check_setup warnings, except those that the design has on purpose.
+
+    An input that is asynchronous by design may have no input delay, and a latch
+    named in latches may have an unclocked gate and an unconstrained data pin.
+    """
     lines = text.splitlines()
     for index, line in enumerate(lines):
         if not STA_WARNING.match(line):
             continue
-        if not MISSING_INPUT_DELAY.match(line):
+        if MISSING_INPUT_DELAY.match(line):
+            ports = listed_after(lines, index)
+            unexpected = sorted(set(ports) - set(asynchronous))
+            if unexpected or not ports:
+                raise ValueError(f"{name}: input without a delay: {', '.join(unexpected) or 'none listed'}")
+        elif LATCH_WARNING.match(line):
+            pins = listed_after(lines, index)
+            unexpected = sorted(pin for pin in pins if pin.rpartition("/")[0] not in latches)
+            if unexpected or not pins:
+                raise ValueError(f"{name}: {line.removeprefix('Warning: ')} {', '.join(unexpected) or 'none listed'}")
+        else:
             raise ValueError(f"{name}: {line}")
-
-        # the ports follow the warning, one per indented line
-        ports = []
-        for following in lines[index + 1:]:
-            if not following.startswith(" "):
-                break
-            ports.append(following.strip())
-        unexpected = sorted(set(ports) - set(asynchronous))
-        if unexpected or not ports:
-            raise ValueError(f"{name}: input without a delay: {', '.join(unexpected) or 'none listed'}")
 
 
 def worst_slacks(text, name):
@@ -86,7 +101,7 @@ def worst_slacks(text, name):
     return found["max"], found["min"]
 
 
-def summarise(route_log, drc_report, corners, asynchronous=()):
+def summarise(route_log, drc_report, corners, asynchronous=(), latches=()):
     """Figures of the run; corners maps each corner's name to its timing log."""
     if not corners:
         raise ValueError("no corner timed")
@@ -97,7 +112,7 @@ def summarise(route_log, drc_report, corners, asynchronous=()):
     hold = {}
     for corner, path in corners.items():
         text = read(path)
-        setup_warnings(text, path, asynchronous)
+        setup_warnings(text, path, asynchronous, latches)
         antenna = max(antenna, antenna_violations(text, path))
         setup[corner], hold[corner] = worst_slacks(text, path)
         figures[f"setup_slack_{corner}_ns"] = setup[corner]
@@ -120,6 +135,7 @@ def main(argv=None):
     parser.add_argument("--drc-report", required=True)
     parser.add_argument("--corner", action="append", default=[], metavar="NAME=LOG")
     parser.add_argument("--asynchronous", action="append", default=[], metavar="PORT")
+    parser.add_argument("--latch", action="append", default=[], metavar="INSTANCE")
     arguments = parser.parse_args(argv)
 
     try:
@@ -129,7 +145,8 @@ def main(argv=None):
             if not equals or not name or not path:
                 raise ValueError(f"corner {entry!r} is not NAME=LOG")
             corners[name] = path
-        figures = summarise(arguments.route_log, arguments.drc_report, corners, arguments.asynchronous)
+        figures = summarise(arguments.route_log, arguments.drc_report, corners, arguments.asynchronous,
+                            arguments.latch)
     except ValueError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1

@@ -7,16 +7,19 @@ module model_run;
     localparam real PERIOD = 1000.0 / 6.0;
     localparam real FRAME = 12.0 * PERIOD;
     localparam real FIRST_CYCLE = 6.5 * PERIOD;
+    localparam int PUMP_CYCLES = 10;
     localparam real PI = 3.14159265358979;
     localparam int MAX_INPUTS = 4096;
 
     logic       clk;
     logic       rst_n;
+    logic       switching;
     logic       comp;
     logic       sample;
     logic       split;
     logic [9:0] dp;
     logic [9:0] dn;
+    logic [9:1] share;
     logic [9:0] code;
     logic       done;
     real        vin;
@@ -25,10 +28,12 @@ module model_run;
         .clk   (clk),
         .rst_n (rst_n),
         .comp  (comp),
+        .mode  (switching),
         .sample(sample),
         .split (split),
         .dp    (dp),
         .dn    (dn),
+        .share (share),
         .code  (code),
         .done  (done)
     );
@@ -38,6 +43,7 @@ module model_run;
         .sample(sample),
         .split (split),
         .dp    (dp),
+        .share (share),
         .vin   (vin),
         .comp  (comp)
     );
@@ -46,6 +52,7 @@ module model_run;
     string out_path;
     int    count;
     real   start_v, stop_v, amplitude, cycles, phase, step_ns;
+    real   first_cycle;
     real   inputs [MAX_INPUTS];
     int    out_file;
     int    written;
@@ -55,6 +62,7 @@ module model_run;
     initial begin
         string input_path;
         int file, status;
+        int switch_value;
         real value;
         mode = "dc";
         out_path = "codes.txt";
@@ -74,6 +82,19 @@ module model_run;
         void'($value$plusargs("cycles=%f", cycles));
         void'($value$plusargs("phase=%f", phase));
         void'($value$plusargs("step=%f", step_ns));
+
+        // Read the switching mode, and add the pump cycles of mode 1 to the warm-up
+        switching = 1'b0;
+        first_cycle = FIRST_CYCLE;
+        if ($value$plusargs("switching=%d", switch_value)) begin
+            if (switch_value != 0 && switch_value != 1) begin
+                $display("model_run: error: switching mode %0d, expected 0 or 1", switch_value);
+                $fatal(1);
+            end
+            switching = switch_value[0];
+        end
+        if (switching)
+            first_cycle = FIRST_CYCLE + PUMP_CYCLES * PERIOD;
 
         if (mode == "dc") begin
             if (!$value$plusargs("inputs=%s", input_path)) begin
@@ -99,7 +120,7 @@ module model_run;
             $display("model_run: error: no conversions asked for");
             $fatal(1);
         end
-        $display("model_run: %s, %0d conversions", mode, count);
+        $display("model_run: %s, %0d conversions, switching mode %0d", mode, count, switching);
 
         out_file = $fopen(out_path, "w");
         if (out_file == 0) begin
@@ -115,9 +136,9 @@ module model_run;
         if (mode == "sine")
             return amplitude * $sin(2.0 * PI * cycles / (count * FRAME) * now + phase);
         if (mode == "ramp")
-            return start_v + (stop_v - start_v) * (now - FIRST_CYCLE) / (count * FRAME);
+            return start_v + (stop_v - start_v) * (now - first_cycle) / (count * FRAME);
         index = 0;
-        while (index + 1 < count && now >= FIRST_CYCLE + (index + 1) * FRAME - 0.5 * PERIOD + 30.0)
+        while (index + 1 < count && now >= first_cycle + (index + 1) * FRAME - 0.5 * PERIOD + 30.0)
             index++;
         return inputs[index];
     endfunction
@@ -171,6 +192,7 @@ module model_run;
                 $fclose(out_file);
                 $display("model_run: wrote %0d codes to %s, %0d differ from the noiseless search",
                          written, out_path, mismatches);
+                $display("model_run: vcm bus at %0.4f V", converter.bus);
                 $finish;
             end
         end

@@ -7,6 +7,7 @@ module sar_adc_model (
     input  logic       sample,  // high while the samplers track
     input  logic       split,   // high while the LSB group is off the sampled node
     input  logic [9:0] dp,      // DAC register; the N array takes ~dp
+    input  logic [9:1] share,   // high while both plates of bit k float on the vcm bus
     input  real        vin,     // differential input at the sources (inp - inn), volts, 0.6 V common mode
     output logic       comp     // held decision, 1 when the P top plate is above the N one (keep the bit)
 );
@@ -31,6 +32,13 @@ module sar_adc_model (
     real latch_noise_uv;
     real temperature_c;
     real track_step_ns;
+    real vref;
+
+    // vcm bus of the merged-capacitor search
+    real bus_capacitance_ff;    // decoupling capacitor, switches and wiring, no plates
+    real bus_divider_v;         // level that the divider holds
+    real bus_divider_mohm;      // divider's Thevenin resistance
+    real bus_start_v;           // bus at time zero
 
     // Nonlinear top-plate charge against differential input, fC
     int  charge_points;
@@ -60,6 +68,14 @@ module sar_adc_model (
     bit  split_tracking;         // split as the last tracking step saw it
     bit  tracked;                // a tracking step has run since the last hold
     real top_p, top_n;
+    real hold_level_p [BITS];    // bottom plates at the hold, as a share of VREF
+    real hold_level_n [BITS];
+    logic [9:1] hold_share;      // pairs on the bus at the hold, all of them in mode 1
+    real hold_bus;
+    real bus;                    // vcm bus
+    real bus_loaded_ff;          // bus and the plates on it
+    logic [9:0] seen_dp;         // register and share at the last bus step
+    logic [9:1] seen_share;
 
     // Fill the design's nominal values at tt
     // The parasitic, Ron and noise are rounded from the model's own block runs at tt.
@@ -94,6 +110,11 @@ module sar_adc_model (
         pedestal_points = 1;
         pedestal_v[0] = 0.6;
         pedestal_fc[0] = 0.0;
+        vref = 1.2;
+        bus_capacitance_ff = 20000.0;
+        bus_divider_v = 0.6;
+        bus_divider_mohm = 1.0;
+        bus_start_v = -1.0;
     endfunction
 
     // Store one parameter line, 0 for a name the model does not know
@@ -113,6 +134,11 @@ module sar_adc_model (
         else if (name == "charge_points") charge_points = int'(value);
         else if (name == "ron_points") ron_points = int'(value);
         else if (name == "pedestal_points") pedestal_points = int'(value);
+        else if (name == "vref_v") vref = value;
+        else if (name == "bus_capacitance_ff") bus_capacitance_ff = value;
+        else if (name == "bus_divider_v") bus_divider_v = value;
+        else if (name == "bus_divider_mohm") bus_divider_mohm = value;
+        else if (name == "bus_start_v") bus_start_v = value;
         else if ($sscanf(name, "weight_p%d", index) == 1 && index >= 0 && index < BITS) weight_p[index] = value;
         else if ($sscanf(name, "weight_n%d", index) == 1 && index >= 0 && index < BITS) weight_n[index] = value;
         else if ($sscanf(name, "charge_vd%d", index) == 1 && index >= 0 && index < TABLE_SIZE) charge_vd[index] = value;
@@ -215,22 +241,39 @@ module sar_adc_model (
         return radius * $cos(2.0 * PI * uniform());
     endfunction
 
-    // Bottom plate of bit k at its driver's high level: P when the bit is 0, N when it is 1
-    function automatic real dac_charge_p(input logic [9:0] register, input bit with_lsb);
+    // Bottom plate of bit k as a share of VREF
+    // A driven plate is high on P when the bit is 0 and on N when it is 1, and a
+    // shared plate sits on the bus.
+    function automatic real level_p(input int k, input logic [9:0] register, input logic [9:1] shared,
+                                    input real bus_v);
+        if (k > 0 && shared[k]) return bus_v / vref;
+        return 1.0 - real'(register[k]);
+    endfunction
+
+    function automatic real level_n(input int k, input logic [9:0] register, input logic [9:1] shared,
+                                    input real bus_v);
+        if (k > 0 && shared[k]) return bus_v / vref;
+        return real'(register[k]);
+    endfunction
+
+    // Charge pushed onto each top plate since the hold
+    function automatic real dac_charge_p(input logic [9:0] register, input logic [9:1] shared,
+                                         input real bus_v, input bit with_lsb);
         real sum;
         sum = 0.0;
         for (int k = 0; k < BITS; k++)
             if (with_lsb || k >= SPLIT_BIT)
-                sum += weight_p[k] * (real'(MID_CODE[k]) - real'(register[k]));
+                sum += weight_p[k] * (level_p(k, register, shared, bus_v) - hold_level_p[k]);
         return sum;
     endfunction
 
-    function automatic real dac_charge_n(input logic [9:0] register, input bit with_lsb);
+    function automatic real dac_charge_n(input logic [9:0] register, input logic [9:1] shared,
+                                         input real bus_v, input bit with_lsb);
         real sum;
         sum = 0.0;
         for (int k = 0; k < BITS; k++)
             if (with_lsb || k >= SPLIT_BIT)
-                sum += weight_n[k] * (real'(register[k]) - real'(MID_CODE[k]));
+                sum += weight_n[k] * (level_n(k, register, shared, bus_v) - hold_level_n[k]);
         return sum;
     endfunction
 
@@ -240,13 +283,13 @@ module sar_adc_model (
     // The result goes to solved_p and solved_n, because Icarus takes no output ports on functions.
     real solved_p, solved_n;
 
-    function automatic void solve_top(input logic [9:0] register, input bit with_lsb,
-                                      input real charge_held_p, input real charge_held_n);
+    function automatic void solve_top(input logic [9:0] register, input logic [9:1] shared, input real bus_v,
+                                      input bit with_lsb, input real charge_held_p, input real charge_held_n);
         real cap_p, cap_n, free_p, free_n, difference, voltage_p, voltage_n;
         cap_p = with_lsb ? c_total_p : c_total_p - c_lsb_p;
         cap_n = with_lsb ? c_total_n : c_total_n - c_lsb_n;
-        free_p = charge_held_p + dac_charge_p(register, with_lsb);
-        free_n = charge_held_n + dac_charge_n(register, with_lsb);
+        free_p = charge_held_p + dac_charge_p(register, shared, bus_v, with_lsb);
+        free_n = charge_held_n + dac_charge_n(register, shared, bus_v, with_lsb);
         voltage_p = common_mode + free_p / cap_p;
         voltage_n = common_mode + free_n / cap_n;
         for (int i = 0; i < 6; i++) begin
@@ -259,12 +302,29 @@ module sar_adc_model (
     endfunction
 
     // Exact binary search on the last held charge, without noise
+    // A hold with every pair on the bus starts the merged-capacitor search, in which
+    // pair k leaves the bus for its decided levels and bit 0 stays put. The bus keeps
+    // its level from the hold.
     function automatic logic [9:0] expected_code();
         logic [9:0] register;
+        logic [9:1] shared;
+        bit decision;
+        if (hold_share == '1) begin
+            register = MID_CODE;
+            shared = '1;
+            for (int k = BITS - 1; k >= 1; k--) begin
+                solve_top(register, shared, hold_bus, 1'b1, clean_p + lsb_p, clean_n + lsb_n);
+                register[k] = (solved_p - solved_n) * 1e3 - offset_mv > 0.0;
+                shared[k] = 1'b0;
+            end
+            solve_top(register, shared, hold_bus, 1'b1, clean_p + lsb_p, clean_n + lsb_n);
+            decision = (solved_p - solved_n) * 1e3 - offset_mv > 0.0;
+            return {register[9:1], decision};
+        end
         register = '0;
         for (int k = BITS - 1; k >= 0; k--) begin
             register[k] = 1'b1;
-            solve_top(register, 1'b1, clean_p + lsb_p, clean_n + lsb_n);
+            solve_top(register, '0, hold_bus, 1'b1, clean_p + lsb_p, clean_n + lsb_n);
             if ((solved_p - solved_n) * 1e3 - offset_mv <= 0.0)
                 register[k] = 1'b0;
         end
@@ -309,8 +369,54 @@ module sar_adc_model (
         tracked = 1'b0;
         top_p = common_mode;
         top_n = common_mode;
+        for (int k = 0; k < BITS; k++) begin
+            hold_level_p[k] = 1.0 - real'(MID_CODE[k]);
+            hold_level_n[k] = real'(MID_CODE[k]);
+        end
+        hold_share = '0;
+        bus = bus_start_v < 0.0 ? bus_divider_v : bus_start_v;
+        hold_bus = bus;
+        bus_loaded_ff = bus_capacitance_ff;
+        seen_dp = MID_CODE;
+        seen_share = '0;
         comp = 1'b0;
     end
+
+    // Step the vcm bus
+    // Plates that join the bus bring the charge of their driven levels, and plates
+    // that leave take none. The top-plate common mode is taken as constant, so the
+    // plates' top sides drop out of the bus charge. While the LSB short is on, the
+    // shorted LSB plates follow their own bottom plates.
+    function automatic void step_bus(input real step_ns);
+        real charge, added, lsb_added, lsb_before, plate_p, plate_n;
+        charge = bus_loaded_ff * bus;
+        added = 0.0;
+        lsb_added = 0.0;
+        lsb_before = 0.0;
+        for (int k = 1; k < BITS; k++) begin
+            plate_p = weight_p[k] / vref;
+            plate_n = weight_n[k] / vref;
+            if (share[k] === 1'b1 && seen_share[k] !== 1'b1) begin
+                charge += weight_p[k] * (1.0 - real'(seen_dp[k])) + weight_n[k] * real'(seen_dp[k]);
+                added += plate_p + plate_n;
+                if (k < SPLIT_BIT) begin
+                    lsb_added += weight_p[k] + weight_n[k];
+                    lsb_before += weight_p[k] * (1.0 - real'(seen_dp[k])) + weight_n[k] * real'(seen_dp[k]);
+                end
+            end else if (share[k] !== 1'b1 && seen_share[k] === 1'b1) begin
+                bus_loaded_ff -= plate_p + plate_n;
+            end
+        end
+        if (added > 0.0) begin
+            bus_loaded_ff += added;
+            bus = charge / bus_loaded_ff;
+            if (split === 1'b1)
+                lsb_level += (lsb_added * bus / vref - lsb_before) / (c_lsb_p + c_lsb_n);
+        end
+        bus += (bus_divider_v - bus) * (1.0 - $exp(-step_ns / (bus_divider_mohm * bus_loaded_ff)));
+        seen_dp = dp;
+        seen_share = share;
+    endfunction
 
     // Track each input through the source, the sampler and the sampled capacitance
     // The step is taken half a step after the input changes, so the two never race.
@@ -318,6 +424,7 @@ module sar_adc_model (
         real source_p, source_n, decay_p, decay_n;
         #0.5;
         forever begin
+            step_bus(track_step_ns);
             if (sample) begin
                 split_tracking = split;
                 tracked = 1'b1;
@@ -351,6 +458,12 @@ module sar_adc_model (
                   + lookup(PEDESTAL, track_n);
         lsb_p = split_tracking ? c_lsb_p * (lsb_level - common_mode) : 0.0;
         lsb_n = split_tracking ? c_lsb_n * (lsb_level - common_mode) : 0.0;
+        hold_share = share;
+        hold_bus = bus;
+        for (int k = 0; k < BITS; k++) begin
+            hold_level_p[k] = level_p(k, dp, share, bus);
+            hold_level_n[k] = level_n(k, dp, share, bus);
+        end
         held_p = clean_p;
         held_n = clean_n;
         if (noise_on) begin
@@ -377,7 +490,7 @@ module sar_adc_model (
             top_p = track_p;
             top_n = track_n;
         end else begin
-            solve_top(dp, joined, held_p + (joined ? lsb_p : 0.0), held_n + (joined ? lsb_n : 0.0));
+            solve_top(dp, share, bus, joined, held_p + (joined ? lsb_p : 0.0), held_n + (joined ? lsb_n : 0.0));
             top_p = solved_p;
             top_n = solved_n;
         end

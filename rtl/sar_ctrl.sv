@@ -71,7 +71,7 @@ module sar_ctrl (
                 register <= MID_CODE;
                 share    <= {9{merged}};
             end else if (warmup >= WARMUP_CYCLES) begin
-                // Pump the vcm bus while tracking: drive every pair apart, then share it
+                // Pump the vcm bus while the samplers track
                 sample   <= 1'b1;
                 register <= warmup[0] ? MID_CODE : PUMP_CODE;
                 share    <= {9{warmup[0]}};

@@ -14,10 +14,14 @@ module sar_ctrl_tb;
     localparam real TIME_TOLERANCE = 0.002;
 
     localparam logic [9:0] MID_CODE = 10'b10_0000_0000;
+    localparam logic [9:0] PUMP_CODE = 10'b11_1111_1110;
+    localparam logic [9:1] ALL_SHARED = 9'h1ff;
     localparam int CYCLES = 12;
     localparam int TRACK_CYCLES = 2;
     localparam int FIRST_TRACK_EDGE = 5;
-    localparam int START_TIMEOUT = 2 * CYCLES + FIRST_TRACK_EDGE;
+    localparam int PUMPS = 5;
+    localparam int PUMP_CYCLES = 2 * PUMPS;
+    localparam int START_TIMEOUT = 2 * CYCLES + FIRST_TRACK_EDGE + PUMP_CYCLES;
 
     // stimulus
     localparam int SWEEP_POINTS = 2049;
@@ -34,12 +38,14 @@ module sar_ctrl_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       mode = 1'b0;
     logic       comp;
     logic       sample;
     logic       split;
     logic       done;
     logic [9:0] dp;
     logic [9:0] dn;
+    logic [9:1] share;
     logic [9:0] code;
     real        vin = 0.0;
 
@@ -47,10 +53,12 @@ module sar_ctrl_tb;
         .clk   (clk),
         .rst_n (rst_n),
         .comp  (comp),
+        .mode  (mode),
         .sample(sample),
         .split (split),
         .dp    (dp),
         .dn    (dn),
+        .share (share),
         .code  (code),
         .done  (done)
     );
@@ -60,6 +68,7 @@ module sar_ctrl_tb;
         .sample(sample),
         .split (split),
         .dp    (dp),
+        .share (share),
         .vin   (vin),
         .comp  (comp)
     );
@@ -102,6 +111,7 @@ module sar_ctrl_tb;
         check(split === 1'b0, $sformatf("split %b %s", split, when));
         check(dp === MID_CODE, $sformatf("dp %h %s", dp, when));
         check(dn === ~MID_CODE, $sformatf("dn %h %s", dn, when));
+        check(share === 9'h000, $sformatf("share %h %s", share, when));
         check(code === 10'd0, $sformatf("code %0d %s", code, when));
         check(done === 1'b0, $sformatf("done %b %s", done, when));
     endfunction
@@ -119,8 +129,13 @@ module sar_ctrl_tb;
     logic        last_sample = 1'b0;
     logic        last_done = 1'b0;
     logic [9:0]  last_dp = MID_CODE;
+    logic [9:1]  last_share = '0;
     logic [9:0]  last_code = '0;
     logic        last_comp = 1'b0;
+    logic        merged = 1'b0;
+    int          first_track_edge = FIRST_TRACK_EDGE;
+    int          pumps_seen = 0;
+    int          mode_codes[2] = '{0, 0};
     realtime     split_rise = -1.0;
     int          codes_compared = 0;
     bit          seen_code[1024];
@@ -136,7 +151,19 @@ module sar_ctrl_tb;
         last_sample = 1'b0;
         last_done = 1'b0;
         last_dp = MID_CODE;
+        last_share = '0;
         last_code = '0;
+        pumps_seen = 0;
+    endfunction
+
+    // The mode that the controller must have latched is the one at the release.
+    always @(posedge rst_n) begin
+        merged = mode;
+        first_track_edge = FIRST_TRACK_EDGE + (mode ? PUMP_CYCLES : 0);
+    end
+
+    function automatic logic [9:1] tracking_share();
+        return merged ? ALL_SHARED : 9'h000;
     endfunction
 
     always @(negedge rst_n) begin
@@ -155,30 +182,56 @@ module sar_ctrl_tb;
         end else begin
             bit         track_start;
             bit         track_end;
+            bit         pumping;
+            int         pump_cycle;
             logic [9:0] trial;
+            logic [9:1] released;
 
             since_release++;
             if (since_done >= 0)
                 since_done++;
-            track_start = sample && !last_sample;
+            pumping = merged && since_track < 0 && since_release >= FIRST_TRACK_EDGE
+                      && since_release < first_track_edge;
+            track_start = (sample && !last_sample && !pumping)
+                          || (merged && since_track < 0 && since_release == first_track_edge);
             track_end = !sample && last_sample;
 
             check(dn === ~dp, $sformatf("dn %h is not the complement of dp %h", dn, dp));
             check(split === sample, $sformatf("split %b differs from sample %b while clk is high", split, sample));
+            if (merged)
+                check(dp[0] === 1'b0, $sformatf("dp[0] %b in mode 1", dp[0]));
+            else
+                check(share === 9'h000, $sformatf("share %h in mode 0", share));
 
-            // warm-up
-            if (since_track < 0 && !track_start) begin
-                check(!sample && !done && dp === MID_CODE && code === 10'd0,
+            // hold cycles of the warm-up
+            if (since_track < 0 && !track_start && !pumping) begin
+                check(!sample && !done && dp === MID_CODE && share === 9'h000 && code === 10'd0,
                       $sformatf("outputs left their reset values in warm-up cycle %0d", since_release));
                 check(since_release < FIRST_TRACK_EDGE,
                       $sformatf("no track phase %0d rising edges after release", since_release));
             end
 
+            // pump cycles of mode 1: pairs driven apart, then shared, sampler tracking
+            if (pumping) begin
+                pump_cycle = since_release - FIRST_TRACK_EDGE;
+                if (pump_cycle % 2 == 0) begin
+                    pumps_seen++;
+                    check(dp === PUMP_CODE && share === 9'h000,
+                          $sformatf("pump %0d drives dp %h, share %h", pumps_seen, dp, share));
+                end else begin
+                    check(dp === MID_CODE && share === ALL_SHARED,
+                          $sformatf("pump %0d shares with dp %h, share %h", pumps_seen, dp, share));
+                end
+                check(sample === 1'b1 && !done && code === 10'd0,
+                      $sformatf("sample %b, done %b, code %0d in pump cycle %0d", sample, done, code, pump_cycle));
+            end
+
             // track phase
-            if (sample) begin
+            if (sample && !pumping) begin
                 sample_edges++;
                 check(sample_edges <= TRACK_CYCLES, $sformatf("sample high for %0d cycles", sample_edges));
                 check(dp === MID_CODE, $sformatf("dp %h away from mid-code while tracking", dp));
+                check(share === tracking_share(), $sformatf("share %h while tracking", share));
             end
             if (track_end) begin
                 check(sample_edges == TRACK_CYCLES, $sformatf("sample high for %0d cycles", sample_edges));
@@ -188,35 +241,45 @@ module sar_ctrl_tb;
 
             // conversion length
             if (track_start) begin
-                if (since_track < 0)
-                    check(since_release == FIRST_TRACK_EDGE,
+                if (since_track < 0) begin
+                    check(since_release == first_track_edge,
                           $sformatf("first track phase on rising edge %0d after release, expected %0d",
-                                    since_release, FIRST_TRACK_EDGE));
-                else
+                                    since_release, first_track_edge));
+                    check(pumps_seen == (merged ? PUMPS : 0),
+                          $sformatf("%0d pumps before the first track phase in mode %b", pumps_seen, merged));
+                end else begin
                     check(since_track + 1 == CYCLES,
                           $sformatf("conversion of %0d cycles", since_track + 1));
+
+                    // split leads the return to tracking by half a cycle
+                    check(split === 1'b1 && split_rise >= 0.0
+                          && last_rise - split_rise > HALF - TIME_TOLERANCE
+                          && last_rise - split_rise < HALF + TIME_TOLERANCE,
+                          $sformatf("split rose %0.3f ns before the register returned to mid-code, expected %0.3f ns",
+                                    last_rise - split_rise, HALF));
+                end
                 since_track = 0;
             end else if (since_track >= 0) begin
                 since_track++;
             end
 
-            // one trial bit a cycle
+            // one decision a cycle
+            // Mode 0 keeps or clears bit k and tries bit k-1. Mode 1 sets bit k to the
+            // decision on the same edge as share[k] falls, and tries nothing.
             if (since_track == TRACK_CYCLES) begin
                 check(dp === MID_CODE, $sformatf("dp %h away from mid-code at the first decision", dp));
+                check(share === tracking_share(), $sformatf("share %h at the first decision", share));
             end else if (since_track > TRACK_CYCLES && since_track < CYCLES) begin
                 trial = last_dp;
                 trial[CYCLES - since_track] = last_comp;
-                trial[CYCLES - 1 - since_track] = 1'b1;
+                released = last_share;
+                if (merged)
+                    released[CYCLES - since_track] = 1'b0;
+                else
+                    trial[CYCLES - 1 - since_track] = 1'b1;
                 check(dp === trial, $sformatf("dp %h in cycle %0d, expected %h", dp, since_track, trial));
-            end
-
-            // split leads the return to mid-code by half a cycle
-            if (dp === MID_CODE && last_dp !== MID_CODE) begin
-                check(split === 1'b1 && split_rise >= 0.0
-                      && last_rise - split_rise > HALF - TIME_TOLERANCE
-                      && last_rise - split_rise < HALF + TIME_TOLERANCE,
-                      $sformatf("split rose %0.3f ns before the register returned to mid-code, expected %0.3f ns",
-                                last_rise - split_rise, HALF));
+                check(share === released,
+                      $sformatf("share %h in cycle %0d, expected %h", share, since_track, released));
             end
 
             // done and code
@@ -231,7 +294,9 @@ module sar_ctrl_tb;
                     check(since_done == CYCLES, $sformatf("%0d cycles from one done to the next", since_done));
                 since_done = 0;
 
-                check(dp === MID_CODE && last_dp !== MID_CODE, "code published without the register returning to mid-code");
+                check(dp === MID_CODE && share === tracking_share() && last_share === 9'h000
+                      && (merged || last_dp !== MID_CODE),
+                      "code published without the register returning to mid-code");
                 check(code === {last_dp[9:1], last_comp},
                       $sformatf("code %0d, but the register held %0d with bit 0 decided %b",
                                 code, last_dp, last_comp));
@@ -242,6 +307,7 @@ module sar_ctrl_tb;
                 if (held_vin <= -OVERRANGE)
                     check(code === 10'd0, $sformatf("code %0d for %0.3f V, past full scale", code, held_vin));
                 codes_compared++;
+                mode_codes[merged]++;
                 seen_code[code] = 1'b1;
             end
             if (track_start)
@@ -250,6 +316,7 @@ module sar_ctrl_tb;
             last_sample = sample;
             last_done = done;
             last_dp = dp;
+            last_share = share;
             last_code = code;
         end
         -> high_checked;
@@ -263,6 +330,8 @@ module sar_ctrl_tb;
             check_reset_state(rst_n ? "after release, before the first rising edge" : "while reset is held");
         end else begin
             check(dn === ~dp, $sformatf("dn %h is not the complement of dp %h", dn, dp));
+            check(dp === last_dp && share === last_share,
+                  $sformatf("dp %h and share %h moved while clk is low", dp, share));
             check(split === (sample || since_track == CYCLES - 1),
                   $sformatf("split %b with sample %b in cycle %0d while clk is low", split, sample, since_track));
             last_comp = comp;
@@ -326,34 +395,39 @@ module sar_ctrl_tb;
               $sformatf("reset %s: %0d codes after release, expected 1", where, codes_compared - compared));
     endtask
 
-    initial begin
-        int  noise;
+    function automatic real scatter(int index);
+        real value;
+        value = index * GOLDEN;
+        return SCATTER_LIMIT * (2.0 * (value - $floor(value)) - 1.0);
+    endfunction
+
+    // Every check of one switching mode: reset, sweep, and reset at every cycle
+    task automatic run_mode(bit switching);
         int  compared;
         int  cases;
         int  distinct;
         real fraction;
-        real value;
+        string name;
 
-        if (!$value$plusargs("noise=%d", noise))
-            noise = 1;
-        check(noise == 0, "the model's noise is on, so its codes can't be compared exactly (run with +noise=0)");
+        name = $sformatf("mode %0d", switching);
 
-        // power-up and first reset
+        // reset into the mode
         assert_reset_after(2, HIGH_RESET_FRACTION);
+        mode = switching;
         release_reset();
         next_conversion(0.0);
-        report("reset and first track phase");
+        report($sformatf("%s: reset and first track phase", name));
 
         // sweep across and past full scale
         // Each call publishes the code of the conversion before it, so the last
         // call only flushes the -1.5 V code.
         compared = codes_compared;
+        foreach (seen_code[index])
+            seen_code[index] = 1'b0;
         for (int index = 0; index < SWEEP_POINTS; index++)
             next_conversion(-SWEEP_LIMIT + 2.0 * SWEEP_LIMIT * index / (SWEEP_POINTS - 1));
-        for (int index = 1; index <= SCATTER_POINTS; index++) begin
-            value = index * GOLDEN;
-            next_conversion(SCATTER_LIMIT * (2.0 * (value - $floor(value)) - 1.0));
-        end
+        for (int index = 1; index <= SCATTER_POINTS; index++)
+            next_conversion(scatter(index));
         next_conversion(OVERRANGE);
         next_conversion(-OVERRANGE);
         next_conversion(0.0);
@@ -363,13 +437,13 @@ module sar_ctrl_tb;
         distinct = 0;
         foreach (seen_code[index])
             distinct += int'(seen_code[index]);
-        $display("sweep: %0d distinct codes", distinct);
-        report("sweep");
+        $display("%s: sweep: %0d distinct codes", name, distinct);
+        report($sformatf("%s: sweep", name));
 
         // reset in each warm-up cycle, in both clock phases
         // Before the first rising edge the reset falls 0.1 of a period after the release.
         cases = 0;
-        for (int edges = 0; edges < FIRST_TRACK_EDGE; edges++) begin
+        for (int edges = 0; edges < first_track_edge; edges++) begin
             for (int phase = 0; phase < 2; phase++) begin
                 cases++;
                 fraction = phase == 0 ? HIGH_RESET_FRACTION : LOW_RESET_FRACTION;
@@ -378,10 +452,10 @@ module sar_ctrl_tb;
                 assert_reset_after(0, 0.9);
                 release_reset();
                 reset_case($sformatf("after warm-up edge %0d at %0.1f", edges, fraction), edges, fraction,
-                           0.9 - 0.15 * cases);
+                           scatter(cases));
             end
         end
-        report("reset in warm-up");
+        report($sformatf("%s: reset in warm-up", name));
 
         // reset in each cycle of a conversion, in both clock phases
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
@@ -394,8 +468,66 @@ module sar_ctrl_tb;
                            1.1 - 0.09 * cycle - 0.03 * phase);
             end
         end
-        $display("reset: %0d cases", cases);
-        report("reset in conversion");
+        $display("%s: reset: %0d cases", name, cases);
+        report($sformatf("%s: reset in conversion", name));
+    endtask
+
+    // Change mode several times while reset is held, and release into the last one
+    task automatic change_in_reset(bit final_mode);
+        int compared;
+
+        assert_reset_after(3, HIGH_RESET_FRACTION);
+        for (int step = 0; step < 4; step++) begin
+            #(QUARTER);
+            mode = step[0] ^ final_mode ^ 1'b1;
+        end
+        check(mode === final_mode, "mode sequence in reset");
+        release_reset();
+        compared = mode_codes[final_mode];
+        next_conversion(0.41);
+        next_conversion(-0.83);
+        next_conversion(0.0);
+        check(mode_codes[final_mode] == compared + 2,
+              $sformatf("%0d codes in mode %0d after a release into it, expected 2",
+                        mode_codes[final_mode] - compared, final_mode));
+    endtask
+
+    // Move the mode pin in the middle of conversions, which must change nothing
+    task automatic change_while_running();
+        int  compared;
+        bit  running_mode;
+
+        running_mode = merged;
+        compared = mode_codes[running_mode];
+        for (int index = 0; index < 2 * CYCLES; index++) begin
+            next_conversion(scatter(300 + index));
+            after_rise(1 + index % (CYCLES - 1), index % 2 == 0 ? HIGH_RESET_FRACTION : LOW_RESET_FRACTION);
+            mode = ~mode;
+        end
+        next_conversion(0.0);
+        check(merged == running_mode && mode_codes[running_mode] == compared + 2 * CYCLES + 1,
+              $sformatf("%0d codes in mode %0d while the pin moved, expected %0d",
+                        mode_codes[running_mode] - compared, running_mode, 2 * CYCLES + 1));
+    endtask
+
+    initial begin
+        int noise;
+
+        if (!$value$plusargs("noise=%d", noise))
+            noise = 1;
+        check(noise == 0, "the model's noise is on, so its codes can't be compared exactly (run with +noise=0)");
+
+        // both switching modes
+        run_mode(1'b0);
+        run_mode(1'b1);
+
+        // mode changes in reset and while running
+        change_in_reset(1'b0);
+        change_while_running();
+        change_in_reset(1'b1);
+        change_while_running();
+        report("mode changes");
+        $display("codes: %0d in mode 0, %0d in mode 1", mode_codes[0], mode_codes[1]);
 
         $display("bench_checks = %0d", checks);
         $display("bench_failures = %0d", failures);

@@ -103,3 +103,30 @@ def test_command_fails_without_figures():
                  "--corner", f"slow={CASES / 'flow_sta_garbled.log'}", "--asynchronous", "rst_n")
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+MODE_LATCH = "merged$_DLATCH_N_"
+
+
+def test_mode_latch_warnings_pass_when_named():
+    figures = flow_report.summarise(*CLEAN, {"slow": CASES / "flow_sta_mode_latch.log", "fast": FAST},
+                                    ["rst_n", "mode"], [MODE_LATCH])
+    assert figures["setup_slack_slow_ns"] == pytest.approx(2.8884)
+    assert figures["hold_slack_ns"] == pytest.approx(0.1993)
+
+
+@pytest.mark.parametrize("asynchronous, latches", [
+    (["rst_n", "mode"], []),
+    (["rst_n"], [MODE_LATCH]),
+    (["rst_n", "mode"], ["merged"]),
+])
+def test_mode_latch_warnings_fail_unless_named(asynchronous, latches):
+    with pytest.raises(ValueError):
+        flow_report.summarise(*CLEAN, {"slow": CASES / "flow_sta_mode_latch.log", "fast": FAST},
+                              asynchronous, latches)
+
+
+def test_other_unclocked_latch_fails():
+    with pytest.raises(ValueError, match="cycle_reg"):
+        flow_report.summarise(*CLEAN, {"slow": CASES / "flow_sta_other_latch.log", "fast": FAST},
+                              ["rst_n", "mode"], [MODE_LATCH])

@@ -1,5 +1,6 @@
 """Tests of the real-number model through its run harness."""
 
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -87,3 +88,43 @@ def test_garbled_parameter_file_fails(tmp_path):
     print(result.stdout)
     assert result.returncode != 0
     assert "weight_p1 = 22.1x" in result.stdout
+
+
+def bus_level(output):
+    match = re.search(r"vcm bus at (\S+) V", output)
+    assert match, output
+    return float(match[1])
+
+
+def test_mode_1_gives_the_codes_of_mode_0(tmp_path):
+    codes, output = convert(tmp_path, [0.31, -0.51, 0.0021, 1.5, -1.5], ideal_parameters(tmp_path / "p.txt"),
+                            ["+switching=1"])
+    assert codes == [660, 267, 513, 1023, 0]
+    assert "switching mode 1" in output
+    assert re.search(r"\b0 differ from the noiseless search", output)
+
+
+def test_pumps_share_the_bus_up_to_half_vref(tmp_path):
+    # Both arrays put 2 x 1022 fC / 1.2 V = 1703 fF of plates on a 1703 fF bus, so
+    # each join halves the distance to 0.6 V: five pumps and one return from 0 V.
+    parameters = ideal_parameters(tmp_path / "p.txt")
+    with parameters.open("a") as file:
+        file.write("bus_start_v = 0\nbus_capacitance_ff = 1703.333\nbus_divider_mohm = 1e12\n")
+    _, output = convert(tmp_path, [0.2], parameters, ["+switching=1"])
+    assert bus_level(output) == pytest.approx(0.6 - 0.6 / 2 ** 6, abs=5e-4)
+
+
+def test_divider_charges_the_bus_in_mode_0(tmp_path):
+    # 1 MOhm into 1000 fF is 1 us, and the code is written 19.5 periods after zero
+    parameters = ideal_parameters(tmp_path / "p.txt")
+    with parameters.open("a") as file:
+        file.write("bus_start_v = 0\nbus_capacitance_ff = 1000\nbus_divider_mohm = 1\n")
+    _, output = convert(tmp_path, [0.2], parameters)
+    assert bus_level(output) == pytest.approx(0.6 * (1 - math.exp(-3.25)), abs=2e-3)
+
+
+def test_unknown_switching_mode_fails(tmp_path):
+    (tmp_path / "inputs.txt").write_text("0.1\n")
+    result = subprocess.run([str(MODEL), "+mode=dc", "+inputs=inputs.txt", "+switching=2"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0

@@ -38,9 +38,11 @@ and no LVS is run on the controller.
 
 ## Floorplan
 
-The die is 70 x 70 um with a core of 58.9 x 59.2 um. The synthesised netlist
-occupies 46% of the core after tap cells, and 57% (1909 um^2) after placement, clock tree
-and timing repair, at a placement density of 0.55. Pins are placed by the flow.
+The die is 70 x 70 um with a core of 58.9 x 59.2 um. The controller with both
+switching modes occupies 62% of the core (2100 um^2) after the floorplan, 64%
+after placement and 77% (2599 um^2) in the flow's final report, at a placement
+density of 0.55. Pins are placed by
+the flow.
 
 ## Corners
 
@@ -67,14 +69,24 @@ derate, early and late, on cells and nets.
 |---|---|---|
 | clk | 166.67 ns, uncertainty 0.25 ns setup and 0.10 ns hold, driven by a buf_2 | 6 MHz |
 | comp | 0 to 20 ns after the falling edge, driven by a nand2_1 | the latch decides within 20 ns, and the SR latch holds the previous decision until then |
-| dp, dn, sample | settled 40 ns before the falling edge, still for 20 ns after it | DAC settling before the decision, and a quiet top plate during it |
+| dp, dn, share, sample | settled 40 ns before the falling edge, still for 20 ns after it | DAC settling before the decision, and a quiet top plate during it |
 | split | settled 40 ns before the falling edge after the hold edge, and 40 ns before the rising edge after its own rise | the hold edge as for sample, and the LSB short on before the register returns to mid-code |
 | code, done | settled half a period before the next rising edge | the chip's logic reads them on that edge |
 | rst_n | at most 5 ns to every register, no hold check | asynchronous reset |
+| mode | false path, driven by a buf_2 | read only by a latch that is open while rst_n is low |
 
 The loads are the gates of the DAC's bottom-plate inverters (66 fF for bit 9
 down to 4.2 fF for bits 5 to 0, from a gate-charge run at tt) with about
 15 fF of route, 25 fF on sample, 5 fF on split and 20 fF on code and done.
+Each share[k] has the load of dp[k], because it gates the release devices of
+the same driver as well as the two share switches of bit k.
+
+mode must be held steady from the assertion of rst_n until after its release.
+The latch that reads it is open only while rst_n is low, and every register
+behind it is then held in reset, so no path from mode is live. Its gate is
+rst_n, which is not a clock, so OpenSTA lists that latch's gate as unclocked
+and its data pin as unconstrained. run_flow.py accepts those two warnings for
+that latch (merged$_DLATCH_N_) alone, and fails on any other.
 
 split rises by design on the falling edge of the last cycle, while the latch
 decides bit 0, so it is not held to the quiet window of the other DAC
@@ -89,12 +101,12 @@ hold slack of each corner and over both.
 | Figure | Name | Last run |
 |---|---|---|
 | detailed-routing violations plus nets that break the antenna rule | route_violations | 0 |
-| worst setup slack, slow and fast | setup_slack_ns | 3.2075 ns (slow) |
-| worst hold slack, slow and fast | hold_slack_ns | 0.1993 ns (fast) |
+| worst setup slack, slow and fast | setup_slack_ns | 2.8884 ns (slow) |
+| worst hold slack, slow and fast | hold_slack_ns | 0.2037 ns (fast) |
 
-The last run was `signoff sim signoff/backstay_sar.toml flow` at commit
-8d5cb0d, in 101 s with other jobs on the machine (76 s for the same figures
-at 4ff21b5). The worst setup path is the reset net, whose 31 registers
-are reached in 2.04 ns against the 5 ns bound at the slow corner. The worst
-clocked setup path is bit 9 to its output, 35.9 ns of slack. The worst hold
-path is a register's own feedback at the fast corner.
+The last run was `python3 flow/run_flow.py` on the controller with both
+switching modes (the source of the commit after 28a3702, "Controller in both
+switching modes"). The worst setup path is the reset net, which reaches
+dp[9]'s set pin in 2.35 ns against the 5 ns bound at the slow corner. The
+worst clocked setup path is bit 9 to its output, 35.6 ns of slack. The worst
+hold path is a register's own feedback at the fast corner.
