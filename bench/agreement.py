@@ -13,6 +13,8 @@ BENCH = model_runs.ROOT / "bench"
 
 def body():
     _, _, folder = model_runs.environment()
+    switching = model_runs.switching_mode()
+    print(f"agreement: switching mode {switching}")
     decks = [BENCH / name for name in ("conversion.spice", "model_front.spice", "model_weights.spice",
                                        "sampler.spice", "offset.spice")]
     runs = model_runs.run_decks(decks)
@@ -27,7 +29,7 @@ def body():
     inputs = folder / "inputs.txt"
     inputs.write_text("".join(f"{value:.6f}\n" for value in agreement.INPUTS))
     stimulus = {"mode": "dc", "inputs": inputs, "count": len(agreement.INPUTS)}
-    model = model_runs.run_model(path, folder, "dc", stimulus, noise=False)
+    model = model_runs.run_model(path, folder, "dc", stimulus, noise=False, switching=switching)
     print("agreement: input, transistor code, model code")
     for value, left, right in zip(agreement.INPUTS, transistor, model):
         print(f"agreement: {value:+.4f} V  {left:4d}  {right:4d}")

@@ -73,9 +73,17 @@ xsample_n inn top_n sample sample_b vdd 0 sampler
 xdac_p top_p lsb_p one zero zero zero zero zero zero zero zero zero 0 0 0 0 0 0 0 0 0 bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1 vref vdd 0 cdac
 xdac_n top_n lsb_n zero one one one one one one one one one 0 0 0 0 0 0 0 0 0 bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1 vref vdd 0 cdac
 xsplit top_p top_n lsb_p lsb_n split vdd 0 split_switch
+xshare bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1
++ bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1
++ 0 0 0 0 0 0 0 0 0 vcm vref vdd 0 share_switch
 xcompare top_p top_n clk_b decp decn ibias vdd 0 comparator
 xload_decp decp 0 0 vdd vdd comp sky130_fd_sc_hd__buf_2
 xload_decn decn 0 0 vdd vdd decn_load sky130_fd_sc_hd__buf_2
+
+* charge step into the vcm bus
+* 1 pC from 100 to 201 ns, with every pair driven and off the bus, gives the
+* bus capacitance from the step and the divider from the slow return after it.
+ibus_step 0 vcm pwl(0 0 100n 0 101n 10u 200n 10u 201n 0)
 
 * wire estimates of sar_core
 cw_top_p top_p 0 8f
@@ -88,7 +96,7 @@ cw_lsb_n lsb_n 0 2.6f
 .control
 set num_threads=1
 option reltol=1e-5
-save i(vtop_p) i(vtop_n)
+save i(vtop_p) i(vtop_n) vcm vref
 tran 0.1n 1080n
 
 * charge into each sampled node at the end of every level, fC
@@ -119,5 +127,17 @@ echo "joined_low_p = $&joined_low_p"
 echo "joined_low_n = $&joined_low_n"
 echo "joined_high_p = $&joined_high_p"
 echo "joined_high_n = $&joined_high_n"
+
+* vcm bus before and after the step, V and V s
+meas tran bus_level_v avg v(vcm) from=50n to=99n
+meas tran bus_stepped_v avg v(vcm) from=250n to=260n
+meas tran bus_late_v avg v(vcm) from=1040n to=1050n
+meas tran bus_area integ v(vcm) from=100n to=255n
+meas tran vref_v avg v(vref) from=50n to=99n
+echo "bus_level_v = $&bus_level_v"
+echo "bus_stepped_v = $&bus_stepped_v"
+echo "bus_late_v = $&bus_late_v"
+echo "bus_area_vs = $&bus_area"
+echo "vref_v = $&vref_v"
 .endc
 .end

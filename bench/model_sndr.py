@@ -29,19 +29,21 @@ def corner_parameters(folder):
     return path
 
 
-def sine(path, folder, name, count, cycles, noise):
+def sine(path, folder, name, count, cycles, noise, switching):
     stimulus = {"mode": "sine", "count": count, "cycles": cycles, "amplitude": f"{AMPLITUDE:.9f}"}
-    codes = model_runs.run_model(path, folder, name, stimulus, seed=SEED, noise=noise)
+    codes = model_runs.run_model(path, folder, name, stimulus, seed=SEED, noise=noise, switching=switching)
     return spectrum.analyse(codes, cycles)
 
 
 def body():
     _, _, folder = model_runs.environment()
+    switching = model_runs.switching_mode()
     path = corner_parameters(folder)
+    print(f"model_sndr: switching mode {switching}")
     print("model_sndr: the noise draws are estimates, kT/C and the .noise figures of preamplifier and latch")
-    long = sine(path, folder, "sine4096", LONG_COUNT, LONG_CYCLES, noise=True)
-    quiet = sine(path, folder, "sine4096_noiseless", LONG_COUNT, LONG_CYCLES, noise=False)
-    short = sine(path, folder, "sine64_noiseless", SHORT_COUNT, SHORT_CYCLES, noise=False)
+    long = sine(path, folder, "sine4096", LONG_COUNT, LONG_CYCLES, True, switching)
+    quiet = sine(path, folder, "sine4096_noiseless", LONG_COUNT, LONG_CYCLES, False, switching)
+    short = sine(path, folder, "sine64_noiseless", SHORT_COUNT, SHORT_CYCLES, False, switching)
     return {
         "sndr_db": long.sndr_db,
         "sfdr_db": long.sfdr_db,

@@ -23,6 +23,12 @@ PEDESTAL_LEVELS = {"pedestal_0v0_mv": 0.0, "pedestal_0v3_mv": 0.3, "pedestal_0v6
 PARASITIC_ESTIMATE_FF = 60.0
 LSB_WIRING_FF = 2.6
 
+# Charge step into the vcm bus in the front deck, and its windows
+BUS_STEP_FC = 1000.0
+BUS_STEP_START_NS = 100.0
+BUS_STEPPED_NS = 255.0
+BUS_LATE_NS = 1045.0
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -174,12 +180,45 @@ def offset(figures, source="offset run"):
     return {"offset_mv": (top_p - top_n) * 1e3, "offset_undecided": 1}
 
 
+def bus(figures, source="front run"):
+    """Level, capacitance and divider resistance of the vcm bus, and VREF.
+
+    The step's charge, less what the divider took back during it, over the rise
+    gives the capacitance. The return from the step to the divider level over the
+    late window gives the time constant, and with the capacitance the divider's
+    Thevenin resistance. One pass of the correction is enough, because the divider
+    takes back well under 1% of the step.
+    """
+    level = need(figures, "bus_level_v", source)
+    stepped = need(figures, "bus_stepped_v", source)
+    late = need(figures, "bus_late_v", source)
+    area = need(figures, "bus_area_vs", source)
+    vref = need(figures, "vref_v", source)
+    if not 0 < level < vref:
+        raise ValueError(f"{source}: the vcm bus sits at {level} V, outside 0 to VREF ({vref} V)")
+    rise = stepped - level
+    if rise <= 0:
+        raise ValueError(f"{source}: the vcm bus did not rise with the charge step ({rise * 1e3:.3f} mV)")
+    if not 0 < late - level < rise:
+        raise ValueError(f"{source}: the vcm bus does not relax towards the divider level after the step")
+
+    capacitance = BUS_STEP_FC / rise
+    tau_ns = (BUS_LATE_NS - BUS_STEPPED_NS) / math.log(rise / (late - level))
+    excess = area * 1e9 - level * (BUS_STEPPED_NS - BUS_STEP_START_NS)
+    for _ in range(2):
+        resistance_mohm = tau_ns / capacitance
+        capacitance = (BUS_STEP_FC - excess / resistance_mohm) / rise
+    return {"vref_v": vref, "bus_divider_v": level, "bus_capacitance_ff": capacitance,
+            "bus_divider_mohm": tau_ns / capacitance}
+
+
 def corner(runs):
     """Parameters of a corner from its weights, front, sampler and offset runs, and its noise run if any."""
     found = weights(runs["model_weights"])
     cp = need(runs["sampler"], "cp_ff", "sampler run")
     parameters = {name: value for name, value in found.items() if name.startswith("weight")}
     parameters.update(front(runs["model_front"]))
+    parameters.update(bus(runs["model_front"]))
     parameters.update(sampler(runs["sampler"], found["array_p"] + cp))
     if "noise" in runs:
         parameters.update(noise(runs["noise"]))

@@ -15,6 +15,7 @@ MODEL = ROOT / "build" / "model" / "model_run"
 FAILURE_MARKS = ("simulation(s) aborted", "Timestep too small", "no such vector", "singular matrix",
                  "failed to load")
 INCLUDE = re.compile(r'^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$', re.IGNORECASE)
+PARAMETER = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.IGNORECASE)
 
 
 class RunError(RuntimeError):
@@ -28,6 +29,18 @@ def environment():
     if missing:
         raise RunError(f"{missing[0]} is not set")
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+
+
+def switching_mode():
+    """Switching mode of the run, 0 unless a row sets it (SIGNOFF_MODE)."""
+    text = os.environ.get("SIGNOFF_MODE", "0").strip()
+    try:
+        value = float(text)
+    except ValueError:
+        raise RunError(f"SIGNOFF_MODE = {text!r} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise RunError(f"SIGNOFF_MODE = {text}, expected 0 or 1")
+    return int(value)
 
 
 def expand(lines):
@@ -46,10 +59,32 @@ def expand(lines):
     return result
 
 
+def header_parameters(header):
+    """Names of the parameters that the corner's header sets."""
+    names = set()
+    for line in Path(header).read_text().splitlines():
+        match = PARAMETER.match(line)
+        if match:
+            names.add(match[1].lower())
+    return names
+
+
 def compose(deck, header, netlist, folder):
-    """A runnable copy of a bench deck: its title, the corner's header and netlist, its body."""
+    """A runnable copy of a bench deck: its title, the corner's header and netlist, its body.
+
+    A deck's own default of a parameter that the header sets (mode = 0, say) is
+    left out, because ngspice would take the later line and lose the row's value.
+    """
     lines = deck.read_text().splitlines()
-    body = "\n".join(expand(lines[1:]))
+    given = header_parameters(header)
+    kept = []
+    for line in expand(lines[1:]):
+        match = PARAMETER.match(line)
+        if match and match[1].lower() in given:
+            kept.append(f"* {line.strip()} (set by the corner)")
+        else:
+            kept.append(line)
+    body = "\n".join(kept)
     text = f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
     path = folder / f"{deck.stem}.sp"
     path.write_text(text)
@@ -84,12 +119,12 @@ def run_decks(decks, jobs=2):
         return {name: future.result() for name, future in futures.items()}
 
 
-def run_model(parameters, folder, name, stimulus, seed=1, noise=True):
-    """Run the model harness and return its codes."""
+def run_model(parameters, folder, name, stimulus, seed=1, noise=True, switching=0):
+    """Run the model harness in one switching mode and return its codes."""
     if not MODEL.is_file():
         raise RunError(f"{MODEL} is missing, run make model first")
     codes_path = folder / f"{name}_codes.txt"
-    command = [str(MODEL), f"+params={parameters}", f"+out={codes_path}", f"+seed={seed}"]
+    command = [str(MODEL), f"+params={parameters}", f"+out={codes_path}", f"+seed={seed}", f"+switching={switching}"]
     command += [f"+{key}={value}" for key, value in stimulus.items()]
     if not noise:
         command.append("+noise=0")

@@ -1,14 +1,38 @@
 """Tests of the model's parameters from the block runs."""
 
+import math
+
 import numpy as np
 import pytest
 
-from measure import agreement, model_params
+from measure import agreement, model_params, model_runs
 
 LEVELS = np.round(np.arange(-1.4, 1.45, 0.1), 10)
 MAIN_FF = 9000.0
 LSB_FF = 600.0
 CUBIC_FC = -3.0
+
+
+def bus_figures(capacitance_ff=20000.0, resistance_mohm=1.2, level=0.6, vref=1.19):
+    """The front run's vcm bus prints for a bus of known capacitance and divider.
+
+    The 1 pC step is taken as 10 uA from 100.5 to 200.5 ns, where its two ramps
+    put the same charge, and the bus follows the exact RC solution.
+    """
+    tau = resistance_mohm * capacitance_ff
+    drive = 10e-6 * resistance_mohm * 1e6
+
+    def excess(time):
+        if time <= 100.5:
+            return 0.0
+        if time <= 200.5:
+            return drive * (1 - math.exp(-(time - 100.5) / tau))
+        return excess(200.5) * math.exp(-(time - 200.5) / tau)
+
+    times = np.linspace(100.0, 255.0, 15501)
+    area_vns = np.trapezoid([excess(time) + level for time in times], times)
+    return {"bus_level_v": level, "bus_stepped_v": level + excess(255.0), "bus_late_v": level + excess(1045.0),
+            "bus_area_vs": area_vns * 1e-9, "vref_v": vref}
 
 
 def front_figures(main_p=MAIN_FF, main_n=MAIN_FF, lsb=LSB_FF):
@@ -21,6 +45,7 @@ def front_figures(main_p=MAIN_FF, main_n=MAIN_FF, lsb=LSB_FF):
     for side, main, sign in (("p", main_p, 1.0), ("n", main_n, -1.0)):
         figures[f"joined_low_{side}"] = -sign * 0.05 * (main + lsb)
         figures[f"joined_high_{side}"] = sign * 0.05 * (main + lsb)
+    figures.update(bus_figures())
     return figures
 
 
@@ -146,3 +171,82 @@ def test_corner_takes_noise_only_from_a_noise_run():
     noisy = model_params.corner(runs)
     assert noisy["preamp_noise_uv"] == pytest.approx(185.0)
     assert noisy["latch_noise_uv"] == pytest.approx(141.0)
+
+
+@pytest.mark.parametrize("capacitance_ff, resistance_mohm", [(20000.0, 1.2), (10000.0, 2.4), (40000.0, 0.6)])
+def test_bus_gives_known_capacitance_and_divider(capacitance_ff, resistance_mohm):
+    result = model_params.bus(bus_figures(capacitance_ff, resistance_mohm, level=0.59))
+    assert result["bus_capacitance_ff"] == pytest.approx(capacitance_ff, rel=2e-3)
+    assert result["bus_divider_mohm"] == pytest.approx(resistance_mohm, rel=1e-2)
+    assert result["bus_divider_v"] == pytest.approx(0.59)
+    assert result["vref_v"] == pytest.approx(1.19)
+
+
+@pytest.mark.parametrize("change", [
+    {"bus_level_v": 1.3},
+    {"bus_stepped_v": 0.55},
+    {"bus_late_v": 0.7},
+    {"bus_late_v": 0.6},
+])
+def test_bus_without_a_clean_step_fails(change):
+    figures = bus_figures()
+    figures.update(change)
+    with pytest.raises(ValueError):
+        model_params.bus(figures)
+
+
+def test_bus_needs_every_print():
+    figures = bus_figures()
+    del figures["bus_area_vs"]
+    with pytest.raises(ValueError, match="bus_area_vs"):
+        model_params.bus(figures)
+
+
+def test_corner_carries_the_bus():
+    weight_figures = {f"weight_{side}{bit}": 11.0 * 2 ** bit for side in "pn" for bit in range(10)}
+    weight_figures.update(array_p=11400.0, array_n=11420.0)
+    sampler_figures = {name: 200.0 for name in model_params.RON_LEVELS}
+    sampler_figures.update({name: -0.1 for name in model_params.PEDESTAL_LEVELS}, cp_ff=80.0)
+    runs = {"model_weights": weight_figures, "model_front": front_figures(), "sampler": sampler_figures,
+            "offset": {"offset_mv": -2.5}}
+    parameters = model_params.corner(runs)
+    assert parameters["bus_capacitance_ff"] == pytest.approx(20000.0, rel=2e-3)
+    assert parameters["vref_v"] == pytest.approx(1.19)
+
+
+@pytest.mark.parametrize("text, mode", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1)])
+def test_switching_mode_from_the_row(monkeypatch, text, mode):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_MODE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_MODE", text)
+    assert model_runs.switching_mode() == mode
+
+
+@pytest.mark.parametrize("text", ["2", "one", "0.5"])
+def test_unknown_switching_mode_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_MODE", text)
+    with pytest.raises(model_runs.RunError):
+        model_runs.switching_mode()
+
+
+def test_composed_deck_takes_the_mode_of_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n.param mode=1.0\n")
+    deck = tmp_path / "deck.spice"
+    deck.write_text("title\n.param mode = 0\n.param first = {6.5 + 10*mode}\nvmode m 0 {mode}\n.end\n")
+    text = model_runs.compose(deck, header, tmp_path / "cells.spice", tmp_path).read_text()
+    lines = text.splitlines()
+    assert lines[0] == "title"
+    assert ".param mode = 0" not in lines
+    assert ".param first = {6.5 + 10*mode}" in lines
+    assert "vmode m 0 {mode}" in lines
+
+
+def test_composed_deck_keeps_its_default_without_a_header_value(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    deck = tmp_path / "deck.spice"
+    deck.write_text("title\n.param mode = 0\n.end\n")
+    text = model_runs.compose(deck, header, tmp_path / "cells.spice", tmp_path).read_text()
+    assert ".param mode = 0" in text.splitlines()

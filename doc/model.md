@@ -41,16 +41,43 @@ the top plates follow from charge conservation on each side, with register R:
     b_P,k = 1 - R[k],  b_N,k = R[k]
 
 where w_s,k is the charge that bit k's driver pushes onto the top plate when its
-bottom plate rises from vss to its high level. The two equations are solved by
+bottom plate rises from vss to its high level. In general the sum runs over
+w_s,k (b_s,k - b_s,k(hold)), with each level taken at the hold. The two equations are solved by
 six fixed-point steps on v_d, which converge because q_s changes by a few fC
 against pF of linear capacitance. The held decision is
 
     comp = (v_d - V_os + n_c > 0),  n_c ~ N(0, sigma_preamp^2 + sigma_latch^2)
 
+### Mode 1
+
+In the merged-capacitor search (mode 1) a bottom plate has three levels. While
+share[k] is high both plates of bit k sit on the vcm bus, so
+b_s,k = v_bus / VREF, and otherwise they follow R as above. The hold takes
+every level with the bus as it is then, so a bus that stays put moves no
+charge, and a bus that drifts moves both top plates alike.
+
+The bus is one node of capacitance C_bus (the decoupling MIM, the share
+switches and the wiring) together with the plates on it, whose capacitance is
+w_s,k / VREF for each plate. When plates join the bus they bring the charge of
+their driven levels:
+
+    v_bus' = (C_on v_bus + sum of w_s,k b_s,k over the joining plates) / (C_on + sum of w_s,k / VREF)
+
+where C_on is C_bus with the plates already on it. Plates that leave take no
+charge. Between these steps the divider pulls the bus towards its own level
+through its Thevenin resistance, with the time constant of C_on. A pair that
+returns from complementary levels brings VREF times its capacitance, so the
+bus settles at VREF/2 whatever the divider, and from a discharged bus each
+pump moves it halfway there when the plates and C_bus are equal. While the LSB
+short is on, the shorted LSB plates follow the bottom plates of the bits that
+join under them.
+
 `expected_code()` runs the same binary search on the last held charge without
 any noise draw. A testbench can call it hierarchically (for example
 `converter.expected_code()`) after the falling edge of sample and until sample
-rises again. Call it a little after the edge (the harness waits 1 ns), because
+rises again, in the mode that the hold shows (every pair on the bus is mode 1,
+where pair k leaves the bus for its decided levels and bit 0 stays at its
+mid-code level). Call it a little after the edge (the harness waits 1 ns), because
 in the edge's own time step the hold may not have run yet. Codes saturate at 0
 and 1023.
 
@@ -73,6 +100,11 @@ from the block runs at tt.
 | pedestal_points, pedestal_v*, pedestal_fc* | V, fC | charge left by the sampler as it opens | bench/sampler.spice |
 | offset_mv | mV | comparator offset at the top plates | bench/offset.spice |
 | preamp_noise_uv, latch_noise_uv | uV rms | preamplifier noise and latch noise over the preamplifier gain | bench/noise.spice |
+| vref_v | V | VREF at the array | bench/model_front.spice |
+| bus_divider_v | V | level of the vcm bus with every pair driven, the divider against leakage | bench/model_front.spice |
+| bus_capacitance_ff | fF | vcm bus without plates: decoupling, share switches and wiring | bench/model_front.spice |
+| bus_divider_mohm | MOhm | Thevenin resistance of the divider and leakage | bench/model_front.spice |
+| bus_start_v | V | bus at time zero, the divider level unless given | fixed |
 | temperature_c | C | for kT/C | the corner |
 | source_ohm, common_mode_v, track_step_ns | ohm, V, ns | 2000, 0.6 and 1 unless given | fixed |
 
@@ -84,6 +116,14 @@ mid-code and the split switch holding the LSB group off, and steps v_d from
 give C_lsb,s from the change of slope. The sampler run measures the pedestal as
 a voltage on the whole array, so it is turned into charge on that load (array
 capacitance plus the sampler run's cp_ff).
+
+The front run also holds the share switch with every pair driven, and puts
+1 pC into the vcm bus from 100 to 201 ns. The bus before the step is the
+divider level, the rise gives C_bus, and the slow return between 255 and
+1045 ns gives the divider's time constant. The charge that the divider takes
+back during the step is under 1% and is corrected for. Because the operating
+point of a transient holds the bus at the divider level, the model starts the
+bus there, as the conversion deck does.
 
 MIM mismatch is drawn per instance. In two mismatch samples of model_dnl at
 ss_cold the LSB weight of the P array was 13.4868 and 13.4916 fC, bit 2
@@ -98,6 +138,12 @@ the N array differed from the P array in each sample.
 - model_dnl simulates only the arrays and the comparator offset. It takes the
   joined capacitance as the array plus 60 fF and the LSB group as 64/1024 of
   the array plus 2.6 fF of wiring. These set the gain, not the DNL.
+- In mode 1 the bus takes the top-plate common mode as constant, so its
+  charge steps leave out the plates' top sides. It has no bottom-plate
+  parasitic, which only slows the pumps. The comparator does not depend on
+  the common mode in the model, so a bus far from VREF/2 changes no code in
+  it, where on transistors the join's dead band can (the vcm_start rows hold
+  that case).
 - The model has no DAC or preamplifier settling, no kickback, no hold leakage
   and no charge from the split switch's own edges, and it joins the LSB group
   at once, where at 1.5 V the join lags large residues by up to 150 ns.
@@ -112,6 +158,7 @@ writes one code a line. It counts the codes that differ from `expected_code()`.
 | Plusarg | Meaning |
 |---|---|
 | `+params=FILE` | parameter file, nominal tt values without it |
+| `+switching=0`, `+switching=1` | switching mode that the controller latches in reset, 0 unless given; mode 1 adds the ten pump cycles to the warm-up |
 | `+seed=N`, `+noise=0` | seed of the noise draws, or no noise |
 | `+mode=dc +inputs=FILE` | one DC input a conversion, changed 30 ns after the falling edge of cycle 11 |
 | `+mode=ramp +count=N +start=V +stop=V` | a continuous ramp over N conversions |
@@ -130,6 +177,13 @@ noise draws included (a 64-point sine with seed 3 was compared).
 | agreement | the conversion deck and the model's parameter decks at tt, then the model on the same eleven inputs without noise | code_difference_lsb over the eight inputs, sign_difference_lsb, end_difference_lsb | model_agreement |
 
 `make model-sine` runs model_sndr at every corner, one at a time.
+
+The command benches run the model in the switching mode of their row. A row
+with `at = {mode = 1}` sets SIGNOFF_MODE, which measure/model_runs.py reads, and
+the mode parameter of the corner's header, which then replaces the default of
+any deck that the bench composes (the conversion deck's `mode = 0`). The rows
+sndr_mode1 (ss_cold and ss_hot) and model_agreement_mode1 (tt) are the mode 1
+rows of sndr and model_agreement.
 
 ## DNL yield
 

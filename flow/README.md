@@ -104,9 +104,8 @@ hold slack of each corner and over both.
 | worst setup slack, slow and fast | setup_slack_ns | 2.8884 ns (slow) |
 | worst hold slack, slow and fast | hold_slack_ns | 0.2037 ns (fast) |
 
-The last run was `python3 flow/run_flow.py` on the controller with both
-switching modes (the source of the commit after 28a3702, "Controller in both
-switching modes"). The worst setup path is the reset net, which reaches
+The last run was `python3 flow/run_flow.py` on the RTL and SDC of commit
+83c7234, the controller with both switching modes. The worst setup path is the reset net, which reaches
 dp[9]'s set pin in 2.35 ns against the 5 ns bound at the slow corner. The
 worst clocked setup path is bit 9 to its output, 35.6 ns of slack. The worst
 hold path is a register's own feedback at the fast corner.
