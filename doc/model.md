@@ -241,3 +241,30 @@ result.
 | tt | 86, 208, 330, 451, 573, 695, 817, 938, 634, 995, 30 |
 | ss_cold | 87, 208, 330, 451, 573, 694, 815, 937, 633, 993, 30 |
 | ff_hot | 85, 207, 329, 452, 574, 696, 818, 940, 635, 997, 28 |
+
+## Mode 1 against mode 0
+
+The figures below come from `signoff sim signoff/backstay_sar.toml model_sndr`
+at ss_cold and ss_hot, and from the agreement bench at tt, on commit 90c9ad3
+(whose circuits are those of the mode 1 circuit, ba69522). Every figure is
+model, with its parameters from schematic block runs and the extracted
+comparator core, and the 4096-point records hold the noise estimates (seed 1).
+
+| Corner | Mode 0 SNDR (dB) | Mode 1 SNDR (dB) | Mode 1, no noise (dB) | Mode 1 HD3 (dBc) |
+|---|---|---|---|---|
+| ss_cold | 60.06 | 60.10 | 60.39 | -78.9 |
+| ss_hot | 59.96 | 59.93 | 60.34 | -78.2 |
+| ss_cold at 1.9 V | 60.10 | 60.01 | 60.38 | -76.9 |
+| ss_hot at 1.9 V | 60.08 | 59.97 | 60.50 | -78.7 |
+
+The front run gave a bus of 20.13 pF at tt and 22.60 pF at ss_cold, held at
+0.5997 V and 0.5998 V through 1.06 and 1.18 MOhm of divider and leakage. The
+pumps and the returns hold the bus at VREF/2 within 0.1 mV. The sine starts at
+time zero, and mode 1 starts converting ten cycles later because of the pumps,
+so the two records sample different instants and their noise draws fall
+differently. The two modes differ by at most 0.11 dB.
+
+In mode 1 the agreement bench at tt gives the transistor codes exactly at all
+eleven inputs, the same codes as mode 0 (86, 208, 330, 451, 573, 695, 817, 938,
+then 634, 995 and 30), so model_agreement_mode1 reads 0 LSB.
+
