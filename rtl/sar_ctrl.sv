@@ -15,7 +15,6 @@ module sar_ctrl (
 );
 
     localparam logic [9:0] MID_CODE = 10'b10_0000_0000;
-    localparam logic [9:0] PUMP_CODE = 10'b11_1111_1110;
     localparam logic [3:0] LAST_CYCLE = 4'd11;
     localparam logic [3:0] WARMUP_CYCLES = 4'd4;
     localparam logic [3:0] PUMP_CYCLES = 4'd10;
@@ -72,8 +71,10 @@ module sar_ctrl (
                 share    <= {9{merged}};
             end else if (warmup >= WARMUP_CYCLES) begin
                 // Pump the vcm bus while the samplers track
+                // The register stays at mid-code, where every pair is still driven apart and
+                // returns VREF to the bus, but bit 9 moves against bits 8 to 1, so each top
+                // plate steps by two units rather than by about VREF/2 as with all ones.
                 sample   <= 1'b1;
-                register <= warmup[0] ? MID_CODE : PUMP_CODE;
                 share    <= {9{warmup[0]}};
             end
         end else begin

@@ -14,7 +14,6 @@ module sar_ctrl_tb;
     localparam real TIME_TOLERANCE = 0.002;
 
     localparam logic [9:0] MID_CODE = 10'b10_0000_0000;
-    localparam logic [9:0] PUMP_CODE = 10'b11_1111_1110;
     localparam logic [9:1] ALL_SHARED = 9'h1ff;
     localparam int CYCLES = 12;
     localparam int TRACK_CYCLES = 2;
@@ -211,12 +210,12 @@ module sar_ctrl_tb;
                       $sformatf("no track phase %0d rising edges after release", since_release));
             end
 
-            // pump cycles of mode 1: pairs driven apart, then shared, sampler tracking
+            // pump cycles of mode 1
             if (pumping) begin
                 pump_cycle = since_release - FIRST_TRACK_EDGE;
                 if (pump_cycle % 2 == 0) begin
                     pumps_seen++;
-                    check(dp === PUMP_CODE && share === 9'h000,
+                    check(dp === MID_CODE && share === 9'h000,
                           $sformatf("pump %0d drives dp %h, share %h", pumps_seen, dp, share));
                 end else begin
                     check(dp === MID_CODE && share === ALL_SHARED,
