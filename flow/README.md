@@ -39,9 +39,8 @@ and no LVS is run on the controller.
 ## Floorplan
 
 The die is 70 x 70 um with a core of 58.9 x 59.2 um. The controller with both
-switching modes occupies 62% of the core (2100 um^2) after the floorplan, 64%
-after placement and 77% (2599 um^2) in the flow's final report, at a placement
-density of 0.55. Pins are placed by
+switching modes occupies 61% of the core (2051 um^2) after the floorplan and
+75% (2536 um^2) in the flow's final report, at a placement density of 0.55. Pins are placed by
 the flow.
 
 ## Corners
@@ -101,11 +100,12 @@ hold slack of each corner and over both.
 | Figure | Name | Last run |
 |---|---|---|
 | detailed-routing violations plus nets that break the antenna rule | route_violations | 0 |
-| worst setup slack, slow and fast | setup_slack_ns | 2.8884 ns (slow) |
-| worst hold slack, slow and fast | hold_slack_ns | 0.2037 ns (fast) |
+| worst setup slack, slow and fast | setup_slack_ns | 2.8634 ns (slow) |
+| worst hold slack, slow and fast | hold_slack_ns | 0.2038 ns (fast) |
 
 The last run was `python3 flow/run_flow.py` on the RTL and SDC of commit
-83c7234, the controller with both switching modes. The worst setup path is the reset net, which reaches
-dp[9]'s set pin in 2.35 ns against the 5 ns bound at the slow corner. The
-worst clocked setup path is bit 9 to its output, 35.6 ns of slack. The worst
-hold path is a register's own feedback at the fast corner.
+a057c82, the controller with both switching modes. The worst setup path is
+the reset net, which reaches dp[9]'s set pin in 2.33 ns against the 5 ns bound
+at the slow corner. The worst clocked setup path is bit 9 to its output,
+35.9 ns of slack. The worst hold path is a register's own feedback at the
+fast corner.
