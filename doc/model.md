@@ -245,24 +245,34 @@ result.
 ## Mode 1 against mode 0
 
 The figures below come from `signoff sim signoff/backstay_sar.toml model_sndr`
-at ss_cold and ss_hot, and from the agreement bench at tt, on commit 90c9ad3
-(whose circuits are those of the mode 1 circuit, ba69522). Every figure is
-model, with its parameters from schematic block runs and the extracted
-comparator core, and the 4096-point records hold the noise estimates (seed 1).
+at ss_cold and ss_hot with `--at mode=0` and `--at mode=1`, and from the
+agreement bench at tt, on commit a057c82 (the controller with the mid-code
+pump, and the circuits of a16d171). Every figure is model, with its parameters
+from schematic block runs and the extracted comparator core, and the
+4096-point records hold the noise estimates (seed 1).
 
 | Corner | Mode 0 SNDR (dB) | Mode 1 SNDR (dB) | Mode 1, no noise (dB) | Mode 1 HD3 (dBc) |
 |---|---|---|---|---|
 | ss_cold | 60.06 | 60.10 | 60.39 | -78.9 |
-| ss_hot | 59.96 | 59.93 | 60.34 | -78.2 |
-| ss_cold at 1.9 V | 60.10 | 60.01 | 60.38 | -76.9 |
-| ss_hot at 1.9 V | 60.08 | 59.97 | 60.50 | -78.7 |
+| ss_hot | 59.97 | 59.93 | 60.34 | -78.2 |
+| ss_cold at 1.9 V | 60.10 | 60.01 | 60.38 | -76.7 |
+| ss_hot at 1.9 V | 60.07 | 59.98 | 60.50 | -79.0 |
 
-The front run gave a bus of 20.13 pF at tt and 22.60 pF at ss_cold, held at
-0.5997 V and 0.5998 V through 1.06 and 1.18 MOhm of divider and leakage. The
-pumps and the returns hold the bus at VREF/2 within 0.1 mV. The sine starts at
-time zero, and mode 1 starts converting ten cycles later because of the pumps,
-so the two records sample different instants and their noise draws fall
-differently. The two modes differ by at most 0.11 dB.
+| Corner | vcm bus level (V) | Bus capacitance (pF) | Divider and leakage (MOhm) |
+|---|---|---|---|
+| tt | 0.5997 | 20.18 | 1.55 |
+| ss_cold | 0.5998 | 22.66 | 1.75 |
+| ss_hot | 0.5987 | 22.60 | 0.88 |
+
+The pumps and the returns hold the bus at VREF/2 within 0.1 mV in the model.
+The sine starts at time zero, and mode 1 starts converting ten cycles later
+because of the pumps, so the two records sample different instants and their
+noise draws fall differently. The two modes differ by at most 0.09 dB. On
+transistors the bus was at 0.593 V at the first hold edge (conversion bench in
+mode 1, ss_cold, commit a057c82), against 0.600 V in the model, which has no
+charge from the share switches' own edges and no bottom-plate parasitic. The
+model's comparator does not see the common mode, so that difference moves no
+code in it.
 
 In mode 1 the agreement bench at tt gives the transistor codes exactly at all
 eleven inputs, the same codes as mode 0 (86, 208, 330, 451, 573, 695, 817, 938,
