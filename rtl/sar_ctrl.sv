@@ -67,14 +67,15 @@ module sar_ctrl (
                 running  <= 1'b1;
                 cycle    <= '0;
                 sample   <= 1'b1;
+                register <= MID_CODE;
                 share    <= {9{merged}};
             end else if (warmup >= WARMUP_CYCLES) begin
                 // Pump the vcm bus while the samplers track
-                // The register stays at mid-code, where every pair is driven apart but
-                // bit 9 steps against bits 8 to 1, so each top plate moves by two units
-                // at a pump edge rather than by nearly the whole array.
-                sample <= 1'b1;
-                share  <= {9{warmup[0]}};
+                // The register stays at mid-code, where every pair is still driven apart and
+                // returns VREF to the bus, but bit 9 moves against bits 8 to 1, so each top
+                // plate steps by two units rather than by about VREF/2 as with all ones.
+                sample   <= 1'b1;
+                share    <= {9{warmup[0]}};
             end
         end else begin
             done <= 1'b0;
