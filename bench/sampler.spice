@@ -44,10 +44,10 @@ vunit unit 0 {1e15 * sw_cap_mim_ca * (unit_side_um + 1e6 * sw_cap_mim_dw) ** 2}
 
 * device under test
 xdut in top sample sample_b vdd 0 sampler
-xdac top top d9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 xdac.bottom9 bottom8 bottom7 bottom6 bottom5 bottom4 bottom3 bottom2 bottom1 vref vdd 0 cdac
+xdac top top d9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bottom9 bottom8 bottom7 bottom6 bottom5 bottom4 bottom3 bottom2 bottom1 vref vdd 0 cdac
 
 .control
-save v(source) v(in) v(top) v(d9) v(xdac.bottom9) v(unit) v(vdd)
+save v(source) v(in) v(top) v(d9) v(bottom9) v(unit) v(vdd)
 + v(sample) v(sample_b)
 + v(xdut.boot_bottom) v(xdut.boot_top) v(xdut.bottom_hold) v(xdut.delay) v(xdut.gate) v(xdut.guard) v(xdut.hold) v(xdut.kick) v(xdut.kick_b) v(xdut.pull) v(xdut.rail) v(xdut.stack) v(xdut.start) v(xdut.start_series)
 * Tighten the step control, because at the default tolerances the pedestal moves by 3 mV with the time step.
@@ -95,8 +95,8 @@ print pedestal_gain_pct
 * MSB steps give settling and top-plate parasitic
 * The falling edge is timed as well, because the drivers are sized so that it is
 * never faster than the rising one.
-meas tran bottom_start find v(xdac.bottom9) at=3295n
-meas tran bottom_end find v(xdac.bottom9) at=3375n
+meas tran bottom_start find v(bottom9) at=3295n
+meas tran bottom_end find v(bottom9) at=3375n
 meas tran top_start find v(top) at=3295n
 meas tran top_end find v(top) at=3375n
 meas tran top_back find v(top) at=3450n
