@@ -9,7 +9,7 @@ CONFIG := signoff/backstay_sar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all build model model-sine cosim netlist layout layout-plot deps convert sine comparator-curve pytest signoff test sizing results clean
+.PHONY: all build model model-sine cosim netlist layout layout-plot deps convert sine energy comparator-curve pytest signoff test sizing results clean
 
 all: build
 
@@ -90,6 +90,18 @@ sine: deps build
 	  grep -q "^sndr_db" "$$post" 2>/dev/null || { echo "sine: no SNDR in mode $$mode at $$corner"; cat $(BUILD)/sine_mode$${mode}_$$corner.log; exit 1; }; \
 	  echo "mode $$mode $$corner: $$(grep -E '^(sndr_db|sfdr_db|hd3_dbc|enob) ' $$post | tr '\n' ' ')"; \
 	done; done
+
+# reference energy of both modes at every corner, about 10 minutes on eight cores
+energy: deps build
+	mkdir -p $(BUILD)
+	for corner in $(CORNERS); do \
+	  (signoff sim $(CONFIG) energy --corner $$corner --out $(BUILD)/signoff/energy_$$corner \
+	    > $(BUILD)/energy_$$corner.log 2>&1; echo "energy: $$corner done") & \
+	done; wait
+	for corner in $(CORNERS); do \
+	  grep -h "^energy: per conversion" $(BUILD)/signoff/energy_$$corner/spec/energy/*/command.log \
+	    || { echo "energy: no figures at $$corner"; cat $(BUILD)/energy_$$corner.log; exit 1; }; \
+	done
 
 # comparator delay against overdrive at every corner, about a minute
 comparator-curve: deps build

@@ -321,6 +321,101 @@ design at single corners.
        Release rst_n away from the rising edge of clk (datasheet).
      - logic bench (reset at every cycle of a conversion)
 
+Review of the specification built and of the switching modes
+------------------------------------------------------------
+
+Once every part of the specification was built, the netlists, the layout and
+the pending list were read again (T-), and the two additions to the
+architecture, the merged-capacitor switching mode and the drawn signal path,
+were reviewed (M-). Figures are from `signoff sim` runs on the schematic with
+the extracted comparator core unless a row is named, whose figure is in the
+datasheet with the CI run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-1
+     - ss_cold, extracted core: 39.5 and 36.9 fF of wiring on the
+       preamplifier outputs and 17.1 fF on the tail put the tail pole at 8.5
+       times the dominant pole, and the input-charge line at ff_hot was
+       0.179 mV against 0.150.
+     - serious
+     - Fixed. Neighbouring fingers share diffusion, the pair sources run
+       straight down to a tail track shared with the tail row, and the loads
+       and equaliser sit in a row of their own above the pair. The extraction
+       gives 23.7, 22.8 and 6.1 fF (commit d44060d). sizing/wiring.py writes
+       those capacitances from the extraction into sizing/wiring.toml, which
+       the sizing program reads and refuses when it was made from another
+       layout script. With two tail units and a 4 x 2.75/0.5 um pair a side
+       the tail pole is 10.1 times the dominant pole at ss_cold (10.7 at tt)
+       and the input-charge line at ff_hot is 0.122 mV, so `python3 -m
+       sizing` ends with sizing_ok = 1.
+     - `python3 -m sizing` and tests/test_sizing_wiring.py, every comparator
+       row on the new extraction in both configurations
+   * - T-2
+     - sampler_stress 1.145 of VDD (ss_cold) and split_stress 1.071 (ss_hot),
+       edge overshoot on local logic. 1.068 at ss, 1.9 V, 0 C (join_b to top_p).
+     - minor
+     - One more attempt each, recorded in doc/failures: damping MIMs on the
+       sampler's delay, hold, start and kick nodes (1.115 to 1.129) and on the
+       split switch's phase logic and split input (1.058 to 1.070, and 1.072
+       at ss, 1.9 V, 0 C). Every other row holds. Both rows stay unmet on the
+       pending list, because the worst pairs left are rail-to-rail nodes
+       whose overshoot adds directly to VDD, which a capacitor only divides.
+     - sampler_stress and split_stress at every corner (pending)
+   * - T-3
+     - A comment beside the preamplifier's output capacitors claimed the pole
+       rule was met.
+     - minor
+     - Fixed. The comments beside the devices give what the sizing does now.
+     - reading of circuit/preamp.spice
+   * - T-4
+     - The samplers' rail dividers draw about 2.4 uA each, a quarter of the
+       converter's 38 uW at tt.
+     - minor
+     - Not fixed in this work. The power rows in both modes print the total
+       and the reference power apart; a per-block breakdown is not printed.
+     - power and power_mode1 at tt
+   * - M-1
+     - Mode 1, ss_cold, power-up: a divider within the energy budget charges
+       the bus with a time constant of tens of microseconds, so the first
+       conversions would run with the top-plate common mode in the join's dead
+       band.
+     - serious
+     - After the four hold cycles the controller runs five pumps while the
+       samplers track, share low for one cycle and high for the next. The
+       register stays at mid-code through them, where every pair is driven
+       apart but bit 9 steps against bits 8 to 1, because an all-ones pump
+       kicked the top plates past the rails (doc/failures, "Controller: the
+       all-ones pump kicked the top plates past the rails"). From a
+       discharged bus and top plates the bus is at 0.578 V at the first hold
+       edge, and the top-plate common mode at the first LSB trials is 2.8 mV
+       from the input's.
+     - vcm_start_common_mode and vcm_start_first_code (vcm_start bench,
+       ss_cold), the pump checks of the controller testbench
+   * - M-2
+     - The energy comparison was set at the power bench's single input and
+       left out the divider.
+     - minor
+     - The energy bench runs the conversion bench's eight DC inputs in both
+       modes, and the divider's current, measured on the share switch alone,
+       counts against mode 1. The divider draws 134 to 168 nA.
+     - energy_ratio (tt), vcm_divider_current (every corner), `make energy`
+       at every corner
+   * - M-3
+     - A 1.22 um met3 channel holds one track, while a common-centroid array
+       needs about 64 a side.
+     - minor
+     - Open. The array is not drawn yet, so make_cdac.py's wire estimates
+       still follow the met3 channel plan.
+     - DRC, LVS and the extracted weights of the drawn array, once drawn
+
 Checked and found sound
 -----------------------
 

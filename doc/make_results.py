@@ -23,11 +23,20 @@ RON_POINTS = ["0v0", "0v2", "0v4", "0v6", "0v8", "1v0", "1v2"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 # figures shown per corner: (bench, figure, label, unit, format)
+# A bench written as NAME@SUFFIX is read from the run of a row with at = {...},
+# whose folder is CORNER_SUFFIX.
+MODE_1 = "@mode_1"
 TABLE = [
     ("conversion", "code_error_lsb", "DC code error after the two-point fit", "LSB", "{:.2f}"),
     ("conversion", "full_scale_error_lsb", "+-1.19 V against the fitted line", "LSB", "{:.2f}"),
     ("conversion", "sign_code", "code of +0.3 V", "", "{:.0f}"),
     ("conversion", "split_stress_ratio", "largest terminal voltage of a split-switch device over VDD", "", "{:.3f}"),
+    ("conversion" + MODE_1, "code_error_lsb", "mode 1: DC code error after the two-point fit", "LSB", "{:.2f}"),
+    ("conversion" + MODE_1, "full_scale_error_lsb", "mode 1: +-1.19 V against the fitted line", "LSB", "{:.2f}"),
+    ("conversion" + MODE_1, "sign_code", "mode 1: code of +0.3 V", "", "{:.0f}"),
+    ("conversion" + MODE_1, "split_stress_ratio", "mode 1: largest terminal voltage of a split-switch device over VDD", "", "{:.3f}"),
+    ("conversion" + MODE_1, "vcm_first", "mode 1: vcm bus at the first hold edge", "V", "{:.3f}"),
+    ("share_switch", "divider_current_na", "vcm divider current from VREF", "nA", "{:.0f}"),
     ("frontend", "sndr_db", "SNDR implied by the front end's static transfer", "dB", "{:.2f}"),
     ("frontend", "hd3_dbc", "third harmonic implied by the static transfer", "dBc", "{:.1f}"),
     ("frontend", "inl_peak_lsb", "front-end INL, largest", "LSB", "{:.3f}"),
@@ -46,6 +55,11 @@ TABLE = [
     ("noise", "latch_noise_referred_uv", "latch noise over preamplifier gain (.noise estimate)", "uV rms", "{:.0f}"),
     ("power", "total_uw", "total power, reference included", "uW", "{:.1f}"),
     ("power", "vref_uw", "VREF power", "uW", "{:.2f}"),
+    ("power" + MODE_1, "total_uw", "mode 1: total power, reference and vcm divider included", "uW", "{:.1f}"),
+    ("power" + MODE_1, "vref_uw", "mode 1: VREF power", "uW", "{:.2f}"),
+    ("energy", "mode0_cu", "reference energy a conversion, mode 0", "Cu VREF^2", "{:.0f}"),
+    ("energy", "mode1_cu", "reference energy a conversion, mode 1 with the divider", "Cu VREF^2", "{:.0f}"),
+    ("energy", "energy_ratio", "reference energy of mode 1 over mode 0", "", "{:.3f}"),
 ]
 
 
@@ -60,6 +74,9 @@ SOURCES = {
     "sampler": "schematic",
     "sampler_start": "schematic",
     "split_switch": "schematic",
+    "share_switch": "schematic",
+    "vcm_start": "schematic, extracted comparator",
+    "energy": "schematic, extracted comparator",
     "model_dnl": "model",
     "model_sndr": "model",
     "agreement": "model against schematic",
@@ -72,7 +89,11 @@ TABLE_END = "<!-- end of generated rows -->"
 
 def figures(run, bench, corner):
     """The figures that one run printed, by name, last value kept."""
-    log = run / "spec" / bench / corner / "run.log"
+    bench, _, suffix = bench.partition("@")
+    folder = run / "spec" / bench / (f"{corner}_{suffix}" if suffix else corner)
+    log = folder / "run.log"
+    if not log.exists():
+        log = folder / "command.log"
     if not log.exists():
         return {}
     values = {name: float(value) for name, value in FIGURE.findall(log.read_text(errors="replace"))}
@@ -249,6 +270,31 @@ def overdrive_plot(folder):
            "delay from the latch clock (ns)", "Comparator delay, extracted core")
 
 
+def energy_plot(folder):
+    """Reference energy of both modes by corner from the runs of `make energy`."""
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    energies = {0: [], 1: []}
+    for corner in CORNERS:
+        run = ROOT / "build/signoff" / f"energy_{corner}"
+        values = figures(run, "energy", corner)
+        if "mode0_cu" not in values or "mode1_cu" not in values:
+            sys.exit(f"make_results: no energy figures at {corner}; run `make energy` first")
+        energies[0].append(values["mode0_cu"])
+        energies[1].append(values["mode1_cu"])
+    place = np.arange(len(CORNERS))
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.bar(place - 0.2, energies[0], 0.4, label="mode 0")
+    axis.bar(place + 0.2, energies[1], 0.4, label="mode 1, vcm divider included")
+    for index, (conventional, merged) in enumerate(zip(energies[0], energies[1])):
+        axis.text(index + 0.2, merged, f"{merged / conventional:.3f}", ha="center", va="bottom", fontsize=7)
+    axis.axhline(1365, color="grey", linestyle="--", linewidth=0.8, label="ideal, mode 0")
+    axis.set_xticks(place, CORNERS)
+    finish(figure, axis, folder / "reference_energy.png", "corner", "Cu VREF^2 a conversion",
+           "Reference energy, mean of eight DC inputs")
+
+
 def worst_dnl_sample(run):
     """Folder of the model_dnl sample at ss_cold with the largest DNL."""
     worst, folder, count = None, None, 0
@@ -300,18 +346,22 @@ def model_plots(run, folder):
            "Model, ss_cold, 4096 points, -1 dBFS at 240 kHz")
 
     # model against transistors by corner, 64-point record
-    model, noisy, transistor = [], [], []
+    model, noisy, transistor, merged = [], [], [], []
     for corner in CORNERS:
         model_log = ROOT / "build/signoff" / f"model_sine_{corner}" / "spec" / "model_sndr" / corner / "command.log"
-        sine_log = ROOT / "build/signoff" / f"sine_{corner}" / "spec" / "sine" / corner / "post.log"
-        for path in (model_log, sine_log):
+        sine_logs = [ROOT / "build/signoff" / f"sine_mode{mode}_{corner}" / "spec" / "sine"
+                     / f"{corner}_mode_{mode}.0" / "post.log" for mode in (0, 1)]
+        for path in (model_log, *sine_logs):
             if not path.exists():
                 sys.exit(f"make_results: no {path}; run `make model-sine` and `make sine` first")
         model.append(dict(FIGURE.findall(model_log.read_text()))["sndr64_noiseless_db"])
         noisy.append(dict(FIGURE.findall(model_log.read_text()))["sndr_db"])
-        transistor.append(dict(FIGURE.findall(sine_log.read_text()))["sndr_db"])
+        transistor.append(dict(FIGURE.findall(sine_logs[0].read_text()))["sndr_db"])
+        merged.append(dict(FIGURE.findall(sine_logs[1].read_text()))["sndr_db"])
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(CORNERS, [float(value) for value in transistor], marker="o", label="transistors, extracted comparator")
+    axis.plot(CORNERS, [float(value) for value in merged], marker="o", linestyle=":",
+              label="transistors, mode 1")
     axis.plot(CORNERS, [float(value) for value in model], marker="s", label="model, no noise")
     axis.plot(CORNERS, [float(value) for value in noisy], marker="^",
               label="model, 4096 points with noise estimates")
@@ -346,6 +396,8 @@ def main():
     print("make_results: wrote doc/plots/sampler_ron.png and doc/plots/conversion_error.png")
     overdrive_plot(ROOT / "doc/plots")
     print("make_results: wrote doc/plots/comparator_delay.png")
+    energy_plot(ROOT / "doc/plots")
+    print("make_results: wrote doc/plots/reference_energy.png")
     model_plots(arguments.run, ROOT / "doc/plots")
     print("make_results: wrote doc/plots/model_linearity.png, model_spectrum.png and model_against_transistors.png")
 

@@ -6,7 +6,10 @@ PPG channels from a supply of 1.5 to 1.9 V over 0 to 70 C. The inputs are
 sampled on the top plates of two binary MIM arrays through bootstrapped
 transmission gates. A static preamplifier and a StrongARM latch compare the two
 top plates, and a synchronous controller in SystemVerilog runs the binary
-search over ten clock cycles. The preamplifier and its bias are sized by a
+search over ten clock cycles. Two switching modes give the same codes: the
+conventional search (mode 0), and a merged-capacitor search whose bottom
+plates start each conversion on a VREF/2 bus (mode 1), which draws about a
+quarter of the reference charge. The preamplifier and its bias are sized by a
 Python program that builds the design equations hierarchically, from devices
 through structures and stage subblocks to the stage.
 
@@ -22,7 +25,9 @@ through structures and stage subblocks to the stage.
          2k                  │                        │                  │               │
  inn ──/\/\──[ TG + boost ]──┴── top_n ───────────────┴──────────────────┘               │
                                                                                           │
- clk, rst_n ──► sar_ctrl ──► sample, split, dp, dn, code[9:0], done ◄──── comp ◄──────────┘
+ share[9:1] ──► share switch: bottom plates of bits 9 to 1 to vcm (20 pF, VREF/2)         │
+                                                                                          │
+ clk, rst_n, mode ──► sar_ctrl ──► sample, split, dp, dn, share, code, done ◄──── comp ◄──┘
 ```
 
 ## Using the converter
@@ -35,10 +40,11 @@ the next ten decide bits 9 to 0. The code is offset binary, so code 512 is near
 | Pin | Direction | Use |
 |---|---|---|
 | inp, inn | input | differential input, +-1.2 V full scale at 0.6 V common mode, driven through up to 2 kOhm; each pin must stay at or above 0 V |
-| vref | input | 1.2 V reference; it supplies only the DAC's bottom-plate drivers |
+| vref | input | 1.2 V reference; it supplies the DAC's bottom-plate drivers and, in mode 1, the vcm divider |
 | ibias | input | 1 uA into the pin |
 | clk | input | 6 MHz clock; outputs change on its rising edge and the latch decides on its falling edge |
 | rst_n | input | asynchronous reset, active low |
+| mode | input | switching mode, 0 for the conventional search and 1 for the merged-capacitor search; read only while rst_n is low |
 | code[9:0] | output | last conversion result |
 | done | output | high for one cycle after each update of code |
 | vdd, vss | supply | 1.5 to 1.9 V |
@@ -52,6 +58,13 @@ While `rst_n` is low the sampler is held open, so that its bootstrap capacitor
 charges. After release the controller waits four cycles before its first track
 phase, so the first conversion after reset is valid. There is no trim, so the
 offset is untrimmed.
+
+Set `mode` before you release `rst_n`, because the controller latches it while
+reset is low and ignores it afterwards. In mode 1 the four hold cycles are
+followed by five pumps (ten cycles) while the samplers track, which charge the
+vcm bus to VREF/2 by charge sharing, so the first conversion starts ten cycles
+later than in mode 0 and is valid from a discharged bus. doc/modes.md describes
+both searches.
 
 ## Results
 
@@ -116,8 +129,11 @@ and as kit cells first.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| conversion | sar_core with the controller in d_cosim, eight DC inputs at (2i-9)/8 of full scale, then +0.3 V and +-1.19 V, and the terminal voltages of every split switch device, about 150 s a corner | dc_codes_tt, dc_codes, dc_sign_case, full_scale_codes, split_stress, dc_codes_mismatch (five mismatch samples at typical) |
-| power | sar_core with the synthesised controller as kit cells, two conversions of +0.3 V, VREF power apart, about 5 minutes | power, power_code |
+| conversion | sar_core with the controller in d_cosim, eight DC inputs at (2i-9)/8 of full scale, then +0.3 V and +-1.19 V, the terminal voltages of every split switch device, and the VREF charge of the eight DC conversions, in the mode of its `mode` parameter, about 4 minutes a corner | dc_codes_tt, dc_codes, dc_sign_case, full_scale_codes, split_stress, dc_codes_mismatch (five mismatch samples at typical); in mode 1 dc_codes_mode1_tt, dc_codes_mode1, dc_sign_case_mode1, full_scale_codes_mode1_tt, full_scale_codes_mode1, split_stress_mode1 |
+| power | sar_core with the synthesised controller as kit cells, two conversions of +0.3 V after the warm-up (and the pumps in mode 1), VREF power apart, 15 to 30 minutes a mode | power, power_code, power_mode1, power_code_mode1 |
+| energy | command: the share switch bench, then the conversion deck in both modes at the corner; the VREF charge a conversion of each mode in Cu VREF^2 over the eight DC inputs, the divider counted in mode 1, and their ratio | energy_ratio (tt) |
+| share_switch | the share switch alone with every share line low and the plates as a conversion leaves them: the divider's current from VREF and the bus level | vcm_divider_current |
+| vcm_start | mode 1 from a discharged vcm bus and discharged top plates (the only bench with .ic), four conversions of +0.45 V: the top-plate common mode at the first conversion's LSB trials and its code against the settled one | vcm_start_common_mode, vcm_start_first_code (ss_cold) |
 | sampler | one sampler on one cdac: Ron from 0 to 1.2 V, pedestal, MSB settling, top-plate parasitic, terminal voltages of every device from 0 to 1.2 V and at +1.3 V and -0.1 V | sampler_conduction, sampler_flatness, sampler_pedestal_gain, sampler_stress, bootstrap_stress, bootstrap_stress_high_input, top_plate_parasitic, dac_msb_settling |
 | sampler_start | one sampler from an empty bootstrap capacitor, four hold cycles, then its first track phase at 0.9 V | sampler_start_charge, sampler_first_track |
 | split_switch | the front end across two hold edges: phase order of the split switch and the charge it keeps | split_hold_order, split_join_order, split_track_order, split_track_lead, split_join_time |
@@ -125,10 +141,10 @@ and as kit cells first.
 | noise | .noise of the preamplifier loaded by the latch, and of the latch at its trip point | comparator_noise, latch_noise |
 | offset | the comparator with one mismatch sample, its untrimmed offset at the top plates by a 14-step bisection of single decisions, about 10 s a sample | comparator_offset (30 samples at typical) |
 | frontend | samplers, split switch, arrays and the biased comparator without the controller: 41 DC levels across +-1.25 V, each tracked through 2 kOhm, held, and its residue read at the level's ideal code and 4 codes away; the static transfer, its INL and the SNDR it implies for a -1 dBFS sine with ideal quantisation, about 3 minutes a corner | frontend_sndr |
-| model_sndr | command: the weights, front-end charge, sampler, noise and offset decks at the corner, then the real-number model on a 4096-point coherent sine at -1 dBFS and 240 kHz with its noise estimates | sndr (ss_cold, ss_hot), sndr_high_supply (stretch, ss_cold at 1.9 V) |
+| model_sndr | command: the weights, front-end charge and vcm bus, sampler, noise and offset decks at the corner, then the real-number model on a 4096-point coherent sine at -1 dBFS and 240 kHz with its noise estimates | sndr (ss_cold, ss_hot), sndr_high_supply (stretch, ss_cold at 1.9 V), sndr_mode1 (ss_cold, ss_hot) |
 | model_dnl | command: the weights and offset decks of one mismatch sample, then the model on a ramp of 32 conversions a code past the corner's full scale, histogram DNL and INL | dnl_yield (200 samples at ss_cold) |
-| agreement | command: the conversion deck and the model's parameter decks at typical, then the model on the same inputs | model_agreement |
-| logic | command: sar_ctrl around the model in Verilator (codes against the model's own search, done and split timing, reset at every cycle) and the Icarus reset test | logic_bench, logic_reset |
+| agreement | command: the conversion deck and the model's parameter decks at typical, then the model on the same inputs, in the row's mode | model_agreement, model_agreement_mode1 |
+| logic | command: sar_ctrl around the model in Verilator in both modes (codes against the model's own search, done, split and share timing, the pumps, reset at every cycle, a mode change during reset) and the Icarus reset test in both modes | logic_bench, logic_reset |
 | flow | command: the stock OpenROAD flow on sky130_fd_sc_hd, then OpenSTA at the slow and fast corners with 5% derate | flow_violations, flow_setup_slack, flow_hold_slack |
 
 `make model` builds the real-number model with Verilator (also part of the
@@ -144,13 +160,16 @@ the drawn core to zero DRC errors, an LVS match and the decision row at every
 corner on the extracted netlist.
 
 `make sine` runs the conversion on a 64-point coherent sine at -1 dBFS and
-242 kHz at every corner on transistors (bench/sine.spice, about 15 to 20
-minutes on four cores), too long for CI. doc/sine.md records its last run.
+242 kHz at every corner in both modes on transistors (bench/sine.spice, eight
+runs of 20 to 40 minutes each on eight cores), too long for CI. doc/sine.md
+records its last run. `make energy` runs the energy bench at every corner
+(doc/modes.md).
 
 `python3 -m sizing` runs the error budget and the sizing program, and prints the
 predicted gain, bandwidth and headroom at 1.5 V, slow, 0 C and at typical. It
-ends with `sizing_ok = 0` while the drawn core's tail node and its input-charge
-line at ff_hot stay open (signoff/pending, preamp_pole_rule).
+reads the drawn core's wiring capacitance from sizing/wiring.toml, which
+`python3 -m sizing.wiring` writes from the extraction, and ends with
+`sizing_ok = 1` when every line of the budget and every pole rule holds.
 `make results` writes doc/results.md and the plots in doc/plots/ from the last
 sign-off run, and needs matplotlib.
 
@@ -158,15 +177,15 @@ sign-off run, and needs matplotlib.
 
 | Folder | Holds |
 |---|---|
-| circuit/ | one subcircuit a file, and make_cdac.py, which writes cdac.spice |
+| circuit/ | one subcircuit a file (sampler, cdac, split_switch, share_switch, preamp, latch, bias, comparator, sar_core), and make_cdac.py, which writes cdac.spice |
 | rtl/ | sar_ctrl.sv and its d_cosim wrapper |
 | model/ | the real-number model of the analog part and its run harness |
 | tb/ | the controller's testbench around the model and the Icarus reset test |
 | bench/ | ngspice decks, the converter harness they share, make_frontend.py (which writes frontend.spice), the kit characterisation deck of the sizing program, records.toml for `make sine`, and crossings/crossings.toml for the passive corner crossings |
-| sizing/ | error budget, equations, kit characterisation, preamplifier sizing |
+| sizing/ | error budget, equations, kit characterisation, preamplifier sizing, and the drawn core's wiring capacitance with its generator |
 | measure/ | measurements run after ngspice and the model: the DC fit, the conversion's code error, the front-end transfer, the spectrum of a coherent record, DNL and INL, the model's parameters from the block runs, the testbench counts and the flow's reports |
 | layout/ | the Magic script that draws the comparator core, and the script of its picture |
 | flow/ | the ORFS configuration, SDC and flow script of the controller, and the synthesis to kit cells with its SPICE netlist writer for the power bench |
 | signoff/ | the two configurations (the converter, and the drawn comparator core), the copied limits files and the pending list |
 | tests/ | pytest, with cases/ and the planted faults in faults/ |
-| doc/ | datasheet, design review, design failure notes, results and plots, the mismatch runs (mismatch.md) and the corner crossings (crossings.md) |
+| doc/ | datasheet, design review, design failure notes, results and plots, the switching modes (modes.md), the model's guide (model.md), the sine records (sine.md), the mismatch runs (mismatch.md) and the corner crossings (crossings.md) |
