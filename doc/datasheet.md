@@ -6,8 +6,10 @@ input at a 0.6 V common mode against a 1.2 V reference, from a supply of 1.5 to
 1.9 V over 0 to 70 C, with no trim. The input is sampled on the top plates of
 two binary MIM arrays through bootstrapped transmission gates, a static
 preamplifier and a StrongARM latch compare the two top plates, and a
-synchronous controller runs the binary search over ten clock cycles. It draws
-about 38 uW at 1.8 V, reference charge included.
+synchronous controller runs the binary search over ten clock cycles, in one of
+two switching modes that give the same codes. Mode 1, the merged-capacitor
+search, takes about 0.28 of the reference energy of mode 0. It draws
+about POWER0 uW at 1.8 V in mode 0 and POWER1 uW in mode 1, reference charge included.
 
 ## Driving the converter
 
@@ -20,10 +22,11 @@ for two clock periods (333 ns) into about 3.7 pF a side.
 | Pin | Direction | Use |
 |---|---|---|
 | inp, inn | input | differential input, +-1.2 V full scale at 0.6 V common mode, each through up to 2 kOhm; each pin must stay between 0 V and 1.3 V |
-| vref | input | 1.2 V reference for the DAC drivers |
+| vref | input | 1.2 V reference for the DAC drivers and the vcm divider |
 | ibias | input | 1 uA into the pin |
 | clk | input | 6 MHz clock, 50% duty; the controller's outputs change on its rising edge and the latch decides on its falling edge |
 | rst_n | input | asynchronous reset, active low; release it away from a rising edge of clk |
+| mode | input | switching mode, 0 for the conventional search, 1 for the merged-capacitor search; latched while rst_n is low |
 | code[9:0] | output | result of the last conversion, offset binary (512 near 0 V) |
 | done | output | high for one clock period after each update of code |
 | vdd, vss | supply | 1.5 to 1.9 V, one ground |
@@ -31,7 +34,9 @@ for two clock periods (333 ns) into about 3.7 pF a side.
 While rst_n is low the sampler is held open, so that its bootstrap capacitor
 charges, and code and done are 0. After release the controller counts four
 warm-up cycles and starts tracking on the fifth rising edge, so the first code
-that follows reset is valid.
+that follows reset is valid. Set mode before you release rst_n. The controller
+latches it while rst_n is low and ignores it afterwards, so a change takes
+effect at the next reset.
 
 Keep each input pin at or above 0 V, also when the differential input goes past
 full scale. Below 0 V the bootstrap's bottom plate follows the pin while the
@@ -75,16 +80,67 @@ own delay keeps the join closed for 6.5 to 12.8 ns after that edge, longer
 than the latch takes to decide, and the group is open before the register
 returns to mid-code.
 
+## Switching modes
+
+In mode 0 each trial bit swings its bottom plates across the full VREF, as the
+timing table above gives. In mode 1 the bottom plates of bits 9 to 1 sit on a
+common-mode bus (vcm, VREF/2) while the sampler tracks, and each pair leaves
+the bus once, after its decision, with the P plate at vss and the N plate at
+VREF when the bit is 1 and the opposite when it is 0. Moving pair k off the bus
+steps the differential top-plate voltage by as much as bit k-1 does in mode 0,
+so both modes have the same thresholds and codes. Bit 0 and the dummy stay
+still through a mode 1 conversion. The controller's share[9:1] outputs hold
+each pair on the bus while they are high, and the array drivers of bits 9 to 1
+let go of their plates then.
+
+| Cycle | Sampler | Bottom plates of bits 9 to 1 in mode 1 | Comparator |
+|---|---|---|---|
+| 0, 1 | tracking | every pair on vcm (share[9:1] high) | ignored |
+| 2 | holding | every pair on vcm | decides D9, the sign of the input |
+| 3 to 11 | holding | after D(j), share[j] falls and pair j is driven apart by D(j) | decides D8 to D0 |
+| 0 of the next | tracking | every pair back on vcm | D0 captured, code and done updated |
+
+Every pair that returns to the bus brings equal and opposite charge, so the
+bus needs no buffer. A 20 pF MIM holds it, and a divider of two res_high_po
+resistors (134 to 168 nA from VREF over the corners) holds its level against
+leakage. That divider cannot charge the bus after power-up in any useful time,
+so in mode 1 the four warm-up cycles are followed by five pumps while the
+samplers track. In each pump share[9:1] is low for one cycle, with the
+register at mid-code so that every pair is driven apart, and high for the next,
+and each pump halves the bus's distance to VREF/2 by charge sharing. The first
+conversion after reset therefore starts on the fifteenth rising edge after
+release, ten cycles later than in mode 0, and is valid from a discharged bus.
+
+The reference energy of a conversion is the VREF charge over the eight DC
+inputs of the conversion bench (at (2i-9)/8 of full scale), averaged, times
+VREF, given in units of Cu VREF^2 (Cu is the unit capacitance at the corner)
+and in picojoules. The vcm divider counts against mode 1 alone. The ideal
+figures for this array are 1365 and 342 Cu VREF^2 (0.25). The drivers' own
+charge and the bottom-plate parasitics raise both modes by about a fifth.
+The figures come from `make energy` on commit 07d4e96 (schematic, extracted
+comparator); the row energy_ratio holds the tt figure in CI.
+
+| Corner | Cu (fF) | Mode 0 (Cu VREF^2) | Mode 0 (pJ) | Mode 1 (Cu VREF^2) | Mode 1 (pJ) | Mode 1 over mode 0 |
+|---|---|---|---|---|---|---|
+| tt | 9.245 | 1630 | 21.7 | 454 | 6.05 | 0.279 |
+| ss_cold | 11.239 | 1571 | 25.4 | 432 | 6.99 | 0.275 |
+| ss_hot | 11.239 | 1576 | 25.5 | 431 | 6.98 | 0.274 |
+| ff_hot | 7.517 | 1695 | 18.3 | 481 | 5.20 | 0.284 |
+
+![Reference energy of both modes](plots/reference_energy.png)
+
+## Blocks
 ## Blocks
 
 | Block | Contents |
 |---|---|
 | sampler | nfet_01v8_lvt (6/0.15) beside pfet_01v8 (2/0.15). The NMOS gate is boosted from a 10 x 10 um MIM that is charged while holding from a local rail about 3% below VDD. A small latch between the plates of the boost capacitor takes the gate down to the bottom plate at the hold edge, and the boosted devices sit in a p-well whose body follows the input |
-| cdac | 1024 unit cap_mim_m3_1 of 2 x 2 um a side, each its own instance, bit k as 2^k units, and one inverter per bit between vref and vss (the MSB driver is pfet_01v8 24/0.15 and nfet_01v8 6.67/1, so no falling edge outpaces the rising one) |
+| cdac | 1024 unit cap_mim_m3_1 of 2 x 2 um a side, each its own instance, bit k as 2^k units, and one driver per bit between vref and vss. The drivers of bits 9 to 1 have a release device in series with each device on the plate side, off while share[k] is high, and each stack is twice the width of a lone driver (bit 9: pfet_01v8 48/0.15 and nfet_01v8 13.34/1), so no falling edge outpaces the rising one |
+| share_switch | one nfet_01v8_lvt a plate between the bottom plates of bits 9 to 1 and the vcm bus (10/0.15 for bit 9, halved per bit to the bin minimum), 20 pF of MIM decoupling on the bus, and two equal res_high_po resistors from vref that hold it at VREF/2 |
 | split_switch | transmission gates joining the split group to each top plate, an nfet_01v8_lvt short between the two groups, and poly-resistor and MIM delays that give the break-before-make phases from the controller's split output |
-| preamp | nfet_01v8_lvt pair (4 x 4.0/0.5 a side) in weak inversion, pfet_01v8_lvt diode loads (1.16/1.5), 3 x 3 um output MIMs, cross-coupled dummies that cancel the pair's gate-drain charge, and a tail of three nfet_01v8 1/1 units from the 1 uA bias |
+| preamp | nfet_01v8_lvt pair (4 x 2.75/0.5 a side) in weak inversion, pfet_01v8_lvt diode loads (0.78/1.5), 2.6 x 2.6 um output MIMs, cross-coupled dummies that cancel the pair's gate-drain charge, and a tail of two nfet_01v8 1/1 units from the 1 uA bias, sized from the extracted wiring of the drawn core |
 | latch | StrongARM with an nfet_01v8_lvt input pair (4/0.5), buffered into a NAND SR latch that holds the decision through the reset; once it has decided, a transmission gate equalises the preamplifier outputs until the next reset |
-| bias | nfet_01v8 1/1 diode, the same length as the tail, and a 28 x 28 um MIM on the tail gate line as a filter |
+| bias | nfet_01v8 1/1 diode, the same length as the tail, and a 30 x 30 um MIM on the tail gate line as a filter |
 | sar_ctrl | register R, a 12-state cycle counter and a falling-edge flop for split; routed by the OpenROAD flow on a 70 x 70 um die with 31 flops, 92 gates, 17 inverters and 36 repair buffers (flow bench, commit 8d5cb0d) |
 
 The comparator core (preamplifier, latch and bias) is drawn in Magic with a
@@ -177,11 +233,14 @@ controller from the flow bench of that CI run.
 
 - Keep each input pin at or above 0 V (see above).
 - The devices on the boosted nodes stay within 0.985 of VDD, but edge
-  overshoot of the sampler's local logic puts up to 1.145 of VDD across some
+  overshoot of the sampler's local logic puts up to SAMPLER_STRESS of VDD across some
   of its other devices for tens of picoseconds. The split switch's own phase
-  logic overshoots the same way, up to 1.07 of VDD.
-- The preamplifier's tail node sits at about 8.5 times its dominant pole with
-  the drawn wiring, short of the ten times that every non-dominant pole must
-  keep.
-- The sampler, arrays and split switch are not drawn, so their figures rest on
-  estimated wire loads.
+  logic and its split input overshoot the same way, up to SPLIT_STRESS of VDD in
+  either mode.
+- The preamplifier's pole rule holds with thin margin (the tail pole at 10.1
+  times the dominant pole at ss_cold), so any change to the drawn core must be
+  followed by a new extraction of its wiring and a new sizing run.
+- In mode 1 the first conversion after reset starts ten cycles later than in
+  mode 0, because of the pumps.
+- The sampler, arrays, split switch and share switch are not drawn, so their
+  figures rest on estimated wire loads.

@@ -32,9 +32,14 @@ held at VREF/2 by two equal res_high_po resistors of about 3.9 MOhm each.
 
 The divider is far too weak to charge the bus at power-up. After reset and the
 four hold cycles, the controller therefore runs five pumps while the samplers
-track: for one cycle every pair is driven apart (dp = 1111111110), and for the
-next it is shared. Each pump moves the bus about halfway to VREF/2 by charge
-sharing, so the first conversion starts ten cycles later than in mode 0.
+track: for one cycle share[9:1] is low and the register at mid-code drives
+every pair apart, and for the next cycle the pairs are shared. Each pump moves
+the bus about halfway to VREF/2 by charge sharing, so the first conversion
+starts ten cycles later than in mode 0. At mid-code bit 9 steps against bits 8
+to 1 on each side, so once the bus has settled each top plate moves by two
+units at a pump edge. An all-ones pump code (1111111110) moved nearly the whole
+array by VREF/2 at once and drove the top plates past the rails (doc/failures,
+"Controller: the all-ones pump kicked the top plates past the rails").
 
 ## Figures
 
