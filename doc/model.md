@@ -208,28 +208,29 @@ cores.
 
 ## Model against transistors
 
-The transistor records are the 64-point coherent sines of doc/sine.md (commit
-e33dba0, -1 dBFS, 31 cycles, 242.19 kHz), which hold no thermal noise because
-ngspice devices are silent in transient. The model figures come from
-`make model-sine` on commit 5ba62fa, whose circuits are those of e33dba0, and
-the same target on commit 186db4b, whose circuits are those of the last CI run
-(5a8a265), printed the same figures. The 64-point model record is the same record without noise, so it is the one to set
-beside the transistors. The 4096-point record is 1967 cycles (240.11 kHz) at
--1 dBFS, and the last column holds the noise estimates (kT/C, preamplifier and
-latch, seed 1).
+The transistor records are the 64-point coherent sines of doc/sine.md in
+mode 0 (`make sine` on commit bd103eb, -1 dBFS, 31 cycles, 242.19 kHz), which
+hold no thermal noise because ngspice devices are silent in transient. The
+model figures come from `make model-sine` on commit 07d4e96, whose circuits
+are those of bd103eb. The 64-point model record is the same record without
+noise, so it is the one to set beside the transistors. The 4096-point record
+is 1967 cycles (240.11 kHz) at -1 dBFS, and the last column holds the noise
+estimates (kT/C, preamplifier and latch, seed 1).
 
 | Corner | Transistors, 64 points (dB) | Model, 64 points, no noise (dB) | Difference (dB) | Model, 4096 points, no noise (dB) | Model, 4096 points, with noise (dB) | HD3 with noise (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 60.47 | 60.22 | -0.25 | 60.48 | 60.01 | -77.7 |
-| ss_cold | 60.51 | 60.51 | 0.00 | 60.45 | 60.11 | -79.7 |
-| ss_hot | 60.57 | 60.09 | -0.48 | 60.36 | 59.97 | -80.9 |
-| ff_hot | 60.35 | 60.69 | +0.34 | 60.39 | 59.94 | -76.4 |
+| tt | 60.63 | 60.47 | -0.16 | 60.47 | 59.87 | -78.1 |
+| ss_cold | 60.80 | 60.27 | -0.53 | 60.43 | 59.98 | -80.9 |
+| ss_hot | 60.90 | 61.01 | +0.11 | 60.50 | 59.93 | -82.7 |
+| ff_hot | 60.23 | 60.71 | +0.48 | 60.47 | 59.85 | -79.7 |
 
-Model and transistors agree within 0.5 dB at every corner, inside the 1.5 dB
+Model and transistors agree within 0.53 dB at every corner, inside the 1.5 dB
 that would call for a mechanism the model lacks. A 64-point record resolves
 its SNDR to a few tenths of a dB, so the differences are of the size of the
-record's own spread. At ss, 1.9 V, 0 C (the stretch row) the model gives
-60.12 dB with noise.
+record's own spread. The first drawn core (commit e33dba0, three tail units)
+gave 60.47, 60.51, 60.57 and 60.35 dB on transistors and 60.22, 60.51, 60.09
+and 60.69 dB in the model at the same corners. At ss, 1.9 V, 0 C (the stretch
+row) the model gives SNDR_HIGH dB with noise in the CI run of CI_COMMIT.
 
 The agreement bench gives the transistor codes exactly at all eleven inputs
 (eight across full scale, +0.3 V and +-1.19 V). Its row is held at tt, and the
