@@ -130,7 +130,8 @@ and as kit cells first.
 | Bench | What it runs | Rows |
 |---|---|---|
 | conversion | sar_core with the controller in d_cosim, eight DC inputs at (2i-9)/8 of full scale, then +0.3 V and +-1.19 V, the terminal voltages of every split switch device, and the VREF charge of the eight DC conversions, in the mode of its `mode` parameter, about 4 minutes a corner | dc_codes_tt, dc_codes, dc_sign_case, full_scale_codes, split_stress, dc_codes_mismatch (five mismatch samples at typical); in mode 1 dc_codes_mode1_tt, dc_codes_mode1, dc_sign_case_mode1, full_scale_codes_mode1_tt, full_scale_codes_mode1, split_stress_mode1 |
-| power | sar_core with the synthesised controller as kit cells, two conversions of +0.3 V after the warm-up (and the pumps in mode 1), VREF power apart, 15 to 30 minutes a mode | power, power_code, power_mode1, power_code_mode1 |
+| power | sar_core with the synthesised controller as kit cells in mode 0, two conversions of +0.3 V after the warm-up, VREF power apart, about 13 minutes | power, power_code |
+| power_mode1 | the same in mode 1, after the warm-up and the pumps, the vcm divider counted, about 17 minutes; both decks include bench/power_common.spice | power_mode1, power_code_mode1 |
 | energy | command: the share switch bench, then the conversion deck in both modes at the corner; the VREF charge a conversion of each mode in Cu VREF^2 over the eight DC inputs, the divider counted in mode 1, and their ratio | energy_ratio (tt) |
 | share_switch | the share switch alone with every share line low and the plates as a conversion leaves them: the divider's current from VREF and the bus level | vcm_divider_current |
 | vcm_start | mode 1 from a discharged vcm bus and discharged top plates (the only bench with .ic), four conversions of +0.45 V: the top-plate common mode at the first conversion's LSB trials and its code against the settled one | vcm_start_common_mode, vcm_start_first_code (ss_cold) |
