@@ -9,7 +9,7 @@ preamplifier and a StrongARM latch compare the two top plates, and a
 synchronous controller runs the binary search over ten clock cycles, in one of
 two switching modes that give the same codes. Mode 1, the merged-capacitor
 search, takes about 0.28 of the reference energy of mode 0. It draws
-about POWER0 uW at 1.8 V in mode 0 and POWER1 uW in mode 1, reference charge included.
+about 38 uW at 1.8 V in mode 0 and 34 uW in mode 1, reference charge included.
 
 ## Driving the converter
 
@@ -117,8 +117,9 @@ VREF, given in units of Cu VREF^2 (Cu is the unit capacitance at the corner)
 and in picojoules. The vcm divider counts against mode 1 alone. The ideal
 figures for this array are 1365 and 342 Cu VREF^2 (0.25). The drivers' own
 charge and the bottom-plate parasitics raise both modes by about a fifth.
-The figures come from `make energy` on commit 07d4e96 (schematic, extracted
-comparator); the row energy_ratio holds the tt figure in CI.
+The figures come from `make energy` on commit 07d4e96, repeated on commit
+e06a33f with the same figures (schematic, extracted comparator); the row
+energy_ratio holds the tt figure in CI.
 
 | Corner | Cu (fF) | Mode 0 (Cu VREF^2) | Mode 0 (pJ) | Mode 1 (Cu VREF^2) | Mode 1 (pJ) | Mode 1 over mode 0 |
 |---|---|---|---|---|---|---|
@@ -141,7 +142,7 @@ comparator); the row energy_ratio holds the tt figure in CI.
 | preamp | nfet_01v8_lvt pair (4 x 2.75/0.5 a side) in weak inversion, pfet_01v8_lvt diode loads (0.78/1.5), 2.6 x 2.6 um output MIMs, cross-coupled dummies that cancel the pair's gate-drain charge, and a tail of two nfet_01v8 1/1 units from the 1 uA bias, sized from the extracted wiring of the drawn core |
 | latch | StrongARM with an nfet_01v8_lvt input pair (4/0.5), buffered into a NAND SR latch that holds the decision through the reset; once it has decided, a transmission gate equalises the preamplifier outputs until the next reset |
 | bias | nfet_01v8 1/1 diode, the same length as the tail, and a 30 x 30 um MIM on the tail gate line as a filter |
-| sar_ctrl | register R, a 12-state cycle counter and a falling-edge flop for split; routed by the OpenROAD flow on a 70 x 70 um die with 31 flops, 92 gates, 17 inverters and 36 repair buffers (flow bench, commit 8d5cb0d) |
+| sar_ctrl | register R, a 12-state cycle counter and a falling-edge flop for split; routed by the OpenROAD flow on a 70 x 70 um die: 203 synthesised cells (41 flops, a latch for the mode, 17 inverters, 144 gates and buffers) and 45 port buffers that the flow adds (flow bench in the clean-clone CI run of commit 66755d8) |
 
 The comparator core (preamplifier, latch and bias) is drawn in Magic with a
 common-centroid input pair, and every transistor-level figure below simulates
@@ -233,10 +234,10 @@ controller from the flow bench of that CI run.
 
 - Keep each input pin at or above 0 V (see above).
 - The devices on the boosted nodes stay within 0.985 of VDD, but edge
-  overshoot of the sampler's local logic puts up to SAMPLER_STRESS of VDD across some
+  overshoot of the sampler's local logic puts up to 1.13 of VDD across some
   of its other devices for tens of picoseconds. The split switch's own phase
-  logic and its split input overshoot the same way, up to SPLIT_STRESS of VDD in
-  either mode.
+  logic and its split input overshoot the same way, up to 1.07 of VDD in
+  either mode (clean-clone CI run of commit 66755d8).
 - The preamplifier's pole rule holds with thin margin (the tail pole at 10.1
   times the dominant pole at ss_cold), so any change to the drawn core must be
   followed by a new extraction of its wiring and a new sizing run.

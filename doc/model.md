@@ -212,7 +212,8 @@ The transistor records are the 64-point coherent sines of doc/sine.md in
 mode 0 (`make sine` on commit bd103eb, -1 dBFS, 31 cycles, 242.19 kHz), which
 hold no thermal noise because ngspice devices are silent in transient. The
 model figures come from `make model-sine` on commit 07d4e96, whose circuits
-are those of bd103eb. The 64-point model record is the same record without
+are those of bd103eb, and `make model-sine` on commit e06a33f gave the same
+figures. The 64-point model record is the same record without
 noise, so it is the one to set beside the transistors. The 4096-point record
 is 1967 cycles (240.11 kHz) at -1 dBFS, and the last column holds the noise
 estimates (kT/C, preamplifier and latch, seed 1).
@@ -230,7 +231,8 @@ its SNDR to a few tenths of a dB, so the differences are of the size of the
 record's own spread. The first drawn core (commit e33dba0, three tail units)
 gave 60.47, 60.51, 60.57 and 60.35 dB on transistors and 60.22, 60.51, 60.09
 and 60.69 dB in the model at the same corners. At ss, 1.9 V, 0 C (the stretch
-row) the model gives SNDR_HIGH dB with noise in the CI run of CI_COMMIT.
+row) the model gives 59.96 dB with noise in the clean-clone CI run of commit
+66755d8.
 
 The agreement bench gives the transistor codes exactly at all eleven inputs
 (eight across full scale, +0.3 V and +-1.19 V). Its row is held at tt, and the

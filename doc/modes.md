@@ -44,37 +44,37 @@ array by VREF/2 at once and drove the top plates past the rails (doc/failures,
 ## Figures
 
 Every figure below is from the schematic with the extracted comparator core,
-run with `signoff sim` on commit a16d171 (conversion, energy, vcm_start and
-share_switch benches). The codes of mode 1 equal those of mode 0 at every
-corner for all eleven inputs of the conversion bench.
+in the `signoff run` of the clean-clone CI run of commit 66755d8 (conversion,
+energy, vcm_start and share_switch benches). The codes of mode 1 equal those
+of mode 0 at every corner for all eleven inputs of the conversion bench.
 
 | Figure (conversion bench) | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| DC code error after the two-point fit, mode 1 | 0.714 | 0.571 | 0.429 | 0.571 | at most 3 LSB |
-| +0.3 V sign case, mode 1 | 0.286 | 0.429 | 0.429 | 0.357 | at most 3 LSB |
-| +-1.19 V end cases, mode 1 | 0.8 | 0.667 | 0.333 | 0 | at most 3 LSB |
-| worst split switch terminal pair over VDD, mode 1 | 1.208 | 1.241 | 1.228 | 1.190 | at most 1, not met |
-| bus level at the first hold edge, mode 1 | 0.584 V | 0.586 V | 0.589 V | 0.581 V | |
+| DC code error after the two-point fit, mode 1 | 0.714 | 0.714 | 0.857 | 0.714 | at most 3 LSB |
+| +0.3 V sign case, mode 1 | 0.071 | 0.214 | 0.214 | 0.643 | at most 3 LSB |
+| +-1.19 V end cases, mode 1 | 0.733 | 0.600 | 0.600 | 0.133 | at most 3 LSB |
+| worst split switch terminal pair over VDD, mode 1 | 1.072 | 1.054 | 1.042 | 1.062 | at most 1, not met |
+| bus level at the first hold edge, mode 1 | 0.592 V | 0.593 V | 0.594 V | 0.589 V | |
 
-The reference energy at tt (energy bench, Cu = 9.245 fF) is 1630 Cu VREF^2 a
-conversion in mode 0 (1657 with the divider) and 457 in mode 1 with the
-divider's 27, a ratio of 0.280 against the ideal 0.25 and the limit of 0.30.
+The reference energy at tt (energy bench, Cu = 9.245 fF) is 1630.1 Cu VREF^2
+a conversion in mode 0 (1657.2 with the divider) and 454.5 in mode 1 with the
+divider's 27.1, a ratio of 0.279 against the ideal 0.25 and the limit of 0.30.
 Both modes carry the bottom-plate parasitics and the drivers' own charge, which
 raise mode 0 by 19% over the ideal 1365.
 
 The divider draws 151 nA at tt, 139 nA at ss_cold, 134 nA at ss_hot and 168
 nA at ff_hot (share_switch bench), and the share devices' leakage moves the bus
 by at most 3.4 mV (ff_hot). From a discharged bus and top plates at ss_cold
-(vcm_start bench), the bus stands at 0.570 V at the first hold edge, the
-top-plate common mode at the first conversion's LSB trials is 10.4 mV from
-the input's (23.0 mV at the fourth conversion), and the first code of +0.45 V
-equals the fourth.
+(vcm_start bench), the bus stands at 0.578 V at the first hold edge, the
+top-plate common mode at the first conversion's LSB trials is 2.8 mV from the
+input's (17.0 mV at the fourth conversion), and the first code of +0.45 V,
+694, equals the fourth.
 
-The pumps drive every pair apart at once while the samplers track, which kicks
-each top plate past the rails for some tens of nanoseconds (down to -0.63 V and
-up to 1.31 V from a discharged bus at ss_cold, in a copy of the vcm_start bench
-that also printed the extremes). The split switch's stress row is therefore
-missed in mode 1, by more than in mode 0, and stands on the pending list.
+With the register at mid-code through the pumps, each top plate steps by two
+units at a pump edge, and the split switch's worst pair in mode 1 (1.042 to
+1.072 of VDD) is at the level of mode 0 (1.053 to 1.072). Its worst pair at tt
+is the inverter of the short phase (short against short_b) in both modes. The
+row stays missed in both modes and stands on the pending list.
 
 ## Benches and rows
 
@@ -85,6 +85,7 @@ missed in mode 1, by more than in mode 0, and stands on the pending list.
 | share_switch | the share switch alone with every share line low and the plates as a conversion leaves them, current from VREF and the bus level, a few seconds | vcm_divider_current |
 | energy | the share_switch bench, then the conversion bench in both modes at tt, VREF charge over the eight DC inputs, printed in Cu VREF^2 with their ratio, about 5 minutes | energy_ratio |
 | vcm_start | mode 1 at ss_cold from a discharged bus and discharged top plates, four conversions of +0.45 V | vcm_start_common_mode, vcm_start_first_code |
+| power_mode1 | sar_core with the kit-cell controller in mode 1 at tt, two conversions of +0.3 V after the warm-up and the pumps, the divider counted, about 17 minutes | power_mode1, power_code_mode1 |
 
 Run one bench in mode 1 with `--at mode=1`, for example:
 

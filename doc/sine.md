@@ -12,7 +12,8 @@ the eight runs took 36 minutes together on eight cores.
 ## Last run
 
 Run on commit bd103eb with `make sine`, all eight runs (four corners in each
-mode) in parallel. The comparator core is the compacted one, sized from its
+mode) in parallel, and run again on commit e06a33f, which gave the same
+figures to the last digit. The comparator core is the compacted one, sized from its
 extraction, and the arrays carry the mode 1 drivers and the share switch. In
 mode 1 the record starts ten cycles later, after the pumps, so the two modes
 sample the same sine at other instants and their quantisation error differs.
