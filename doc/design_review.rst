@@ -365,7 +365,7 @@ datasheet with the CI run that made it.
      - One more attempt each, recorded in doc/failures: damping MIMs on the
        sampler's delay, hold, start and kick nodes (1.115 to 1.129) and on the
        split switch's phase logic and split input (1.053 to 1.072, and 1.072
-       at ss, 1.9 V, 0 C), in the clean-clone CI run of commit 66755d8.
+       at ss, 1.9 V, 0 C), in the clean-clone CI run of commit e670060.
        Every other row holds. Both rows stay unmet on the
        pending list, because the worst pairs left are rail-to-rail nodes
        whose overshoot adds directly to VDD, which a capacitor only divides.
@@ -397,7 +397,7 @@ datasheet with the CI run that made it.
        all-ones pump kicked the top plates past the rails"). From a
        discharged bus and top plates the bus is at 0.578 V at the first hold
        edge, and the top-plate common mode at the first LSB trials is 2.8 mV
-       from the input's (clean-clone CI run of commit 66755d8).
+       from the input's (clean-clone CI run of commit e670060).
      - vcm_start_common_mode and vcm_start_first_code (vcm_start bench,
        ss_cold), the pump checks of the controller testbench
    * - M-2
@@ -407,7 +407,7 @@ datasheet with the CI run that made it.
      - The energy bench runs the conversion bench's eight DC inputs in both
        modes, and the divider's current, measured on the share switch alone,
        counts against mode 1. The divider draws 134 to 168 nA, and the ratio
-       is 0.279 at tt (clean-clone CI run of commit 66755d8).
+       is 0.279 at tt (clean-clone CI run of commit e670060).
      - energy_ratio (tt), vcm_divider_current (every corner), `make energy`
        at every corner
    * - M-3

@@ -70,7 +70,7 @@ both searches.
 
 Each figure is the worst over the corners it is judged at (tt 1.8 V 27 C,
 ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from the `signoff run` of both
-configurations in the clean-clone CI run of commit 66755d8. The comparator
+configurations in the clean-clone CI run of commit e670060. The comparator
 core (preamplifier, latch and bias) is simulated from its Magic extraction in
 every bench, and every other block from its schematic, with junction areas on
 every device and estimated wire loads. Model figures come from the real-number
@@ -132,14 +132,18 @@ configuration in signoff/:
 
 Both commands install the Python packages and build the controller for d_cosim
 and as kit cells first.
+`.ci/run`, which runs `make test` from a clean clone, took 33 minutes 47
+seconds on eight cores (commit e670060); the power bench of mode 1, about 15
+minutes on one core, starts once the rows of the specification have their
+runs, and sets the end.
 
 ## Benches
 
 | Bench | What it runs | Rows |
 |---|---|---|
 | conversion | sar_core with the controller in d_cosim, eight DC inputs at (2i-9)/8 of full scale, then +0.3 V and +-1.19 V, the terminal voltages of every split switch device, and the VREF charge of the eight DC conversions, in the mode of its `mode` parameter, about 4 minutes a corner | dc_codes_tt, dc_codes, dc_sign_case, full_scale_codes, split_stress, dc_codes_mismatch (five mismatch samples at typical); in mode 1 dc_codes_mode1_tt, dc_codes_mode1, dc_sign_case_mode1, full_scale_codes_mode1_tt, full_scale_codes_mode1, split_stress_mode1 |
-| power | sar_core with the synthesised controller as kit cells in mode 0, two conversions of +0.3 V after the warm-up, VREF power apart, about 13 minutes | power, power_code |
-| power_mode1 | the same in mode 1, after the warm-up and the pumps, the vcm divider counted, about 17 minutes; both decks include bench/power_common.spice | power_mode1, power_code_mode1 |
+| power | sar_core with the synthesised controller as kit cells in mode 0, two conversions of +0.3 V after the warm-up, VREF power apart, about 11 minutes | power, power_code |
+| power_mode1 | the same in mode 1, after the warm-up and the pumps, the vcm divider counted, about 15 minutes; both decks include bench/power_common.spice | power_mode1, power_code_mode1 |
 | energy | command: the share switch bench, then the conversion deck in both modes at the corner; the VREF charge a conversion of each mode in Cu VREF^2 over the eight DC inputs, the divider counted in mode 1, and their ratio | energy_ratio (tt) |
 | share_switch | the share switch alone with every share line low and the plates as a conversion leaves them: the divider's current from VREF and the bus level | vcm_divider_current |
 | vcm_start | mode 1 from a discharged vcm bus and discharged top plates (the only bench with .ic), four conversions of +0.45 V: the top-plate common mode at the first conversion's LSB trials and its code against the settled one | vcm_start_common_mode, vcm_start_first_code (ss_cold) |

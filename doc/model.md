@@ -232,7 +232,7 @@ record's own spread. The first drawn core (commit e33dba0, three tail units)
 gave 60.47, 60.51, 60.57 and 60.35 dB on transistors and 60.22, 60.51, 60.09
 and 60.69 dB in the model at the same corners. At ss, 1.9 V, 0 C (the stretch
 row) the model gives 59.96 dB with noise in the clean-clone CI run of commit
-66755d8.
+e670060.
 
 The agreement bench gives the transistor codes exactly at all eleven inputs
 (eight across full scale, +0.3 V and +-1.19 V). Its row is held at tt, and the

@@ -44,7 +44,7 @@ array by VREF/2 at once and drove the top plates past the rails (doc/failures,
 ## Figures
 
 Every figure below is from the schematic with the extracted comparator core,
-in the `signoff run` of the clean-clone CI run of commit 66755d8 (conversion,
+in the `signoff run` of the clean-clone CI run of commit e670060 (conversion,
 energy, vcm_start and share_switch benches). The codes of mode 1 equal those
 of mode 0 at every corner for all eleven inputs of the conversion bench.
 
@@ -85,7 +85,7 @@ row stays missed in both modes and stands on the pending list.
 | share_switch | the share switch alone with every share line low and the plates as a conversion leaves them, current from VREF and the bus level, a few seconds | vcm_divider_current |
 | energy | the share_switch bench, then the conversion bench in both modes at tt, VREF charge over the eight DC inputs, printed in Cu VREF^2 with their ratio, about 5 minutes | energy_ratio |
 | vcm_start | mode 1 at ss_cold from a discharged bus and discharged top plates, four conversions of +0.45 V | vcm_start_common_mode, vcm_start_first_code |
-| power_mode1 | sar_core with the kit-cell controller in mode 1 at tt, two conversions of +0.3 V after the warm-up and the pumps, the divider counted, about 17 minutes | power_mode1, power_code_mode1 |
+| power_mode1 | sar_core with the kit-cell controller in mode 1 at tt, two conversions of +0.3 V after the warm-up and the pumps, the divider counted, about 15 minutes | power_mode1, power_code_mode1 |
 
 Run one bench in mode 1 with `--at mode=1`, for example:
 
