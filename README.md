@@ -103,7 +103,7 @@ corner.
 | Controller outputs unknown after reset, Icarus, both modes | none | 0 of 162 checks | RTL |
 | Routing and antenna violations of the routed controller | none | 0 | OpenROAD flow |
 | Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 2.86 ns and 0.204 ns | OpenROAD flow, OpenSTA |
-| Preamplifier pole rule from the extracted wiring (`python3 -m sizing`) | sizing_ok = 1 | 1: tail pole 10.1 times the dominant pole at ss_cold | sizing program, extraction |
+| Preamplifier pole rule from the extracted wiring (`python3 -m sizing` on commit e06a33f) | sizing_ok = 1 | 1: tail pole 10.1 times the dominant pole at ss_cold | sizing equations on the extracted wiring |
 | Largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.129 (tt), not met | schematic |
 | Largest terminal voltage of any split-switch device over VDD, mode 0 and mode 1 | at most 1.0 | 1.072 (tt) in both modes, not met | schematic |
 | DRC and LVS of the drawn comparator core | zero errors, a match | no violation, 62 devices and 8 ports match | layout |

@@ -9,7 +9,9 @@ preamplifier and a StrongARM latch compare the two top plates, and a
 synchronous controller runs the binary search over ten clock cycles, in one of
 two switching modes that give the same codes. Mode 1, the merged-capacitor
 search, takes about 0.28 of the reference energy of mode 0. It draws
-about 38 uW at 1.8 V in mode 0 and 34 uW in mode 1, reference charge included.
+about 38 uW at 1.8 V in mode 0 and 34 uW in mode 1, reference charge included
+(schematic with the extracted comparator and the controller as kit cells, at
+typical, in the clean-clone CI run of commit e670060).
 
 ## Driving the converter
 
@@ -248,10 +250,11 @@ controller from the flow bench of that CI run.
 
 - Keep each input pin at or above 0 V (see above).
 - The devices on the boosted nodes stay within 0.985 of VDD, but edge
-  overshoot of the sampler's local logic puts up to 1.13 of VDD across some
+  overshoot of the sampler's local logic puts up to 1.13 of VDD (schematic) across some
   of its other devices for tens of picoseconds. The split switch's own phase
   logic and its split input overshoot the same way, up to 1.07 of VDD in
-  either mode (clean-clone CI run of commit e670060).
+  either mode (schematic with the extracted comparator, clean-clone CI run of
+  commit e670060).
 - The preamplifier's pole rule holds with thin margin (the tail pole at 10.1
   times the dominant pole at ss_cold), so any change to the drawn core must be
   followed by a new extraction of its wiring and a new sizing run.
