@@ -6,7 +6,7 @@ MODEL_SOURCES := model/model_run.sv model/sar_adc_model.sv rtl/sar_ctrl.sv
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/backstay_sar.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/leaf_corners.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 
 .PHONY: all build model model-sine cosim netlist layout layout-plot deps convert sine energy comparator-curve pytest signoff test sizing results clean
@@ -22,13 +22,16 @@ cosim: $(BUILD)/sar_ctrl_cosim.so
 
 netlist: $(BUILD)/sar_ctrl_cells.spice
 
-layout: $(BUILD)/layout/comparator.gds
+# drawn leaves, one Magic script each
+LEAVES := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
 
-$(BUILD)/layout/comparator.gds: layout/comparator.tcl
+layout: $(LEAVES:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(BUILD)/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl > $(BUILD)/layout/magic.log 2>&1 || (cat $(BUILD)/layout/magic.log; false)
-	@grep "^comparator:" $(BUILD)/layout/magic.log
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(BUILD)/layout/$*.log 2>&1 || (cat $(BUILD)/layout/$*.log; false)
+	@grep "^$*:" $(BUILD)/layout/$*.log
 	test -f $@
 
 # layout picture for the datasheet
