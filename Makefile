@@ -74,9 +74,18 @@ model-sine: deps build
 	  grep "^model_sndr $$corner:" $(BUILD)/model_sine_$$corner.log || { cat $(BUILD)/model_sine_$$corner.log; exit 1; }; \
 	done
 
-# one conversion run at typical, printing the codes
+# one conversion run at typical in mode 0, printing its eleven codes
+# The rows are judged by make test, so a missed row does not stop this target.
+CONVERT_OUT := $(BUILD)/signoff/convert
+
 convert: deps build
-	signoff sim $(CONFIG) conversion --corner tt
+	@echo "convert: one conversion at tt, mode 0, about 3 minutes"
+	@signoff sim $(CONFIG) conversion --corner tt --samples 0 --at mode=0 --out $(CONVERT_OUT) > $(BUILD)/convert.log 2>&1 \
+	  || echo "convert: signoff sim reports missed rows, see $(BUILD)/convert.log; make test judges them"
+	@codes=$$(ls $(CONVERT_OUT)/spec/conversion/*/codes.txt 2>/dev/null | head -1); \
+	  test -n "$$codes" && grep -q "^code11 " "$$codes" || { echo "convert: no codes"; cat $(BUILD)/convert.log; exit 1; }; \
+	  echo "convert: inputs (2i-9)/8 of full scale for i = 1 to 8, then +0.3 V, +1.19 V and -1.19 V"; \
+	  awk '{ printf "%s = %d\n", $$1, $$3 }' "$$codes"
 
 # transistor-level coherent sine at every corner in both modes, about 25 minutes on eight cores
 MODES := 0 1
