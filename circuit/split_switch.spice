@@ -64,15 +64,4 @@ xjoin_n_p top_n join_b lsb_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 * 1.5 V. Its channel charge splits equally between the two plates on release.
 xshort lsb_p short lsb_n vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equalises the two LSB plates within the track at ss_hot
 
-* wire estimates
-cw_early_b early_b vss 0.4f $ 5 um of met1
-cw_early_slow early_slow vss 0.2f $ 2 um of met1
-cw_early early vss 0.8f $ 10 um of met1 to the next stage and both gates
-cw_late_b late_b vss 0.4f $ 5 um of met1
-cw_late_slow late_slow vss 0.2f $ 2 um of met1
-cw_late late vss 0.8f $ 10 um of met1 to both gates
-cw_join join vss 1.6f $ 20 um of met1 to the NMOS of both join switches
-cw_join_b join_b vss 1.6f $ 20 um of met1 to the PMOS of both join switches
-cw_short_b short_b vss 0.4f $ 5 um of met1
-cw_short short vss 0.8f $ 10 um of met1
 .ends split_switch
