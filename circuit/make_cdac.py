@@ -9,25 +9,11 @@ BITS = 10
 UNIT_UM = 2.0
 
 # array floorplan
-# The units sit in 32 columns of 32. Along a column they are spaced at the capm
-# spacing rule (0.84 um); between columns a 1.22 um channel carries the met3
-# bottom-plate routes. The met3 bottom plate encloses the capm by 0.14 um.
+# The units sit in 32 columns of 32 inside a ring of dummy units, whose plates are
+# both on vss, so that every switched unit has the same neighbours.
 COLUMNS = 32
 ROWS = 32
-CAPM_SPACING_UM = 0.84
-PLATE_ENCLOSURE_UM = 0.14
-CHANNEL_UM = 1.22
-PLATE_UM = UNIT_UM + 2 * PLATE_ENCLOSURE_UM
-ROW_PITCH_UM = UNIT_UM + CAPM_SPACING_UM
-COLUMN_PITCH_UM = PLATE_UM + CHANNEL_UM
-
-# wire capacitance of the kit's extraction rules, minimum-width lines over field
-MET2_AF_PER_UM = 80.0
-MET3_AF_PER_UM = 86.0
-MET4_AF_PER_UM = 76.0
-MET3_AREA_AF_PER_UM2 = 12.37
-MET3_FRINGE_AF_PER_UM = 40.99
-TRUNK_UM = 40.0
+RING = 1
 
 # Bits below SPLIT_BIT and the dummy share the top plate node top_lsb, which a
 # split switch can keep off the input while tracking. Tie top_lsb to top for a
@@ -118,32 +104,12 @@ def split_units():
     return 2 ** SPLIT_BIT
 
 
-def plate_fringe_ff():
-    """Bottom plate to substrate, area and edge of one met3 plate."""
-    return (PLATE_UM ** 2 * MET3_AREA_AF_PER_UM2 + 4 * PLATE_UM * MET3_FRINGE_AF_PER_UM) / 1000
-
-
-def bottom_wire_ff(units):
-    """Plates, one column pitch of met3 a unit for the channel run and jogs, and the met2 trunk."""
-    route_um = units * COLUMN_PITCH_UM
-    return (units * plate_fringe_ff() + route_um * MET3_AF_PER_UM / 1000
-            + TRUNK_UM * MET2_AF_PER_UM / 1000), route_um
-
-
-def strap_um(columns):
-    """Met4 top-plate strap that lies between plates, where it sees the substrate.
-
-    Over a unit the strap lies on that unit's own top plate. Each column strap
-    crosses ROWS - 1 capm gaps, and a spine along the array edge joins the columns.
-    """
-    gaps = columns * (ROWS - 1) * CAPM_SPACING_UM
-    spine = (columns - 1) * COLUMN_PITCH_UM
-    return gaps, spine
-
-
-def top_wire_ff(columns):
-    gaps, spine = strap_um(columns)
-    return (gaps + spine) * MET4_AF_PER_UM / 1000, gaps, spine
+def ring_units(columns=COLUMNS, rows=ROWS, ring=RING):
+    """Dummy units in a ring of the given width around a columns x rows array."""
+    for value in (columns, rows, ring):
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise ValueError(f"array size must be a positive whole number, not {value!r}")
+    return (columns + 2 * ring) * (rows + 2 * ring) - columns * rows
 
 
 def netlist():
@@ -184,28 +150,13 @@ def netlist():
         lines += [f"xunit{bit}_{index} {plate} bottom{bit} sky130_fd_pr__cap_mim_m3_1 "
                   f"w={UNIT_UM:g} l={UNIT_UM:g}" for index in range(units)]
 
-    split_columns = split_units() // ROWS
-    top_ff, top_gaps, top_spine = top_wire_ff(COLUMNS - split_columns)
-    lsb_ff, lsb_gaps, lsb_spine = top_wire_ff(split_columns)
     lines += [
         "",
-        "* dummy unit",
+        "* dummy units",
         f"xdummy top_lsb vss sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM:g} l={UNIT_UM:g}",
-        "",
-        "* wire estimates",
-        f"cw_top top vss {top_ff:.1f}f $ met4 straps on {COLUMNS - split_columns} columns, "
-        f"{top_gaps:g} um across capm gaps and a {top_spine:g} um spine",
-        f"cw_top_lsb top_lsb vss {lsb_ff:.1f}f $ met4 straps on {split_columns} split columns, "
-        f"{lsb_gaps:g} um across capm gaps and a {lsb_spine:g} um spine",
     ]
-    for bit in reversed(range(BITS)):
-        units = 2 ** bit
-        wire_ff, route_um = bottom_wire_ff(units)
-        lines.append(
-            f"cw_bottom{bit} bottom{bit} vss {wire_ff:.2f}f $ {units} met3 plates, "
-            f"{route_um:g} um of met3 and {TRUNK_UM:g} um of met2 to the driver")
-    for bit in SHARED_BITS:
-        lines.append(f"cw_share{bit}_b share{bit}_b vss 0.4f $ 5 um of met1 to the release NMOS")
+    lines += [f"xring{index} vss vss sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM:g} l={UNIT_UM:g}"
+              for index in range(ring_units())]
     lines += [".ends cdac", ""]
     return "\n".join(lines)
 
@@ -220,8 +171,9 @@ def main():
     arguments.output.write_text(text)
     units = text.count("sky130_fd_pr__cap_mim_m3_1")
     drivers = text.count("\nxdrive") + text.count("\nxrelease")
+    dummies = 1 + ring_units()
     print(f"make_cdac: wrote {arguments.output}: {units} unit capacitors "
-          f"({units - 1} switched, 1 dummy), {drivers} driver transistors")
+          f"({units - dummies} switched, {dummies} dummies), {drivers} driver transistors")
     return 0
 
 

@@ -37,7 +37,7 @@ def test_split_group_fills_two_columns():
     assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top ", text, re.MULTILINE)) == 960
     assert len(re.findall(r"^x(?:unit\d+_\d+|dummy) top_lsb ", text, re.MULTILINE)) == 64
     assert writer.split_units() % writer.ROWS == 0
-    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 1024
+    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 1024 + writer.ring_units()
 
 
 def test_no_copies_and_header():
@@ -124,18 +124,28 @@ def test_stacks_keep_the_lone_drive():
     assert device(text, "xdrive9_n")[5] == 13.34
 
 
-def test_wire_estimates_follow_the_floorplan():
+def test_ring_of_shorted_dummies():
     writer = load_writer()
-    print("checking the strap and plate estimates")
-    gaps, spine = writer.strap_um(32)
-    assert gaps == pytest.approx(32 * 31 * 0.84)
-    assert spine == pytest.approx(31 * 3.5)
-    assert writer.plate_fringe_ff() == pytest.approx((2.28 ** 2 * 12.37 + 4 * 2.28 * 40.99) / 1000)
     text = writer.netlist()
-    top = float(re.search(r"^cw_top top vss ([0-9.]+)f", text, re.MULTILINE).group(1))
-    assert top == pytest.approx((30 * 31 * 0.84 + 29 * 3.5) * 0.076, abs=0.05)
-    lsb = float(re.search(r"^cw_top_lsb top_lsb vss ([0-9.]+)f", text, re.MULTILINE).group(1))
-    assert lsb == pytest.approx((2 * 31 * 0.84 + 3.5) * 0.076, abs=0.05)
+    print("counting the ring dummies, both plates on vss")
+    assert writer.ring_units() == 132
+    assert writer.ring_units(2, 2) == 12
+    ring = re.findall(r"^xring\d+ vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2$", text, re.MULTILINE)
+    assert len(ring) == 132
+
+
+def test_garbled_array_size_is_refused():
+    writer = load_writer()
+    print("checking that a garbled array size raises")
+    for columns in ("32", 0, -4, 32.0, True):
+        with pytest.raises(ValueError):
+            writer.ring_units(columns, 32)
+
+
+def test_extraction_replaces_the_wire_estimates():
+    text = load_writer().netlist()
+    print("checking that no wire estimate is left")
+    assert not re.search(r"^c", text, re.MULTILINE | re.IGNORECASE)
 
 
 def test_sampler_bench_unit_follows_the_writer():
