@@ -16,6 +16,11 @@ def main():
     failures = []
     if preamp.WIRING_LAYOUT != wiring.layout_digest():
         failures.append("sizing/wiring.toml comes from another layout, run python3 -m sizing.wiring")
+    array, _ = wiring.read_array()
+    for net, value in array.items():
+        print(f"  array_{net}_ff = {value * 1e15:.2f}")
+    if frontend.ARRAY_LAYOUT != wiring.layout_digest(wiring.ARRAY_LAYOUT):
+        failures.append("sizing/wiring.toml comes from another array layout, run python3 -m sizing.wiring")
 
     print("sizing")
     sizes = preamp.size(kits, floors)

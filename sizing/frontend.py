@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from . import budget, equations as eq, preamp
+from . import budget, equations as eq, preamp, wiring
 from .kit import ROOT, mim_unit
 
 TOTAL_UNITS = 2 ** budget.BITS
@@ -19,6 +19,7 @@ SINE_POINTS = 256
 SAMPLER_OUTPUT = 5.8e-15
 JOIN_TERMINAL = 1.5e-15
 SHORT_TERMINAL = 0.5e-15
+ARRAY_PARASITIC, ARRAY_LAYOUT = wiring.read_array()
 
 # untrimmed comparator offset at the top plates
 # Offset bench, tt, 30 mismatch samples of the drawn comparator as extracted,
@@ -52,7 +53,7 @@ def wire_estimate(path, name):
 
 
 def array_netlist():
-    """Unit side, split group and strap estimates of the committed cdac netlist."""
+    """Unit side and split group of the committed cdac netlist, and the drawn array's top-plate parasitic."""
     path = ROOT / "circuit" / "cdac.spice"
     text = path.read_text()
     sides = set(re.findall(r"sky130_fd_pr__cap_mim_m3_1 w=([0-9.]+) l=\1\b", text))
@@ -61,8 +62,8 @@ def array_netlist():
     return {
         "unit_side": float(sides.pop()),
         "split_units": len(re.findall(r"^x(?:unit\d+_\d+|dummy) top_lsb ", text, re.MULTILINE)),
-        "array_strap": wire_estimate(path, "cw_top"),
-        "lsb_strap": wire_estimate(path, "cw_top_lsb"),
+        "array_strap": ARRAY_PARASITIC["top"],
+        "lsb_strap": ARRAY_PARASITIC["top_lsb"],
     }
 
 

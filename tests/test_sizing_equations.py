@@ -30,7 +30,7 @@ def test_pole_ratios_in_both_orders():
 def test_noise_floor_known_answer():
     print("load for 0.25 mV at 70 C, gain 3")
     capacitance = eq.capacitance_for_noise(70.0, 3.0, 0.25e-3, 0.7, 1.0)
-    assert capacitance == pytest.approx(52.22e-15, rel=2e-3)
+    assert capacitance == pytest.approx(52.22e-15, rel=2e-3, abs=0)
     noise = eq.diode_pair_input_noise(70.0, 3.0, capacitance, 0.7, 1.0)
     assert noise == pytest.approx(0.25e-3, rel=1e-9)
 
@@ -85,7 +85,7 @@ def test_budget_floors():
     print("stage floors")
     floors = budget.stage_floors()
     assert floors["gain"] == pytest.approx(3.0)
-    assert floors["load"] == pytest.approx(52.2e-15, rel=1e-2)
+    assert floors["load"] == pytest.approx(52.2e-15, rel=1e-2, abs=0)
     assert floors["settling_constants"] == pytest.approx(math.log(2000), rel=1e-6)
     assert floors["bandwidth"] == pytest.approx(15.1e6, rel=1e-2)
 
@@ -95,9 +95,9 @@ def test_mim_split(tmp_path):
     path = tmp_path / "mim.txt"
     path.write_text("mim_large = 2.06e-13\nmim_small = 3.44e-14\n")
     area, perimeter = kit.read_mim(path)
-    assert area == pytest.approx(2.0e-15, rel=1e-2)
-    assert perimeter == pytest.approx(0.15e-15, rel=2e-2)
-    assert eq.mim_capacitance(10.0, area, perimeter) == pytest.approx(206e-15, rel=1e-3)
+    assert area == pytest.approx(2.0e-15, rel=1e-2, abs=0)
+    assert perimeter == pytest.approx(0.15e-15, rel=2e-2, abs=0)
+    assert eq.mim_capacitance(10.0, area, perimeter) == pytest.approx(206e-15, rel=1e-3, abs=0)
 
 
 def test_mim_missing_fails(tmp_path):
@@ -217,20 +217,20 @@ def test_bisect_in_both_directions():
 
 def test_unit_capacitance_from_the_kit():
     print("2 x 2 um unit at its three cap corners")
-    assert kit.mim_unit(2.0, "nom") == pytest.approx(9.245e-15, rel=1e-3)
-    assert kit.mim_unit(2.0, "high") == pytest.approx(11.24e-15, rel=1e-3)
-    assert kit.mim_unit(2.0, "low") == pytest.approx(7.517e-15, rel=1e-3)
-    assert kit.mim_unit(1.0, "low") == pytest.approx(1.98e-15, rel=2e-3)
+    assert kit.mim_unit(2.0, "nom") == pytest.approx(9.245e-15, rel=1e-3, abs=0)
+    assert kit.mim_unit(2.0, "high") == pytest.approx(11.24e-15, rel=1e-3, abs=0)
+    assert kit.mim_unit(2.0, "low") == pytest.approx(7.517e-15, rel=1e-3, abs=0)
+    assert kit.mim_unit(1.0, "low") == pytest.approx(1.98e-15, rel=2e-3, abs=0)
 
 
 def test_split_group_of_the_netlist():
-    print("unit and split group read from circuit/cdac.spice")
+    print("unit and split group read from circuit/cdac.spice, top plates from the drawn array")
     from sizing import frontend
     array = frontend.array_netlist()
     assert array["unit_side"] == 2.0
     assert array["split_units"] == 64
-    assert array["array_strap"] == pytest.approx(67.1e-15)
-    assert array["lsb_strap"] == pytest.approx(4.2e-15)
+    assert array["array_strap"] == pytest.approx(151.19e-15, rel=1e-6, abs=0)
+    assert array["lsb_strap"] == pytest.approx(13.49e-15, rel=1e-6, abs=0)
 
 
 def test_wire_estimate_missing_fails(tmp_path):
