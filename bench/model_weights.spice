@@ -8,13 +8,15 @@ rreference vref_source vref 10
 * top plates held at the common mode
 * The LSB plates are tied to the top plates, so every bit charges the same source.
 * After the last bit, both tops step up by 100 mV to read the array capacitance.
-vtop_p top_p 0 pwl(0 0.6 440n 0.6 445n 0.7)
-vtop_n top_n 0 pwl(0 0.6 440n 0.6 445n 0.7)
+vtop_p top_p 0 pwl(0 0.6 840n 0.6 845n 0.7)
+vtop_n top_n 0 pwl(0 0.6 840n 0.6 845n 0.7)
 
 * bit drivers through kit buffers
 * Every register bit starts high, so every bottom plate starts at vss. Bit k falls
-* at 20 ns + 40 ns x k and its bottom plate rises to VREF.
-.func fall(k) {20n + 40n*k}
+* at 20 ns + 80 ns x k and its bottom plate rises to VREF. The drawn array's bit
+* tracks load the small drivers, so each bit gets the 80 ns that the conversion
+* leaves it before the latch decides.
+.func fall(k) {20n + 80n*k}
 vbit0 bit0 0 pwl(0 {vdd} {fall(0)} {vdd} {fall(0)+1n} 0)
 vbit1 bit1 0 pwl(0 {vdd} {fall(1)} {vdd} {fall(1)+1n} 0)
 vbit2 bit2 0 pwl(0 {vdd} {fall(2)} {vdd} {fall(2)+1n} 0)
@@ -45,13 +47,13 @@ set num_threads=1
 * Tighten the tolerances, because one LSB is about 1e-3 of the MSB charge.
 option reltol=1e-5
 save i(vtop_p) i(vtop_n)
-tran 0.1n 480n
+tran 0.1n 880n
 
 * charge into each top plate while bit k rises, fC
 let bit = 0
 while bit lt 10
-  let t_from = 18n + 40n * bit
-  let t_to = 56n + 40n * bit
+  let t_from = 18n + 80n * bit
+  let t_to = 96n + 80n * bit
   meas tran charge_p integ i(vtop_p) from=$&t_from to=$&t_to
   meas tran charge_n integ i(vtop_n) from=$&t_from to=$&t_to
   let weight_p = charge_p * 1e15
@@ -62,8 +64,8 @@ while bit lt 10
 end
 
 * array capacitance from the 100 mV step, fF
-meas tran step_p integ i(vtop_p) from=438n to=478n
-meas tran step_n integ i(vtop_n) from=438n to=478n
+meas tran step_p integ i(vtop_p) from=838n to=878n
+meas tran step_n integ i(vtop_n) from=838n to=878n
 let array_p = -step_p * 1e16
 let array_n = -step_n * 1e16
 echo "array_p = $&array_p"
