@@ -9,7 +9,7 @@ CONFIG := signoff/backstay_sar.toml
 CONFIGS := $(filter-out %.limits.toml signoff/leaf_corners.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all build model model-sine cosim netlist layout layout-plot deps convert sine energy comparator-curve pytest signoff test sizing results clean
+.PHONY: all build model model-sine cosim netlist layout layout-plot deps convert sine energy dnl-cell-mim comparator-curve pytest signoff test sizing results clean
 
 all: build
 
@@ -114,6 +114,15 @@ energy: deps build
 	  grep -h "^energy: per conversion" $(BUILD)/signoff/energy_$$corner/spec/energy/*/command.log \
 	    || { echo "energy: no figures at $$corner"; cat $(BUILD)/energy_$$corner.log; exit 1; }; \
 	done
+
+# model DNL yield at ss_cold with the MIM mismatch of the kit's cell model file
+# (2.8 %um, against the 0.47 %um of the combined models that sign-off simulates),
+# 200 samples, about 12 minutes on eight cores
+dnl-cell-mim: deps build
+	mkdir -p $(BUILD)
+	-signoff sim $(CONFIG) model_dnl --corner ss_cold --samples 200 --at sw_mm_cmim=0.028 \
+	  --out $(BUILD)/signoff/dnl_cell_mim > $(BUILD)/dnl_cell_mim.log 2>&1
+	@grep "^model_dnl\|^row dnl_yield" $(BUILD)/dnl_cell_mim.log || { cat $(BUILD)/dnl_cell_mim.log; exit 1; }
 
 # comparator delay against overdrive at every corner, about a minute
 comparator-curve: deps build
