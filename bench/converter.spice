@@ -20,7 +20,7 @@ vreset reset_source 0 PWL(0 0 {2.25*period} 0 {2.25*period+1e-9} {vdd})
 vmode mode_source 0 {mode*vdd}
 
 * converter
-xcore inp inn vref ibias sample sample_b split clk_b
+xcore inp inn vref ibias sample sample_b split clk_b reset_source
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + share9 share8 share7 share6 share5 share4 share3 share2 share1

@@ -147,8 +147,8 @@ def deck():
                          "sky130_fd_sc_hd__buf_2")
     lines += [
         "",
-        "* front end",
-        "xcore inp inn vref ibias sample sample_b split clk_b",
+        "* front end, out of reset, so the vcm tap is off",
+        "xcore inp inn vref ibias sample sample_b split clk_b vdd",
         "+ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0",
         "+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0",
         "+ 0 0 0 0 0 0 0 0 0",

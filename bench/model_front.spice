@@ -75,7 +75,7 @@ xdac_n top_n lsb_n zero one one one one one one one one one 0 0 0 0 0 0 0 0 0 bo
 xsplit top_p top_n lsb_p lsb_n split vdd 0 split_switch
 xshare bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1
 + bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1
-+ 0 0 0 0 0 0 0 0 0 vcm vref vdd 0 share_switch
++ 0 0 0 0 0 0 0 0 0 one vcm vref vdd 0 share_switch
 xcompare top_p top_n clk_b decp decn ibias vdd 0 comparator
 xload_decp decp 0 0 vdd vdd comp sky130_fd_sc_hd__buf_2
 xload_decn decn 0 0 vdd vdd decn_load sky130_fd_sc_hd__buf_2

@@ -40,7 +40,7 @@ xlatch_clock clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 xinvert_sample sample 0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_2
 
 * converter
-xcore inp inn vref ibias sample sample_b split clk_b
+xcore inp inn vref ibias sample sample_b split clk_b rst_n
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + share9 share8 share7 share6 share5 share4 share3 share2 share1

@@ -29,10 +29,10 @@ xlow_n2 0 0 0 vdd vdd bottom_n2 sky130_fd_sc_hd__buf_2
 xhigh_p1 plate_high 0 0 plate_high plate_high bottom_p1 sky130_fd_sc_hd__buf_2
 xlow_n1 0 0 0 vdd vdd bottom_n1 sky130_fd_sc_hd__buf_2
 
-* device under test with every share line low
+* device under test with every share line low, out of reset
 xdut bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1
 + bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1
-+ 0 0 0 0 0 0 0 0 0 vcm vref vdd 0 share_switch
++ 0 0 0 0 0 0 0 0 0 vdd vcm vref vdd 0 share_switch
 
 .control
 save vreference#branch vcm vref_source

@@ -1,5 +1,5 @@
 * sar core
-.subckt sar_core inp inn vref ibias sample sample_b split clk_b
+.subckt sar_core inp inn vref ibias sample sample_b split clk_b rst_n
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + share9 share8 share7 share6 share5 share4 share3 share2 share1
@@ -23,10 +23,11 @@ xdac_n top_n lsb_n dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 
 * share switch
 * Mode 1 only. While share[k] is high both plates of bit k sit on the vcm bus.
+* While rst_n is low the switch's tap sets the bus to VREF/2.
 xshare bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1
 + bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1
 + share9 share8 share7 share6 share5 share4 share3 share2 share1
-+ vcm vref vdd vss share_switch
++ rst_n vcm vref vdd vss share_switch
 
 * split switch
 xsplit top_p top_n lsb_p lsb_n split vdd vss split_switch

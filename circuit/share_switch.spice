@@ -2,7 +2,7 @@
 .subckt share_switch bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1
 + bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1
 + share9 share8 share7 share6 share5 share4 share3 share2 share1
-+ vcm vref vdd vss
++ rst_n vcm vref vdd vss
 
 * share devices
 xshare_p9 bottom_p9 share9 vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 364 ohm at 0.6 V, ss_cold, a 2 ns time constant with 512 units
@@ -25,31 +25,38 @@ xshare_p1 bottom_p1 share1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=
 xshare_n1 bottom_n1 share1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to the P side
 
 * vcm divider
-* Two equal res_high_po in series hold vcm at VREF/2 against leakage. They are
-* long so that they draw about 0.15 uA at tt and 0.17 uA at ff_hot, res low, well
-* inside the 0.3 uA that the reference energy allows, because the divider counts
-* against mode 1 alone. The bus is set by the pump cycles at start-up, because
-* this divider charges the decoupling with a 40 us time constant.
-xdivide_top vref vcm vss sky130_fd_pr__res_high_po_0p35 l=4000 $ about 3.9 MOhm at tt
-xdivide_bottom vcm vss vss sky130_fd_pr__res_high_po_0p35 l=4000 $ equal to the top, so vcm is VREF/2 at every corner
+* Two diode-connected long PMOS in series, each with its body on its own source,
+* so that they are alike and hold vcm at VREF/2. Every pair returns equal and
+* opposite charge, so the divider only holds the level against leakage while the
+* converter idles (12 nA at tt, 1.6 nA at ss_cold, 41 nA at ff_hot).
+xdivide_top vcm vcm vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so a few nA at 0.6 V, 4 MOhm Thevenin at tt
+xdivide_bottom vss vss vcm vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to the top, in a well of its own on vcm
+
+* reset tap
+* While rst_n is low a divider of two 5 kOhm resistors sets the bus to VREF/2
+* within the reset, so the first pumps start from the level they keep rather than
+* from a discharged bus. It draws nothing once rst_n is high.
+xreset_p reset rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS, for equal edges
+xreset_n reset rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it drives one gate
+xtap_p tap_high rst_n vref vref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ shortest lvt bin, about 0.8 kOhm at ss_cold with 1.2 V of drive, as the NMOS
+xtap_n tap_low reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the PMOS so the tap sits at VREF/2, regular threshold so it leaks little once off
+xtap_top tap_high vcm vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kOhm, a 60 ns time constant with the decoupling
+xtap_bottom vcm tap_low vss sky130_fd_pr__res_high_po_0p35 l=5 $ equal to the top
 
 * vcm decoupling
-* About 20 pF in eleven 30 x 30 um MIMs. A pair returning to the bus from VREF
-* and vss brings equal and opposite charge, so the bus needs no more than this to
-* hold the top plates' common-mode ground while their bottom plates float on it.
-xdecouple0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple9 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple10 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* wire estimates
-cw_vcm vcm vss 34f $ 400 um of met3 to the 18 share devices, the divider and the decoupling
-cw_divide_top vref vss 2f $ 20 um of met2 from the reference trunk
+* About 20 pF in twelve MIMs of 28.7 um, four by three. A pair returning to the bus
+* from VREF and vss brings equal and opposite charge, so the bus needs no more than
+* this to hold the top plates' common-mode ground while their bottom plates float on it.
+xdecouple0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple9 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple10 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xdecouple11 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 .ends share_switch
