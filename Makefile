@@ -34,9 +34,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep "^$*:" $(BUILD)/layout/$*.log
 	test -f $@
 
-# layout picture for the datasheet
+# layout pictures for the datasheet
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot_cdac.py
+	for leaf in split_switch share_switch; do \
+	  GDS=$(BUILD)/layout/$$leaf.gds PNG=doc/plots/$${leaf}_layout.png SIZE=700 $${PYTHON_EXE:-python3} layout/plot.py || exit 1; \
+	done
 
 # vlnggen takes the library's name from a .v source only, so a build from .sv
 # files comes out as a bare .so and is renamed.
