@@ -49,8 +49,17 @@ STACK_FACTOR = 2
 # NMOS stack pull a plate toward vss for nanoseconds at every return to the vcm
 # bus, while d already holds the mid-code, and so drags the bus below VREF/2.
 # The inverter NMOS is therefore a quarter of the release NMOS's width, and its
-# PMOS stays at the bin minimum, so the pull-down engages after d has settled.
+# PMOS stays at the bin minimum, so the stack engages after d has settled.
 RELEASE_INVERTER_SHARE = 0.25
+
+# The release PMOS takes its gate from a second inverter on the share complement,
+# so that both release devices engage together as the complement rises. With its
+# gate on share the pull-up engaged nanoseconds before the pull-down, and in a
+# pump, where every pair leaves the bus at once, the rising plates kicked a top
+# plate near full scale past VDD while the falling plate still floated. The
+# inverter PMOS turns the release PMOS off within 1 ns of the rise of share. Its
+# NMOS is half as wide, because its edge only follows the slow complement.
+RELEASE_GATE_SHARE = 0.125
 
 
 def mos_line(name, drain, gate, source, body, model, width, length, reason):
@@ -77,6 +86,8 @@ def released_driver(bit, pmos, nmos):
     nmos_stack = round(STACK_FACTOR * nmos, 2)
     units = 2 ** bit
     inverter = max(MIN_W, round(RELEASE_INVERTER_SHARE * nmos_stack, 2))
+    gate_pmos = max(MIN_W, round(RELEASE_GATE_SHARE * pmos_stack, 2))
+    gate_nmos = max(MIN_W, round(gate_pmos / 2, 2))
     pmos_reason = (f"with its release device pulls {units} units of 11.2 fF to vref within 15 ns at ss_cold"
                    if pmos > round(MIN_W * DRIVE_RATIO, 2) else f"{DRIVE_RATIO:g} times the NMOS")
     nmos_reason = (f"1/{DRIVE_RATIO:g} of the PMOS width, so the fall never outpaces the rise"
@@ -84,7 +95,7 @@ def released_driver(bit, pmos, nmos):
     return [
         mos_line(f"xdrive{bit}_p", f"up{bit}", f"d{bit}", "vref", "vref",
                  "sky130_fd_pr__pfet_01v8", pmos_stack, PMOS_L, pmos_reason),
-        mos_line(f"xrelease{bit}_p", f"bottom{bit}", f"share{bit}", f"up{bit}", "vref",
+        mos_line(f"xrelease{bit}_p", f"bottom{bit}", f"share{bit}_d", f"up{bit}", "vref",
                  "sky130_fd_pr__pfet_01v8", pmos_stack, PMOS_L, "as its driver, off while share is high"),
         mos_line(f"xdrive{bit}_n", f"down{bit}", f"d{bit}", "vss", "vss",
                  "sky130_fd_pr__nfet_01v8", nmos_stack, NMOS_L, nmos_reason),
@@ -92,11 +103,19 @@ def released_driver(bit, pmos, nmos):
                  "sky130_fd_pr__nfet_01v8", nmos_stack, NMOS_L, "as its driver and as long, so the stack halves exactly"),
         mos_line(f"xshare{bit}_b_p", f"share{bit}_b", f"share{bit}", "vdd", "vdd",
                  "sky130_fd_pr__pfet_01v8", MIN_W, PMOS_L,
-                 "bin minimum, its slow rise engages the pull-down after d has settled"),
+                 "bin minimum, its slow rise engages both release devices after d has settled"),
         mos_line(f"xshare{bit}_b_n", f"share{bit}_b", f"share{bit}", "vss", "vss",
                  "sky130_fd_pr__nfet_01v8", inverter, PMOS_L,
                  "a quarter of the release NMOS, which it turns off well under 1 ns"
                  if inverter > MIN_W else "bin minimum, turns the release NMOS off well under 1 ns"),
+        mos_line(f"xshare{bit}_d_p", f"share{bit}_d", f"share{bit}_b", "vdd", "vdd",
+                 "sky130_fd_pr__pfet_01v8", gate_pmos, PMOS_L,
+                 "an eighth of the release PMOS, which it turns off within 1 ns"
+                 if gate_pmos > MIN_W else "bin minimum, turns the release PMOS off within 1 ns"),
+        mos_line(f"xshare{bit}_d_n", f"share{bit}_d", f"share{bit}_b", "vss", "vss",
+                 "sky130_fd_pr__nfet_01v8", gate_nmos, PMOS_L,
+                 "half its PMOS, as its edge follows the slow rise of the complement"
+                 if gate_nmos > MIN_W else "bin minimum"),
     ]
 
 

@@ -50,16 +50,16 @@ set channel_pitch 0.6
 set channel_width 0.3
 set stub_width 0.2
 set channels {
-    A {d share}
+    A {d share_d}
     B {vref up bottom d share_b share}
-    C {bottom down vss share_b share}
-    D {vdd share_b}
+    C {bottom down vss share_d share_b share}
+    D {vdd share_b share_d}
 }
-set lane_nets {bottom%d d%d share%d share%d_b}
+set lane_nets {bottom%d d%d share%d share%d_b share%d_d}
 set lane_pitch 0.8
 set device_gap 0.8
 set slice_gap 1.6
-set finger_limit 6.7
+set finger_limit {P 6.7 N 6.7 J 1.2}
 
 # placement table
 # Each quadrant repeats one pattern of 15 positions (bits 9, 8, 7, 6 as 8, 4, 2, 1),
@@ -330,7 +330,7 @@ set gate_channel {P A N B J C}
 set strip_channel {P B N C J D}
 set tap_kind {P n N p J n}
 set tap_net {P vref N vss J vdd}
-set row_height {P 7.0 N 7.6 J 1.6}
+set row_height {P 7.0 N 7.6 J 2.6}
 
 # vertical positions of channel slots and rows
 set y [expr {[bus_y bottom0] - 1.6}]
@@ -352,7 +352,7 @@ foreach {channel nets} $channels {
 set driver_bottom [expr {$y - 1.0}]
 
 proc role {net} {
-    if {[regexp {^(up|down|bottom|d|share)\d(_b)?$} $net -> base suffix]} {
+    if {[regexp {^(up|down|bottom|d|share)\d(_b|_d)?$} $net -> base suffix]} {
         return $base$suffix
     }
     return $net
@@ -384,8 +384,9 @@ proc tap {kind x y} {
 proc place_device {entry x row} {
     global row_bottom gate_channel strip_channel finger_limit
     lassign $entry name model width length drain gate source
-    set fingers [expr {int(ceil($width / $finger_limit - 1e-9))}]
-    set finger [expr {$width / $fingers}]
+    set fingers [expr {int(ceil($width / [dict get $finger_limit $row] - 1e-9))}]
+    # A whole-number width reads as an integer, so divide in floating point.
+    set finger [expr {double($width) / $fingers}]
     set parameters [sky130::sky130_fd_pr__${model}_defaults]
     dict set parameters w $finger
     dict set parameters l $length

@@ -94,11 +94,13 @@ def test_shared_bits_let_go_while_share_is_high():
     print("checking the release devices of bits 9 to 1")
     for bit in range(9, 0, -1):
         assert device(text, f"xdrive{bit}_p")[:3] == (f"up{bit}", f"d{bit}", "vref")
-        assert device(text, f"xrelease{bit}_p")[:3] == (f"bottom{bit}", f"share{bit}", f"up{bit}")
+        assert device(text, f"xrelease{bit}_p")[:3] == (f"bottom{bit}", f"share{bit}_d", f"up{bit}")
         assert device(text, f"xdrive{bit}_n")[:3] == (f"down{bit}", f"d{bit}", "vss")
         assert device(text, f"xrelease{bit}_n")[:3] == (f"bottom{bit}", f"share{bit}_b", f"down{bit}")
         assert device(text, f"xshare{bit}_b_p")[:3] == (f"share{bit}_b", f"share{bit}", "vdd")
         assert device(text, f"xshare{bit}_b_n")[:3] == (f"share{bit}_b", f"share{bit}", "vss")
+        assert device(text, f"xshare{bit}_d_p")[:3] == (f"share{bit}_d", f"share{bit}_b", "vdd")
+        assert device(text, f"xshare{bit}_d_n")[:3] == (f"share{bit}_d", f"share{bit}_b", "vss")
         assert "pfet" in device(text, f"xrelease{bit}_p")[4]
         assert "nfet" in device(text, f"xrelease{bit}_n")[4]
     print("checking that bit 0 is driven straight, with no release")
@@ -164,3 +166,19 @@ def test_share_complement_releases_fast_and_engages_slowly():
         assert device(text, f"xshare{bit}_b_n")[5] == pytest.approx(max(writer.MIN_W, release / 4), abs=0.011)
         assert device(text, f"xshare{bit}_b_p")[5] == writer.MIN_W
     assert device(text, "xshare9_b_n")[5] == 3.33
+
+
+def test_release_pmos_gate_follows_the_share_complement():
+    writer = load_writer()
+    text = writer.netlist()
+    print("checking the release PMOS gate inverters: PMOS an eighth of the release PMOS, NMOS half of it")
+    for bit in range(9, 0, -1):
+        release = device(text, f"xrelease{bit}_p")[5]
+        pmos = device(text, f"xshare{bit}_d_p")
+        nmos = device(text, f"xshare{bit}_d_n")
+        assert pmos[5] == pytest.approx(max(writer.MIN_W, release / 8), abs=0.011)
+        assert nmos[5] == pytest.approx(max(writer.MIN_W, pmos[5] / 2), abs=0.011)
+        assert pmos[3:5] == ("vdd", "sky130_fd_pr__pfet_01v8")
+        assert pmos[6] == nmos[6] == 0.15
+    assert device(text, "xshare9_d_p")[5] == 6.0
+    assert device(text, "xshare9_d_n")[5] == 3.0
