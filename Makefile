@@ -34,6 +34,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep "^$*:" $(BUILD)/layout/$*.log
 	test -f $@
 
+# The array script reads its driver sizes from the netlist.
+$(BUILD)/layout/cdac.gds: circuit/cdac.spice
+
 # layout pictures for the datasheet
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py
