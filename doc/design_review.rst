@@ -414,9 +414,106 @@ datasheet with the CI run that made it.
      - A 1.22 um met3 channel holds one track, while a common-centroid array
        needs about 64 a side.
      - minor
-     - Open. The array is not drawn yet, so make_cdac.py's wire estimates
-       still follow the met3 channel plan.
-     - DRC, LVS and the extracted weights of the drawn array, once drawn
+     - Fixed. The drawn array carries its bottom plates on met1 tracks under
+       the plate extensions, shielded by a met2 vss sheet, to met2 bit buses
+       below the array, and make_cdac.py no longer writes wire estimates.
+     - DRC and LVS of the cdac configuration, cdac_weight_error at every
+       corner
+
+Review of mode 1 built
+----------------------
+
+With both switching modes built, the netlists, the pending list and the power
+by block were read again, and the plan for the drawn signal path, the share
+switch and the sampler rail was reviewed (V-). The figures of the fixes come
+from the `signoff sim` runs named, on the drawn arrays, split switch and share
+switch, with the samplers still schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V-1
+     - sampler_stress, split_stress and split_stress_mode1 ask for no
+       overshoot on any rail-to-rail node, and their misses come from local
+       logic nodes whose edges carry a few tens of millivolts past the rail.
+     - minor
+     - None that a capacitor can make. Each row has out_of_reach with the
+       records of its attempts (doc/failures), stays on the pending list with
+       its best figure, and is still run and printed. The limit stays at 1.0
+       of VDD.
+     - the three rows at every corner
+   * - V-2
+     - The share switch would be drawn larger than both arrays (20 pF of MIM
+       and two 4,000 um resistors).
+     - minor
+     - Fixed. The divider is two diode-connected pfet_01v8_lvt of 0.42/20 um
+       in series, each with its body on its own source (1.6 to 42 nA from
+       VREF), and the 20 pF of MIM are twelve 28.7 um plates. The drawn switch
+       is 125.84 x 110.46 um (13,902 um2) against 33,367 um2 for one array.
+     - share_switch configuration (DRC, LVS, vcm_divider_current at every
+       corner), every mode 1 row on its extraction
+   * - V-3
+     - CI takes 39 minutes, and drawing four more leaves adds extractions and
+       configurations.
+     - minor
+     - Not met. The closing note of each landing states the measured time of
+       its clean-clone run.
+     - the time of the clean-clone CI run
+   * - V-4
+     - A 64-point sine record cannot tell the two modes apart.
+     - minor
+     - doc/sine.md gives the spread of a 64-point record through an ideal
+       quantiser (`python3 -m measure.quantiser_spread`: 59.64 to 62.74 dB
+       from the 1st to the 99th percentile over 974 codes, against 60.02 to
+       61.28 dB for 256 points).
+     - reading doc/sine.md
+   * - V-5
+     - Mode 1 from a discharged bus with inputs of +-1.19 V: the first pumps
+       took the top plates to -0.42 to -0.48 V and up to 1.60 to 1.71 V.
+     - serious
+     - Fixed in two steps. A reset tap in the share switch (two 5 kOhm
+       res_high_po behind a pfet and an nfet on rst_n) sets the bus to VREF/2
+       while rst_n is low and draws nothing afterwards. The remaining kick
+       came from the cdac, whose release pfet engaged at the fall of share
+       before the release nfet (doc/failures, "Array: a pair left the bus with
+       its pull-up alone"); both now engage on the rise of share_b. The
+       start-up bench at the ends of full scale gives -0.095 V and 38.6 mV
+       below VDD at ss_cold, with 4.9 mV of margin on the low row.
+     - vcm_start_top_plate_low and vcm_start_top_plate_high (ss_cold,
+       ff_hot), vcm_start_common_mode and vcm_start_first_code
+   * - V-6
+     - A sampler rail set by a device drop has no defined level.
+     - serious
+     - Open. The rail is not changed in this work.
+     - the sampler rows at every corner
+   * - V-7
+     - The tracking-distortion line still assumes the first array.
+     - moderate
+     - Open. The line and sampler_flatness are not changed in this work
+       (5.5 to 12 ohm of spread today, against 75 ohm at 11.5 pF).
+     - sampler_flatness at ss_cold and ss_hot, frontend_sndr
+   * - V-8
+     - Where the power goes (for the record).
+     - note
+     - No change in this work. The drawn arrays' bottom-plate wiring raises
+       the VREF charge of a mode 0 conversion by about half (27.9 pC against
+       18.4 pC for the eight DC inputs at tt, conversion bench).
+     - power and power_mode1 at tt
+   * - V-9
+     - Two MIM mismatch figures in the kit.
+     - note
+     - `make dnl-cell-mim` runs the model's DNL yield at ss_cold with the
+       cell model file's 2.8 %um. On the drawn array (commit 4788648) all 200
+       samples pass, with a median worst DNL of 0.25 LSB and a largest of
+       0.735 LSB. The datasheet states that dnl_yield rests on the combined
+       models' 0.47 %um.
+     - dnl_yield (ss_cold), the recorded run in the datasheet
 
 Checked and found sound
 -----------------------
@@ -430,6 +527,11 @@ join's step at the hold edge is about 3% of the sampled differential, so it
 can't change the sign of bit 9. The equaliser releases balanced preamplifier
 outputs, and the comparator decides right at every corner and crossing on the
 extracted core (comparator bench, doc/crossings.md).
+
+The extracted array keeps one device a unit: the netlist of the cdac
+configuration holds 1,156 separate cap_mim_m3_1 instances (the 1,024 units and
+the 132 ring dummies) with no m=, so each unit gets its own mismatch draw, and
+LVS drops the shorted ring dummies on both sides.
 
 Design failures
 ---------------

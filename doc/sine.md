@@ -41,6 +41,18 @@ with three tail units) gave 60.47 dB (tt), 60.51 dB (ss_cold), 60.57 dB
 kind of record gave 55.1 dB (tt), 55.1 dB (ss_cold), 54.7 dB (ss_hot) and
 51.0 dB (ff_hot), with HD3 of -52 to -59 dBc.
 
+## Spread of a short record
+
+A 64-point record cannot tell two sets of sampling instants apart by much
+less than two decibels. An ideal quantiser over 974 codes at -1 dBFS, 31
+cycles in 64 points, gives 59.64 dB at the 1st percentile, 60.72 dB at the
+median and 62.74 dB at the 99th percentile of its phase and offset over 2,000
+records (`python3 -m measure.quantiser_spread`). With 256 points (127 cycles)
+the same spread is 60.02 to 61.28 dB, and with 4,096 points 60.41 to 60.62
+dB. The differences between the two modes in the table above, and between
+corners, are inside that spread, so read these records as a check that no
+distortion stands out, not as an SNDR to compare.
+
 A 64-point record resolves the third harmonic to a few dB only, and ngspice's
 devices are silent in a transient run, so these figures hold quantisation,
 static and dynamic distortion, but no thermal noise. The front end's static
