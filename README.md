@@ -11,7 +11,9 @@ conventional search (mode 0), and a merged-capacitor search whose bottom
 plates start each conversion on a VREF/2 bus (mode 1), which draws about a
 quarter of the reference charge. The preamplifier and its bias are sized by a
 Python program that builds the design equations hierarchically, from devices
-through structures and stage subblocks to the stage.
+through structures and stage subblocks to the stage. The arrays, the split
+switch, the share switch and the comparator core are drawn in Magic, and
+every bench simulates their extractions; the samplers are still schematic.
 
 ```
          2k                  sample
@@ -25,7 +27,7 @@ through structures and stage subblocks to the stage.
          2k                  │                        │                  │               │
  inn ──/\/\──[ TG + boost ]──┴── top_n ───────────────┴──────────────────┘               │
                                                                                           │
- share[9:1] ──► share switch: bottom plates of bits 9 to 1 to vcm (20 pF, VREF/2)         │
+ share[9:1], rst_n ──► share switch: bottom plates of bits 9 to 1 to vcm (20 pF, VREF/2)  │
                                                                                           │
  clk, rst_n, mode ──► sar_ctrl ──► sample, split, dp, dn, share, code, done ◄──── comp ◄──┘
 ```
@@ -43,7 +45,7 @@ the next ten decide bits 9 to 0. The code is offset binary, so code 512 is near
 | vref | input | 1.2 V reference; it supplies the DAC's bottom-plate drivers and, in mode 1, the vcm divider |
 | ibias | input | 1 uA into the pin |
 | clk | input | 6 MHz clock; outputs change on its rising edge and the latch decides on its falling edge |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low; hold it low for at least 375 ns, while the share switch's reset tap sets the vcm bus |
 | mode | input | switching mode, 0 for the conventional search and 1 for the merged-capacitor search; read only while rst_n is low |
 | code[9:0] | output | last conversion result |
 | done | output | high for one cycle after each update of code |
@@ -121,7 +123,8 @@ project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff
 run`, is signed off. `SIGNOFF OPEN` means that every failure is on the pending
 list.
 
-Run one conversion at typical, which prints the eleven codes:
+Run one conversion at typical in mode 0, which prints its eleven codes in about
+three minutes (the rows are judged by `make test`):
 
     make convert
 
@@ -145,11 +148,12 @@ runs, and sets the end.
 | power | sar_core with the synthesised controller as kit cells in mode 0, two conversions of +0.3 V after the warm-up, VREF power apart, about 11 minutes | power, power_code |
 | power_mode1 | the same in mode 1, after the warm-up and the pumps, the vcm divider counted, about 15 minutes; both decks include bench/power_common.spice | power_mode1, power_code_mode1 |
 | energy | command: the share switch bench, then the conversion deck in both modes at the corner; the VREF charge a conversion of each mode in Cu VREF^2 over the eight DC inputs, the divider counted in mode 1, and their ratio | energy_ratio (tt) |
-| share_switch | the share switch alone with every share line low and the plates as a conversion leaves them: the divider's current from VREF and the bus level | vcm_divider_current |
+| share_switch | the share switch alone with every share line low, out of reset, and the plates as a conversion leaves them: the current from VREF of the divider, the reset tap and the share devices' leakage, and the bus level | vcm_divider_current |
 | vcm_start | mode 1 from a discharged vcm bus and discharged top plates (the only bench with .ic), four conversions of +0.45 V: the top-plate common mode at the first conversion's LSB trials and its code against the settled one | vcm_start_common_mode, vcm_start_first_code (ss_cold) |
 | sampler | one sampler on one cdac: Ron from 0 to 1.2 V, pedestal, MSB settling, top-plate parasitic, terminal voltages of every device from 0 to 1.2 V and at +1.3 V and -0.1 V | sampler_conduction, sampler_flatness, sampler_pedestal_gain, sampler_stress, bootstrap_stress, bootstrap_stress_high_input, top_plate_parasitic, dac_msb_settling |
 | sampler_start | one sampler from an empty bootstrap capacitor, four hold cycles, then its first track phase at 0.9 V | sampler_start_charge, sampler_first_track |
 | split_switch | the front end across two hold edges: phase order of the split switch and the charge it keeps | split_hold_order, split_join_order, split_track_order, split_track_lead, split_join_time |
+| vcm_start_swing | mode 1 from a discharged vcm bus and discharged top plates with inputs of +1.19 V and -1.19 V: the lowest and highest top plate from the first pump through the first conversion, and the split switch's worst terminal pair through the pumps | vcm_start_top_plate_low, vcm_start_top_plate_high (ss_cold, ff_hot) |
 | comparator | 1.2 mV at 0.6 V common mode after a 100 mV opposite decision | comparator_delay, comparator_decision |
 | noise | .noise of the preamplifier loaded by the latch, and of the latch at its trip point | comparator_noise, latch_noise |
 | offset | the comparator with one mismatch sample, its untrimmed offset at the top plates by a 14-step bisection of single decisions, about 10 s a sample | comparator_offset (30 samples at typical) |
@@ -167,10 +171,24 @@ doc/model.md, its user guide. `make tb` builds the controller's testbenches,
 (flow/README.md), and `make comparator-curve` runs the comparator's delay
 against overdrive at every corner.
 
-The comparator core is drawn (`make layout`, layout/comparator.tcl), and every
-bench above simulates its Magic extraction. signoff/comparator_core.toml holds
-the drawn core to zero DRC errors, an LVS match and the decision row at every
-corner on the extracted netlist.
+Four leaves are drawn, each by a Magic script of its own in layout/ (`make
+layout`), with a few drawing primitives in layout/draw.tcl, and every bench
+above simulates their Magic extractions. Each has a configuration of its own
+that holds it to zero DRC errors, an LVS match and one row on the block alone
+at every corner, and `make layout-plot` draws their pictures into doc/plots.
+
+| Leaf | Script | Size (um) | Configuration | Bench and row on the block alone |
+|---|---|---|---|---|
+| comparator core | layout/comparator.tcl | 74.58 x 76.96 | signoff/comparator_core.toml | comparator: comparator_delay_extracted |
+| cdac, one array | layout/cdac.tcl | 205.74 x 162.18 | signoff/cdac.toml | cdac (the array alone, each bit's charge against binary and the top-plate parasitic): cdac_weight_error |
+| split switch | layout/split_switch.tcl | 38.00 x 41.19 | signoff/split_switch.toml | split_alone (the switch on MIM loads of the arrays' size): split_join_time, split_alone_join_order, split_alone_track_order |
+| share switch | layout/share_switch.tcl | 125.84 x 110.46 | signoff/share_switch.toml | share_switch: vcm_divider_current |
+
+`make dnl-cell-mim` runs the model's DNL yield at ss_cold with the MIM mismatch
+of the kit's cell model file (2.8 %um) in place of the combined models' 0.47
+%um that sign-off simulates (doc/datasheet.md), and `python3 -m
+measure.quantiser_spread` gives the SNDR spread of a short coherent record
+through an ideal quantiser (doc/sine.md).
 
 `make sine` runs the conversion on a 64-point coherent sine at -1 dBFS and
 242 kHz at every corner in both modes on transistors (bench/sine.spice, eight
@@ -180,8 +198,9 @@ records its last run. `make energy` runs the energy bench at every corner
 
 `python3 -m sizing` runs the error budget and the sizing program, and prints the
 predicted gain, bandwidth and headroom at 1.5 V, slow, 0 C and at typical. It
-reads the drawn core's wiring capacitance from sizing/wiring.toml, which
-`python3 -m sizing.wiring` writes from the extraction, and ends with
+reads the drawn core's wiring capacitance and the drawn array's top-plate
+parasitic from sizing/wiring.toml, which `python3 -m sizing.wiring` writes
+from their extractions, and ends with
 `sizing_ok = 1` when every line of the budget and every pole rule holds.
 `make results` writes doc/results.md and the plots in doc/plots/ from the last
 sign-off run, and needs matplotlib.
@@ -195,10 +214,10 @@ sign-off run, and needs matplotlib.
 | model/ | the real-number model of the analog part and its run harness |
 | tb/ | the controller's testbench around the model and the Icarus reset test |
 | bench/ | ngspice decks, the converter harness they share, make_frontend.py (which writes frontend.spice), the kit characterisation deck of the sizing program, records.toml for `make sine`, and crossings/crossings.toml for the passive corner crossings |
-| sizing/ | error budget, equations, kit characterisation, preamplifier sizing, and the drawn core's wiring capacitance with its generator |
+| sizing/ | error budget, equations, kit characterisation, preamplifier sizing, and the drawn core's wiring and the drawn array's top-plate parasitic with their generator |
 | measure/ | measurements run after ngspice and the model: the DC fit, the conversion's code error, the front-end transfer, the spectrum of a coherent record, DNL and INL, the model's parameters from the block runs, the testbench counts and the flow's reports |
-| layout/ | the Magic script that draws the comparator core, and the script of its picture |
+| layout/ | one Magic script for each drawn leaf (comparator, cdac, split_switch, share_switch), the drawing primitives they share (draw.tcl), and the scripts of their pictures |
 | flow/ | the ORFS configuration, SDC and flow script of the controller, and the synthesis to kit cells with its SPICE netlist writer for the power bench |
-| signoff/ | the two configurations (the converter, and the drawn comparator core), the copied limits files and the pending list |
+| signoff/ | the configurations (the converter, and each drawn leaf), the corners that the leaves share (leaf_corners.toml), the copied limits files and the pending list |
 | tests/ | pytest, with cases/ and the planted faults in faults/ |
 | doc/ | datasheet, design review, design failure notes, results and plots, the switching modes (modes.md), the model's guide (model.md), the sine records (sine.md), the mismatch runs (mismatch.md) and the corner crossings (crossings.md) |
