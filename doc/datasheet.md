@@ -27,14 +27,17 @@ for two clock periods (333 ns) into about 3.7 pF a side.
 | vref | input | 1.2 V reference for the DAC drivers and the vcm divider |
 | ibias | input | 1 uA into the pin |
 | clk | input | 6 MHz clock, 50% duty; the controller's outputs change on its rising edge and the latch decides on its falling edge |
-| rst_n | input | asynchronous reset, active low; release it away from a rising edge of clk |
+| rst_n | input | asynchronous reset, active low; hold it low for at least 375 ns and release it away from a rising edge of clk |
 | mode | input | switching mode, 0 for the conventional search, 1 for the merged-capacitor search; latched while rst_n is low |
 | code[9:0] | output | result of the last conversion, offset binary (512 near 0 V) |
 | done | output | high for one clock period after each update of code |
 | vdd, vss | supply | 1.5 to 1.9 V, one ground |
 
 While rst_n is low the sampler is held open, so that its bootstrap capacitor
-charges, and code and done are 0. After release the controller counts four
+charges, code and done are 0, and a tap in the share switch sets the vcm bus
+to VREF/2 (a time constant of about 60 ns; the bus reaches 0.607 V at ss_cold
+in the 375 ns reset of the benches). The tap draws nothing once rst_n is
+high. After release the controller counts four
 warm-up cycles and starts tracking on the fifth rising edge, so the first code
 that follows reset is valid. Set mode before you release rst_n. The controller
 latches it while rst_n is low and ignores it afterwards, so a change takes
@@ -103,15 +106,17 @@ let go of their plates then.
 | 0 of the next | tracking | every pair back on vcm | D0 captured, code and done updated |
 
 Every pair that returns to the bus brings equal and opposite charge, so the
-bus needs no buffer. A 20 pF MIM holds it, and a divider of two res_high_po
-resistors (134 to 168 nA from VREF over the corners) holds its level against
-leakage. That divider cannot charge the bus after power-up in any useful time,
-so in mode 1 the four warm-up cycles are followed by five pumps while the
-samplers track. In each pump share[9:1] is low for one cycle, with the
-register at mid-code so that every pair is driven apart, and high for the next,
-and each pump halves the bus's distance to VREF/2 by charge sharing. The first
-conversion after reset therefore starts on the fifteenth rising edge after
-release, ten cycles later than in mode 0, and is valid from a discharged bus.
+bus needs no buffer. A 20 pF MIM holds it, and a divider of two long
+diode-connected pfets (1.6 to 42 nA from VREF over the corners) holds its
+level against leakage while the converter idles. The reset tap sets the bus
+to VREF/2 while rst_n is low, and in mode 1 the four warm-up cycles are
+followed by five pumps while the samplers track, which bring the bus and the
+top plates together. In each pump share[9:1] is low for one cycle, with the
+register at mid-code so that every pair is driven apart, and high for the
+next. The first conversion after reset therefore starts on the fifteenth
+rising edge after release, ten cycles later than in mode 0, and is valid from
+a discharged bus and discharged top plates, with the top plates kept between
+-0.1 V and 0.1 V above VDD through the pumps even at the ends of full scale.
 
 The reference energy of a conversion is the VREF charge over the eight DC
 inputs of the conversion bench (at (2i-9)/8 of full scale), averaged, times
@@ -133,23 +138,44 @@ energy_ratio holds the tt figure in CI.
 ![Reference energy of both modes](plots/reference_energy.png)
 
 ## Blocks
-## Blocks
 
 | Block | Contents |
 |---|---|
 | sampler | nfet_01v8_lvt (6/0.15) beside pfet_01v8 (2/0.15). The NMOS gate is boosted from a 10 x 10 um MIM that is charged while holding from a local rail about 3% below VDD. A small latch between the plates of the boost capacitor takes the gate down to the bottom plate at the hold edge, and the boosted devices sit in a p-well whose body follows the input |
-| cdac | 1024 unit cap_mim_m3_1 of 2 x 2 um a side, each its own instance, bit k as 2^k units, and one driver per bit between vref and vss. The drivers of bits 9 to 1 have a release device in series with each device on the plate side, off while share[k] is high, and each stack is twice the width of a lone driver (bit 9: pfet_01v8 48/0.15 and nfet_01v8 13.34/1), so no falling edge outpaces the rising one |
-| share_switch | one nfet_01v8_lvt a plate between the bottom plates of bits 9 to 1 and the vcm bus (10/0.15 for bit 9, halved per bit to the bin minimum), 20 pF of MIM decoupling on the bus, and two equal res_high_po resistors from vref that hold it at VREF/2 |
+| cdac | 1024 unit cap_mim_m3_1 of 2 x 2 um a side, each its own instance, bit k as 2^k units, in 32 columns of 32 inside a ring of 132 dummy units, common-centroid for every bit, the 64 units of the split group in the two centre columns; one driver per bit between vref and vss. The drivers of bits 9 to 1 have a release device in series with each device on the plate side, off while share[k] is high, and each stack is twice the width of a lone driver (bit 9: pfet_01v8 48/0.15 and nfet_01v8 13.34/1), so no falling edge outpaces the rising one. Both release devices of a bit switch on the rise of a local complement of share[k] |
+| share_switch | one nfet_01v8_lvt a plate between the bottom plates of bits 9 to 1 and the vcm bus (10/0.15 for bit 9, halved per bit to the bin minimum), 20 pF of MIM decoupling on the bus, two equal diode-connected pfet_01v8_lvt (0.42/20) from vref that hold it at VREF/2, and a reset tap of two 5 kOhm res_high_po switched by rst_n |
 | split_switch | transmission gates joining the split group to each top plate, an nfet_01v8_lvt short between the two groups, and poly-resistor and MIM delays that give the break-before-make phases from the controller's split output |
 | preamp | nfet_01v8_lvt pair (4 x 2.75/0.5 a side) in weak inversion, pfet_01v8_lvt diode loads (0.78/1.5), 2.6 x 2.6 um output MIMs, cross-coupled dummies that cancel the pair's gate-drain charge, and a tail of two nfet_01v8 1/1 units from the 1 uA bias, sized from the extracted wiring of the drawn core |
 | latch | StrongARM with an nfet_01v8_lvt input pair (4/0.5), buffered into a NAND SR latch that holds the decision through the reset; once it has decided, a transmission gate equalises the preamplifier outputs until the next reset |
 | bias | nfet_01v8 1/1 diode, the same length as the tail, and a 30 x 30 um MIM on the tail gate line as a filter |
 | sar_ctrl | register R, a 12-state cycle counter and a falling-edge flop for split; routed by the OpenROAD flow on a 70 x 70 um die: 203 synthesised cells (41 flops, a latch for the mode, 17 inverters, 144 gates and buffers) and 45 port buffers that the flow adds (flow bench in the clean-clone CI run of commit e670060) |
 
-The comparator core (preamplifier, latch and bias) is drawn in Magic with a
-common-centroid input pair, and every transistor-level figure below simulates
-its extraction. The other analog blocks are simulated from their schematics,
-with junction areas on every transistor and estimated wire loads.
+The comparator core (preamplifier, latch and bias), the arrays, the split
+switch and the share switch are drawn in Magic, and every transistor-level
+figure below simulates their extractions (capacitance only). The samplers are
+simulated from their schematic, with junction areas on every transistor and
+estimated wire loads, and so are the wires between the leaves in sar_core.
+
+| Leaf | Size (um) | Area (um2) | Row on the block alone, every corner, extracted |
+|---|---|---|---|
+| comparator core | 74.58 x 76.96 | 5,740 | comparator_delay_extracted |
+| cdac (one of two) | 205.74 x 162.18 | 33,367 | cdac_weight_error, at most 0.25 LSB: 0.025 to 0.037 LSB (bit 5 worst) |
+| split switch | 38.00 x 41.19 | 1,565 | split_join_time, at most 60 ns: 18.2 to 39.8 ns |
+| share switch | 125.84 x 110.46 | 13,902 | vcm_divider_current, at most 300 nA: 1.6 to 42 nA |
+
+The extracted array keeps one device a unit (1,156 separate MIM instances,
+the ring dummies included), so every unit takes its own mismatch draw. Its
+top plate carries 151 fF of wiring to everything but the bit plates, 143 fF of
+it the edge of each MIM top plate to the substrate as Magic extracts every
+unit, so the converter's top_plate_parasitic row (81 fF for sampler and array)
+is out of reach and listed as open. The sizing program reads this parasitic
+and still finds the 64-unit split group enough at every corner.
+
+![Drawn array, units coloured by bit](plots/cdac_layout.png)
+
+![Drawn split switch](plots/split_switch_layout.png)
+
+![Drawn share switch](plots/share_switch_layout.png)
 
 ## Performance
 
@@ -220,6 +246,16 @@ Generated from the clean-clone CI run of commit e670060. Least and greatest are 
 | model_agreement_mode1 | at most 1 | 0 |  | 0 | LSB | model against schematic | pass |
 <!-- end of generated rows -->
 
+The row dnl_yield rests on the MIM mismatch of the kit's combined ngspice
+models, which sign-off simulates: 0.47 %um / sqrt(area), about 0.23% for a
+2 x 2 um unit. The kit's cell model file for cap_mim_m3_1 gives 2.8 %um, six
+times as much. At that figure (`make dnl-cell-mim`, 200 samples at ss_cold on
+the drawn array of commit 4788648) every sample still passed, with no missing
+code, a median worst DNL of 0.25 LSB and a largest of 0.735 LSB, against the
++-0.8 LSB of the row. In 29 of those samples the offset bench met one trial
+with no clean decision, whose offset then comes from the bisection's last
+bracket.
+
 ## Curves
 
 The model's DNL and INL (the worst of the 200 mismatch samples) and its
@@ -260,5 +296,9 @@ controller from the flow bench of that CI run.
   followed by a new extraction of its wiring and a new sizing run.
 - In mode 1 the first conversion after reset starts ten cycles later than in
   mode 0, because of the pumps.
-- The sampler, arrays, split switch and share switch are not drawn, so their
-  figures rest on estimated wire loads.
+- The samplers are not drawn, and the wires between the leaves are estimates,
+  so those figures rest on estimated wire loads.
+- The top-plate parasitic of the drawn array (151 fF, of which 143 fF is the
+  MIM top-plate edge that Magic extracts for every unit) is above its row of
+  81 fF for sampler and array wiring. The split group still spans the full
+  scale with room for the comparator's offset at every corner.
