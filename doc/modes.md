@@ -13,16 +13,22 @@ while `rst_n` is low, so a change takes effect at the next reset.
 
 Each array driver of bits 9 to 1 lets go of its bottom plate while its
 `share[k]` line is high. A release device sits in series with each driver
-device on the plate side, a PMOS gated by share[k] and an NMOS gated by its
-complement, and both devices of a stack are twice the width of the lone driver
+device on the plate side, and both devices of a stack are twice the width of the lone driver
 of mode 0, so the drive and the rule that the fall is never faster than the rise
-are those of mode 0. Bit 0 and the dummy are driven as in mode 0 and hold still
-through a mode 1 conversion.
+are those of mode 0. The NMOS is gated by a local complement of share[k] that
+rises slowly, so that it engages only after d has settled, and the PMOS by the
+complement of that complement, so that both engage together when a pair
+leaves the bus and both let go within a nanosecond when it returns. Bit 0 and
+the dummy are driven as in mode 0 and hold still through a mode 1 conversion.
 
 The share switch sits between the two arrays. One nfet_01v8_lvt a plate joins
 the plate to the vcm bus while share[k] is high (10/0.15 um for bit 9, halved
 per bit to the bin minimum). The bus has about 20 pF of MIM decoupling and is
-held at VREF/2 by two equal res_high_po resistors of about 3.9 MOhm each.
+held at VREF/2 against leakage by two equal diode-connected pfet_01v8_lvt of
+0.42/20 um in series, each with its body on its own source, which draw a few
+nanoamperes. While rst_n is low a tap of two 5 kOhm res_high_po resistors,
+switched from VREF and to vss by rst_n, sets the bus to VREF/2 with a time
+constant of about 60 ns, and it draws nothing once rst_n is high.
 
 | Phase | share[k] | Bottom plates of bit k |
 |---|---|---|
@@ -30,9 +36,10 @@ held at VREF/2 by two equal res_high_po resistors of about 3.9 MOhm each.
 | after decision D(k) | falls | P to vss and N to VREF when D(k) is 1, the opposite when 0 |
 | next tracking | high | both back on vcm, with equal and opposite charge |
 
-The divider is far too weak to charge the bus at power-up. After reset and the
-four hold cycles, the controller therefore runs five pumps while the samplers
-track: for one cycle share[9:1] is low and the register at mid-code drives
+The divider is far too weak to charge the bus at power-up, and the reset tap
+sets the bus but not the top plates, which the samplers charge only once they
+track. After reset and the four hold cycles, the controller therefore runs
+five pumps while the samplers track: for one cycle share[9:1] is low and the register at mid-code drives
 every pair apart, and for the next cycle the pairs are shared. Each pump moves
 the bus about halfway to VREF/2 by charge sharing, so the first conversion
 starts ten cycles later than in mode 0. At mid-code bit 9 steps against bits 8
