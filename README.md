@@ -32,6 +32,10 @@ every bench simulates their extractions; the samplers are still schematic.
  clk, rst_n, mode ──► sar_ctrl ──► sample, split, dp, dn, share, code, done ◄──── comp ◄──┘
 ```
 
+Drawn in Magic and simulated from their extractions: both cdac arrays, the
+split switch, the share switch and the comparator. Still schematic: the two
+samplers (TG + boost) and the wires between the blocks.
+
 ## Using the converter
 
 Drive the converter as the table gives. A conversion takes twelve periods of
