@@ -75,44 +75,49 @@ both searches.
 ## Results
 
 Each figure is the worst over the corners it is judged at (tt 1.8 V 27 C,
-ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from the `signoff run` of both
-configurations in the clean-clone CI run of commit e670060. The comparator
-core (preamplifier, latch and bias) is simulated from its Magic extraction in
-every bench, and every other block from its schematic, with junction areas on
-every device and estimated wire loads. Model figures come from the real-number
-model, whose parameters are measured by ngspice at the same corner or mismatch
-sample in the same run (doc/model.md). doc/datasheet.md has every row with its
-least, typical and greatest figure, and doc/results.md every figure at every
-corner.
+ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from `make signoff` on commit
+0e66ae9, which ran every configuration on this machine. The arrays, the split
+switch, the share switch and the comparator core (preamplifier, latch and
+bias) are simulated from their Magic extractions in every bench, and the
+samplers from their schematic, with junction areas on every device and
+estimated wires between the blocks. Model figures come from the real-number
+model, whose parameters are measured by ngspice at the same corner or
+mismatch sample in the same run (doc/model.md). doc/datasheet.md has every row
+with its least, typical and greatest figure, and doc/results.md every figure
+at every corner. The column "Schematic" gives the figure of the clean-clone CI
+run of commit e670060, before the leaves were drawn.
 
-| Figure | Limit | Result | From |
-|---|---|---|---|
-| DC code error after a two-point fit, eight inputs, every corner, mode 0 and mode 1 | at most 3 LSB | 0.857 LSB (ss_hot) in both modes | schematic, extracted comparator |
-| DC code error, five mismatch samples at typical | at most 3 LSB | 0.714 LSB | schematic, extracted comparator |
-| +0.3 V sign case and +-1.19 V end cases, mode 0 and mode 1 | at most 3 LSB | 0.643 and 0.733 LSB in both modes | schematic, extracted comparator |
-| SNDR implied by the front end's static transfer, -1 dBFS, ideal quantiser | at least 58 dB | 60.36 dB (tt) | schematic, extracted comparator |
-| No missing code and DNL within +-0.8 LSB, 200 mismatch samples, ss_cold | at least 95% | 100% (worst DNL 0.18 LSB) | model |
-| SNDR, -1 dBFS sine at 240 kHz, 4096 points, 1.5 V slow at 0 C and 70 C, mode 0 and mode 1 | at least 56 dB | 59.93 dB and 59.91 dB (ss_hot) | model |
-| SNDR at 1.9 V, slow, 0 C (stretch) | at least 59 dB | 59.96 dB | model |
-| Model against transistors, eight DC inputs at typical, mode 0 and mode 1 | within 1 LSB | 0 LSB in both modes | model and schematic |
-| SNDR of a 64-point coherent sine, -1 dBFS, 242 kHz (`make sine`, commit bd103eb, repeated on e06a33f with the same figures) | | 60.23 dB (ff_hot) to 60.90 dB (ss_hot) in mode 0, 60.34 dB (ff_hot) to 62.03 dB (ss_cold) in mode 1 | schematic, extracted comparator |
-| Comparator delay, 1.2 mV after a large opposite decision | at most 20 ns | 9.03 ns (ss_cold) | extracted |
-| Comparator input noise, .noise estimate, typical | at most 600 uV rms | 226 uV rms | extracted |
-| Latch noise over the preamplifier gain, typical | at most 150 uV rms | 143 uV rms | extracted core, latch schematic |
-| Comparator offset, 30 mismatch samples at typical, mean +-3 sigma | within +-49.3 mV | -19.8 to +15.2 mV | extracted |
-| Total power at typical, reference included, mode 0 | at most 250 uW | 38.0 uW (VREF 7.48 uW) | schematic, controller as kit cells |
-| Total power at typical, reference and vcm divider included, mode 1 | at most 250 uW | 34.1 uW (VREF 3.42 uW) | schematic, controller as kit cells |
-| Reference energy a conversion, mode 1 over mode 0, eight DC inputs, typical | at most 0.30 | 0.279 (454.5 against 1630.1 Cu VREF^2; ideal 0.25) | schematic, extracted comparator |
-| vcm divider current from VREF, mode 1 | at most 300 nA | 168 nA (ff_hot) | schematic |
-| Top-plate common mode at the first conversion's LSB trials from a discharged bus, ss_cold | within 50 mV | 2.79 mV, first code 0 LSB from the settled one | schematic, extracted comparator |
-| Controller testbench around the model, both modes, failed checks | none | 0 of 706,808 | RTL |
-| Controller outputs unknown after reset, Icarus, both modes | none | 0 of 162 checks | RTL |
-| Routing and antenna violations of the routed controller | none | 0 | OpenROAD flow |
-| Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 2.86 ns and 0.204 ns | OpenROAD flow, OpenSTA |
-| Preamplifier pole rule from the extracted wiring (`python3 -m sizing` on commit e06a33f) | sizing_ok = 1 | 1: tail pole 10.1 times the dominant pole at ss_cold | sizing equations on the extracted wiring |
-| Largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.129 (tt), not met | schematic |
-| Largest terminal voltage of any split-switch device over VDD, mode 0 and mode 1 | at most 1.0 | 1.072 (tt) in both modes, not met | schematic |
-| DRC and LVS of the drawn comparator core | zero errors, a match | no violation, 62 devices and 8 ports match | layout |
+| Figure | Limit | Result | Schematic | From |
+|---|---|---|---|---|
+| DC code error after a two-point fit, eight inputs, every corner, mode 0 and mode 1 | at most 3 LSB | 0.857 LSB (tt) in both modes | 0.857 LSB | drawn leaves, sampler schematic |
+| DC code error, five mismatch samples at typical | at most 3 LSB | 0.857 LSB | 0.714 LSB | drawn leaves, sampler schematic |
+| +0.3 V sign case, mode 0 and mode 1 | at most 3 LSB | 0.500 LSB (ff_hot) | 0.643 LSB | drawn leaves, sampler schematic |
+| +-1.19 V end cases, mode 0 and mode 1 | at most 3 LSB | 0.867 LSB (tt), 1.000 LSB (ss_cold, mode 1) | 0.733 LSB | drawn leaves, sampler schematic |
+| SNDR implied by the front end's static transfer, -1 dBFS, ideal quantiser | at least 58 dB | 60.40 dB (ss_cold) | 60.36 dB | drawn leaves, sampler schematic |
+| Worst bit weight of the drawn array against binary, alone | at most 0.25 LSB | 0.037 LSB (ff_hot) | | extracted array |
+| No missing code and DNL within +-0.8 LSB, 200 mismatch samples, ss_cold | at least 95% | 100% (worst DNL 0.19 LSB) | 100% (0.18 LSB) | model |
+| SNDR, -1 dBFS sine at 240 kHz, 4096 points, 1.5 V slow at 0 C and 70 C, mode 0 and mode 1 | at least 56 dB | 59.99 dB and 59.96 dB (ss_hot) | 59.93 and 59.91 dB | model |
+| SNDR at 1.9 V, slow, 0 C (stretch) | at least 59 dB | 60.05 dB | 59.96 dB | model |
+| Model against transistors, eight DC inputs at typical, mode 0 and mode 1 | within 1 LSB | 1 LSB in both modes | 0 LSB | model and transistors |
+| Comparator delay, 1.2 mV after a large opposite decision | at most 20 ns | 9.03 ns (ss_cold) | 9.03 ns | extracted |
+| Comparator input noise, .noise estimate, typical | at most 600 uV rms | 226 uV rms | 226 uV rms | extracted |
+| Latch noise over the preamplifier gain, typical | at most 150 uV rms | 143 uV rms | 143 uV rms | extracted core, latch schematic |
+| Comparator offset, 30 mismatch samples at typical, mean +-3 sigma | within +-41.1 mV (the drawn arrays' range) | -19.8 to +15.2 mV | the same | extracted |
+| Total power at typical, reference included, mode 0 | at most 250 uW | 42.9 uW (VREF 11.8 uW) | 38.0 uW | drawn leaves, controller as kit cells |
+| Total power at typical, reference and vcm divider included, mode 1 | at most 250 uW | 37.0 uW | 34.1 uW | drawn leaves, controller as kit cells |
+| Reference energy a conversion, mode 1 over mode 0, eight DC inputs, typical | at most 0.30 | 0.264 | 0.279 | drawn leaves, sampler schematic |
+| vcm divider current from VREF, mode 1 | at most 300 nA | 42.4 nA (ff_hot) | 168 nA | extracted share switch |
+| Top-plate common mode at the first conversion's LSB trials from a discharged bus, ss_cold | within 50 mV | 11.9 mV, first code 0 LSB from the settled one | 2.79 mV | drawn leaves, sampler schematic |
+| Lowest and highest top plate through the start-up from a discharged bus, +-1.19 V, ss_cold and ff_hot | at least -0.1 V, at most 0.1 V above VDD | -0.095 V and 38.6 mV below VDD (ss_cold) | -0.48 V and 0.15 V above VDD | drawn leaves, sampler schematic |
+| Controller testbench around the model, both modes, failed checks | none | 0 | 0 | RTL |
+| Controller outputs unknown after reset, Icarus, both modes | none | 0 | 0 | RTL |
+| Routing and antenna violations of the routed controller | none | 0 | 0 | OpenROAD flow |
+| Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 2.86 ns and 0.204 ns | the same | OpenROAD flow, OpenSTA |
+| Preamplifier pole rule from the extracted wiring (`python3 -m sizing`) | sizing_ok = 1 | 1 | 1 | sizing equations on the extracted wiring |
+| Largest terminal voltage of any sampler device over VDD | at most 1.0 | 1.129 (tt), not met, out of reach | 1.129 | sampler schematic |
+| Largest terminal voltage of any split-switch device over VDD, mode 0 and mode 1 | at most 1.0 | 1.106 (ss_cold), not met, out of reach | 1.072 | drawn leaves |
+| Top-plate parasitic of sampler and array | at most 81 fF | 153.6 fF (ss_hot), not met, out of reach | 77.1 fF | sampler schematic, extracted array |
+| DRC and LVS of every drawn leaf | zero errors, a match | no violation, every leaf matches | comparator only | layout |
 
 The open items are listed in signoff/pending, which CI prints.
 
