@@ -50,38 +50,48 @@ array by VREF/2 at once and drove the top plates past the rails (doc/failures,
 
 ## Figures
 
-Every figure below is from the schematic with the extracted comparator core,
-in the `signoff run` of the clean-clone CI run of commit e670060 (conversion,
-energy, vcm_start and share_switch benches). The codes of mode 1 equal those
-of mode 0 at every corner for all eleven inputs of the conversion bench.
+Every figure below is from the drawn arrays, split switch, share switch and
+comparator core (extracted) with the samplers from their schematic, in `make
+signoff` on commit 0e66ae9 (conversion, energy, vcm_start, vcm_start_swing and
+share_switch benches). The codes of mode 1 equal those of mode 0 at every
+corner for all eleven inputs of the conversion bench but one: at tt the fifth
+DC input gives 573 in mode 1 and 574 in mode 0.
 
 | Figure (conversion bench) | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| DC code error after the two-point fit, mode 1 | 0.714 | 0.714 | 0.857 | 0.714 | at most 3 LSB |
-| +0.3 V sign case, mode 1 | 0.071 | 0.214 | 0.214 | 0.643 | at most 3 LSB |
-| +-1.19 V end cases, mode 1 | 0.733 | 0.600 | 0.600 | 0.133 | at most 3 LSB |
-| worst split switch terminal pair over VDD, mode 1 | 1.072 | 1.054 | 1.042 | 1.062 | at most 1, not met |
-| bus level at the first hold edge, mode 1 | 0.592 V | 0.593 V | 0.594 V | 0.589 V | |
+| DC code error after the two-point fit, mode 1 | 0.857 | 0.857 | 0.000 | 0.000 | at most 3 LSB |
+| +0.3 V sign case, mode 1 | 0.071 | 0.357 | 0.000 | 0.500 | at most 3 LSB |
+| +-1.19 V end cases, mode 1 | 0.867 | 1.000 | 0.067 | 0.600 | at most 3 LSB |
+| worst split switch terminal pair over VDD, mode 1 | 1.080 | 1.106 | 1.097 | 1.064 | at most 1, not met |
+| bus level at the first hold edge, mode 1 | 0.592 V | 0.592 V | 0.593 V | 0.591 V | |
 
-The reference energy at tt (energy bench, Cu = 9.245 fF) is 1630.1 Cu VREF^2
-a conversion in mode 0 (1657.2 with the divider) and 454.5 in mode 1 with the
-divider's 27.1, a ratio of 0.279 against the ideal 0.25 and the limit of 0.30.
-Both modes carry the bottom-plate parasitics and the drivers' own charge, which
-raise mode 0 by 19% over the ideal 1365.
+The reference energy at tt (energy bench, Cu = 9.245 fF) is 2517.4 Cu VREF^2
+a conversion in mode 0 (2519.6 with the divider) and 664.5 in mode 1 with the
+divider's 2.2, a ratio of 0.264 against the ideal 0.25 and the limit of 0.30.
+The drawn arrays' bottom-plate wiring raises both modes by about half over the
+schematic arrays (1630.1 and 454.5 Cu VREF^2, ratio 0.279, in the clean-clone
+CI run of commit e670060), and it brings the ratio nearer the ideal, because
+wiring that swings with its plate costs mode 1 a quarter of what it costs mode
+0.
 
-The divider draws 151 nA at tt, 139 nA at ss_cold, 134 nA at ss_hot and 168
+The divider draws 12.1 nA at tt, 1.6 nA at ss_cold, 8.5 nA at ss_hot and 42.4
 nA at ff_hot (share_switch bench), and the share devices' leakage moves the bus
-by at most 3.4 mV (ff_hot). From a discharged bus and top plates at ss_cold
-(vcm_start bench), the bus stands at 0.578 V at the first hold edge, the
-top-plate common mode at the first conversion's LSB trials is 2.8 mV from the
-input's (17.0 mV at the fourth conversion), and the first code of +0.45 V,
-694, equals the fourth.
+by at most 3.9 mV (tt). From a discharged bus and top plates at ss_cold
+(vcm_start bench), the reset tap has the bus at 0.607 V when rst_n rises, it
+stands at 0.591 V at the first hold edge, the top-plate common mode at the
+first conversion's LSB trials is 11.9 mV from the input's (3.3 mV at the
+fourth conversion), and the first code of +0.45 V, 695, equals the fourth.
+
+At the ends of full scale (vcm_start_swing bench, inputs of +1.19 V and -1.19
+V from a discharged bus and top plates), the top plates stay between -0.095 V
+and 38.6 mV below VDD at ss_cold, and between -0.053 V and 0.51 V below VDD at
+ff_hot, from the first pump through the first conversion. The split switch's
+worst pair through the pumps is 1.063 of VDD at ss_cold.
 
 With the register at mid-code through the pumps, each top plate steps by two
-units at a pump edge, and the split switch's worst pair in mode 1 (1.042 to
-1.072 of VDD) is at the level of mode 0 (1.053 to 1.072). Its worst pair at tt
-is the inverter of the short phase (short against short_b) in both modes. The
-row stays missed in both modes and stands on the pending list.
+units at a pump edge, and the split switch's worst pair in mode 1 (1.064 to
+1.106 of VDD) is at the level of mode 0 (1.065 to 1.106). The row stays
+missed in both modes and stands on the pending list as out of reach.
 
 ## Benches and rows
 
@@ -89,9 +99,10 @@ row stays missed in both modes and stands on the pending list.
 |---|---|---|
 | conversion at `mode = 1` | the conversion bench with the merged-capacitor search | dc_codes_mode1_tt, dc_codes_mode1, dc_sign_case_mode1, full_scale_codes_mode1_tt, full_scale_codes_mode1 |
 | conversion at `mode = 1` | terminal voltages of every split switch device, the pumps included | split_stress_mode1 (pending) |
-| share_switch | the share switch alone with every share line low and the plates as a conversion leaves them, current from VREF and the bus level, a few seconds | vcm_divider_current |
+| share_switch | the share switch alone with every share line low, out of reset, and the plates as a conversion leaves them, current from VREF and the bus level, a few seconds | vcm_divider_current |
 | energy | the share_switch bench, then the conversion bench in both modes at tt, VREF charge over the eight DC inputs, printed in Cu VREF^2 with their ratio, about 5 minutes | energy_ratio |
 | vcm_start | mode 1 at ss_cold from a discharged bus and discharged top plates, four conversions of +0.45 V | vcm_start_common_mode, vcm_start_first_code |
+| vcm_start_swing | mode 1 at ss_cold and ff_hot from a discharged bus and discharged top plates, the pumps and one conversion of +1.19 V and of -1.19 V | vcm_start_top_plate_low, vcm_start_top_plate_high |
 | power_mode1 | sar_core with the kit-cell controller in mode 1 at tt, two conversions of +0.3 V after the warm-up and the pumps, the divider counted, about 15 minutes | power_mode1, power_code_mode1 |
 
 Run one bench in mode 1 with `--at mode=1`, for example:
