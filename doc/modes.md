@@ -70,9 +70,9 @@ a conversion in mode 0 (2519.6 with the divider) and 664.5 in mode 1 with the
 divider's 2.2, a ratio of 0.264 against the ideal 0.25 and the limit of 0.30.
 The drawn arrays' bottom-plate wiring raises both modes by about half over the
 schematic arrays (1630.1 and 454.5 Cu VREF^2, ratio 0.279, in the clean-clone
-CI run of commit e670060), and it brings the ratio nearer the ideal, because
-wiring that swings with its plate costs mode 1 a quarter of what it costs mode
-0.
+CI run of commit e670060). Without the divider the ratio is 0.263 on the drawn
+arrays and 0.262 on the schematic ones, so the lower ratio comes from the new
+divider, which costs 2.2 Cu VREF^2 a conversion in place of 27.1.
 
 The divider draws 12.1 nA at tt, 1.6 nA at ss_cold, 8.5 nA at ss_hot and 42.4
 nA at ff_hot (share_switch bench), and the share devices' leakage moves the bus
