@@ -8,10 +8,10 @@ two binary MIM arrays through bootstrapped transmission gates, a static
 preamplifier and a StrongARM latch compare the two top plates, and a
 synchronous controller runs the binary search over ten clock cycles, in one of
 two switching modes that give the same codes. Mode 1, the merged-capacitor
-search, takes about 0.28 of the reference energy of mode 0. It draws
-about 38 uW at 1.8 V in mode 0 and 34 uW in mode 1, reference charge included
+search, takes about 0.26 of the reference energy of mode 0. It draws
+about 43 uW at 1.8 V in mode 0 and 37 uW in mode 1, reference charge included
 (schematic with the extracted comparator and the controller as kit cells, at
-typical, in the clean-clone CI run of commit e670060).
+typical, in `make signoff` on commit 0e66ae9).
 
 ## Driving the converter
 
@@ -19,7 +19,7 @@ Connect the pins as the table gives. The reference pin feeds only the DAC's
 bottom-plate drivers, so it can come from a shared 1.2 V reference through up
 to 10 ohm. The bias pin takes 1 uA from a current source to vdd. The inputs
 must be driven through no more than 2 kOhm each, because the sampler tracks
-for two clock periods (333 ns) into about 3.7 pF a side.
+for two clock periods (333 ns) into about 11.5 pF a side.
 
 | Pin | Direction | Use |
 |---|---|---|
@@ -79,9 +79,10 @@ switch and shorted P to N. They rejoin the top plate after the sampler has
 opened. The input is therefore sampled on 960 units plus the top-plate
 parasitic, while the DAC steps with all 1024 units, so full scale reaches past
 +-1.2 V at every corner with room for the comparator's untrimmed offset
-(+-1.2 V spans about 974 codes). The controller's split output lets go of the
+(+-1.2 V spans about 976 to 984 codes). The controller's split output lets go of the
 split group on the falling edge that starts the bit 0 decision. The switch's
-own delay keeps the join closed for 6.5 to 12.8 ns after that edge, longer
+own delay keeps the join closed after that edge (6.5 to 12.8 ns on the schematic,
+and 40 to 50% longer on the drawn switch, whose phases are that much slower), longer
 than the latch takes to decide, and the group is open before the register
 returns to mid-code.
 
@@ -288,9 +289,9 @@ controller from the flow bench of that CI run.
 - The devices on the boosted nodes stay within 0.985 of VDD, but edge
   overshoot of the sampler's local logic puts up to 1.13 of VDD (schematic) across some
   of its other devices for tens of picoseconds. The split switch's own phase
-  logic and its split input overshoot the same way, up to 1.07 of VDD in
-  either mode (schematic with the extracted comparator, clean-clone CI run of
-  commit e670060).
+  logic and its split input overshoot the same way, up to 1.11 of VDD in
+  either mode (drawn split switch and arrays, `make signoff` on commit
+  0e66ae9).
 - The preamplifier's pole rule holds with thin margin (the tail pole at 10.1
   times the dominant pole at ss_cold), so any change to the drawn core must be
   followed by a new extraction of its wiring and a new sizing run.
