@@ -92,7 +92,7 @@ from the block runs at tt.
 
 | Parameter | Unit | Meaning | Run |
 |---|---|---|---|
-| weight_p0 to weight_p9, weight_n0 to weight_n9 | fC | charge of each bit's driver into a top plate held at 0.6 V, LSB plates tied to it | bench/model_weights.spice |
+| weight_p0 to weight_p9, weight_n0 to weight_n9 | fC | charge of each bit's driver into a top plate held at 0.6 V, LSB plates tied to it, 80 ns a bit on the extracted arrays | bench/model_weights.spice |
 | c_total_p, c_total_n | fF | joined node: array, wiring, sampler, split switch and comparator input, linear part | bench/model_front.spice |
 | c_lsb_p, c_lsb_n | fF | LSB group and its wiring | bench/model_front.spice |
 | charge_points, charge_vd*, charge_p*, charge_n* | V, fC | nonlinear charge of each sampled node against v_d, comparator biased and latch in reset | bench/model_front.spice |
@@ -204,7 +204,9 @@ the model took the top plates of the last trial (doc/failures, "Model: the
 offset search reports no offset for a slow trial at ss_cold"). A sample takes
 24.7 s on one core on average (weights deck 4.8 s, offset deck 15.7 s, model
 ramp 4.2 s, the rest loading), so the 200 samples take about 10 minutes on 8
-cores.
+cores. On the drawn arrays the weights deck gives each bit 80 ns in place of
+40 ns, because the arrays' bit tracks slow the small drivers, and takes 10 to
+15 s a sample (model_dnl in `make signoff` on commit 0e66ae9).
 
 ## Model against transistors
 
