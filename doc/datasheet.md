@@ -124,17 +124,20 @@ inputs of the conversion bench (at (2i-9)/8 of full scale), averaged, times
 VREF, given in units of Cu VREF^2 (Cu is the unit capacitance at the corner)
 and in picojoules. The vcm divider counts against mode 1 alone. The ideal
 figures for this array are 1365 and 342 Cu VREF^2 (0.25). The drivers' own
-charge and the bottom-plate parasitics raise both modes by about a fifth.
-The figures come from `make energy` on commit 07d4e96, repeated on commit
-e06a33f with the same figures (schematic, extracted comparator); the row
-energy_ratio holds the tt figure in CI.
+charge and the bottom-plate wiring of the drawn arrays raise both modes by
+about 70 to 100%, most of it the wiring between each bit's plates and its bus.
+The figures come from `make energy` on commit a55a133 (drawn arrays, split
+and share switches and comparator core, samplers schematic); the row
+energy_ratio holds the tt figure in CI. On the schematic arrays (commit
+07d4e96) the figures were 1571 to 1695 Cu VREF^2 in mode 0 and a ratio of
+0.274 to 0.284.
 
 | Corner | Cu (fF) | Mode 0 (Cu VREF^2) | Mode 0 (pJ) | Mode 1 (Cu VREF^2) | Mode 1 (pJ) | Mode 1 over mode 0 |
 |---|---|---|---|---|---|---|
-| tt | 9.245 | 1630 | 21.7 | 454 | 6.05 | 0.279 |
-| ss_cold | 11.239 | 1571 | 25.4 | 432 | 6.99 | 0.275 |
-| ss_hot | 11.239 | 1576 | 25.5 | 431 | 6.98 | 0.274 |
-| ff_hot | 7.517 | 1695 | 18.3 | 481 | 5.20 | 0.284 |
+| tt | 9.245 | 2517 | 33.5 | 665 | 8.85 | 0.264 |
+| ss_cold | 11.239 | 2300 | 37.2 | 610 | 9.87 | 0.265 |
+| ss_hot | 11.239 | 2306 | 37.3 | 612 | 9.91 | 0.265 |
+| ff_hot | 7.517 | 2787 | 30.2 | 743 | 8.04 | 0.267 |
 
 ![Reference energy of both modes](plots/reference_energy.png)
 
