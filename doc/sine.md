@@ -9,6 +9,14 @@ Magic extraction. measure/sine_post.py takes the spectrum of the 64 codes with
 no window. Each run covers 131 us of simulated time (133 us in mode 1), and
 the eight runs took 36 minutes together on eight cores.
 
+## Drawn path
+
+No record has been made yet on the drawn arrays and switches. Two runs of
+`make sine`'s record at tt (both modes, commit a55a133) did not finish within
+the bench's 40 minutes while a sign-off run shared the cores, and were stopped
+by signoff; the record now has 90 minutes. The records below are all on the
+schematic arrays and switches.
+
 ## Last run
 
 Run on commit bd103eb with `make sine`, all eight runs (four corners in each
