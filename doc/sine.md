@@ -11,10 +11,11 @@ the eight runs took 36 minutes together on eight cores.
 
 ## Drawn path
 
-No record has been made yet on the drawn arrays and switches. Two runs of
-`make sine`'s record at tt (both modes, commit a55a133) did not finish within
-the bench's 40 minutes while a sign-off run shared the cores, and were stopped
-by signoff; the record now has 90 minutes. The records below are all on the
+No record has been made yet on the drawn arrays and switches. A run of all
+eight records was stopped after about 18 minutes to free the cores for a
+sign-off run, and two later runs at tt (both modes, commit a55a133) did not
+finish within the bench's 40 minutes while a sign-off run shared the cores,
+so signoff stopped them; the record now has 90 minutes. The records below are all on the
 schematic arrays and switches.
 
 ## Last run
