@@ -76,7 +76,8 @@ both searches.
 
 Each figure is the worst over the corners it is judged at (tt 1.8 V 27 C,
 ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from `make signoff` on commit
-0e66ae9, which ran every configuration on this machine. The arrays, the split
+0e66ae9, and the clean-clone CI run of commit a55a133 gave the same figures
+for every row. The arrays, the split
 switch, the share switch and the comparator core (preamplifier, latch and
 bias) are simulated from their Magic extractions in every bench, and the
 samplers from their schematic, with junction areas on every device and
@@ -144,10 +145,12 @@ configuration in signoff/:
 
 Both commands install the Python packages and build the controller for d_cosim
 and as kit cells first.
-`.ci/run`, which runs `make test` from a clean clone, took 33 minutes 47
-seconds on eight cores (commit e670060); the power bench of mode 1, about 15
-minutes on one core, starts once the rows of the specification have their
-runs, and sets the end.
+`.ci/run`, which runs `make test` from a clean clone, took 65 minutes 39
+seconds on eight cores (commit a55a133), of which about the first half shared the
+cores with other runs; the same configurations took 387 core-minutes in
+`make signoff` on commit 0e66ae9. The power bench of mode 1, 20 to 25 minutes
+on one core, starts once the rows of the specification have their runs, and
+sets the end.
 
 ## Benches
 
