@@ -462,8 +462,11 @@ switch, with the samplers still schematic.
      - CI takes 39 minutes, and drawing four more leaves adds extractions and
        configurations.
      - minor
-     - Not met. The closing note of each landing states the measured time of
-       its clean-clone run.
+     - Not met. The drawn path takes 387 core-minutes (`make signoff` on
+       commit 0e66ae9, against 235 before), because the extracted arrays slow
+       every conversion by about a third and the weight deck of each model
+       sample now gives each bit 80 ns. The clean-clone CI run of commit
+       a55a133 took 65 minutes 39 seconds, half of it beside other runs.
      - the time of the clean-clone CI run
    * - V-4
      - A 64-point sine record cannot tell the two modes apart.
