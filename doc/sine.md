@@ -15,7 +15,9 @@ No record has been made yet on the drawn arrays and switches. A run of all
 eight records was stopped after about 18 minutes to free the cores for a
 sign-off run, and two later runs at tt (both modes, commit a55a133) did not
 finish within the bench's 40 minutes while a sign-off run shared the cores,
-so signoff stopped them; the record now has 90 minutes. The records below are all on the
+so signoff stopped them; the record now has 90 minutes. A third run at tt in both
+modes, alone on the machine, had not finished after 29 minutes when it was
+stopped at the end of the working session. The records below are all on the
 schematic arrays and switches.
 
 ## Last run
