@@ -99,24 +99,24 @@ def load(path):
         raise WiringError(f"{path}: {error}") from error
 
 
+def section(path, table, names, digest):
+    """One table of the wiring file in farads, by name, and the digest it was made from."""
+    data = load(path)
+    values = data.get(table, {})
+    missing = [name for name in names if not isinstance(values.get(name), (int, float))]
+    if missing or digest not in data:
+        raise WiringError(f"{path}: no {', '.join(missing) or digest}")
+    return {name: values[name] * 1e-15 for name in names}, data[digest]
+
+
 def read(path=WIRING):
     """Wiring capacitance of the drawn core, in farads, by net."""
-    data = load(path)
-    wires = data.get("wire_ff", {})
-    missing = [name for name in NETS if not isinstance(wires.get(name), (int, float))]
-    if missing or "layout_sha1" not in data:
-        raise WiringError(f"{path}: no {', '.join(missing) or 'layout_sha1'}")
-    return {name: wires[name] * 1e-15 for name in NETS}, data["layout_sha1"]
+    return section(path, "wire_ff", NETS, "layout_sha1")
 
 
 def read_array(path=WIRING):
     """Top-plate parasitic of the drawn array, in farads, by top-plate net."""
-    data = load(path)
-    plates = data.get("array_ff", {})
-    missing = [net for net in ARRAY_NETS if not isinstance(plates.get(net), (int, float))]
-    if missing or "array_sha1" not in data:
-        raise WiringError(f"{path}: no {', '.join(missing) or 'array_sha1'}")
-    return {net: plates[net] * 1e-15 for net in ARRAY_NETS}, data["array_sha1"]
+    return section(path, "array_ff", ARRAY_NETS, "array_sha1")
 
 
 def main():
