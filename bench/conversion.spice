@@ -100,7 +100,7 @@ print reference_charge_pc unit_ff reference_v vcm_first
 * register only at the first clock edge (84 ns), a DAC step that the core never
 * sees, and the top plates float from it until the first tracking phase (1083 ns).
 let running = time ge 1.2u
-let pair = vector(63)
+let pair = vector(65)
 let pair[0] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.early_slow)) * running)
 let pair[1] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.join)) * running)
 let pair[2] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.join_stack)) * running)
@@ -144,26 +144,28 @@ let pair[39] = vecmax(abs(v(xcore.xsplit.late_slow) - v(vdd)) * running)
 let pair[40] = vecmax(abs(v(xcore.xsplit.late_slow)) * running)
 let pair[41] = vecmax(abs(v(xcore.lsb_n) - v(xcore.lsb_p)) * running)
 let pair[42] = vecmax(abs(v(xcore.lsb_n) - v(xcore.xsplit.short)) * running)
-let pair[43] = vecmax(abs(v(xcore.lsb_n) - v(xcore.top_n)) * running)
-let pair[44] = vecmax(abs(v(xcore.lsb_n) - v(vdd)) * running)
-let pair[45] = vecmax(abs(v(xcore.lsb_n)) * running)
-let pair[46] = vecmax(abs(v(xcore.lsb_p) - v(xcore.xsplit.short)) * running)
-let pair[47] = vecmax(abs(v(xcore.lsb_p) - v(xcore.top_p)) * running)
-let pair[48] = vecmax(abs(v(xcore.lsb_p) - v(vdd)) * running)
-let pair[49] = vecmax(abs(v(xcore.lsb_p)) * running)
-let pair[50] = vecmax(abs(v(xcore.xsplit.short) - v(xcore.xsplit.short_b)) * running)
-let pair[51] = vecmax(abs(v(xcore.xsplit.short) - v(vdd)) * running)
-let pair[52] = vecmax(abs(v(xcore.xsplit.short)) * running)
-let pair[53] = vecmax(abs(v(xcore.xsplit.short_b) - v(xcore.xsplit.short_stack)) * running)
-let pair[54] = vecmax(abs(v(xcore.xsplit.short_b) - v(vdd)) * running)
-let pair[55] = vecmax(abs(v(xcore.xsplit.short_b)) * running)
-let pair[56] = vecmax(abs(v(xcore.xsplit.short_stack)) * running)
-let pair[57] = vecmax(abs(v(split) - v(vdd)) * running)
-let pair[58] = vecmax(abs(v(split)) * running)
-let pair[59] = vecmax(abs(v(xcore.top_n) - v(vdd)) * running)
-let pair[60] = vecmax(abs(v(xcore.top_n)) * running)
-let pair[61] = vecmax(abs(v(xcore.top_p) - v(vdd)) * running)
-let pair[62] = vecmax(abs(v(xcore.top_p)) * running)
+let pair[43] = vecmax(abs(v(xcore.lsb_n) - v(xcore.xsplit.short_b)) * running)
+let pair[44] = vecmax(abs(v(xcore.lsb_n) - v(xcore.top_n)) * running)
+let pair[45] = vecmax(abs(v(xcore.lsb_n) - v(vdd)) * running)
+let pair[46] = vecmax(abs(v(xcore.lsb_n)) * running)
+let pair[47] = vecmax(abs(v(xcore.lsb_p) - v(xcore.xsplit.short)) * running)
+let pair[48] = vecmax(abs(v(xcore.lsb_p) - v(xcore.xsplit.short_b)) * running)
+let pair[49] = vecmax(abs(v(xcore.lsb_p) - v(xcore.top_p)) * running)
+let pair[50] = vecmax(abs(v(xcore.lsb_p) - v(vdd)) * running)
+let pair[51] = vecmax(abs(v(xcore.lsb_p)) * running)
+let pair[52] = vecmax(abs(v(xcore.xsplit.short) - v(xcore.xsplit.short_b)) * running)
+let pair[53] = vecmax(abs(v(xcore.xsplit.short) - v(vdd)) * running)
+let pair[54] = vecmax(abs(v(xcore.xsplit.short)) * running)
+let pair[55] = vecmax(abs(v(xcore.xsplit.short_b) - v(xcore.xsplit.short_stack)) * running)
+let pair[56] = vecmax(abs(v(xcore.xsplit.short_b) - v(vdd)) * running)
+let pair[57] = vecmax(abs(v(xcore.xsplit.short_b)) * running)
+let pair[58] = vecmax(abs(v(xcore.xsplit.short_stack)) * running)
+let pair[59] = vecmax(abs(v(split) - v(vdd)) * running)
+let pair[60] = vecmax(abs(v(split)) * running)
+let pair[61] = vecmax(abs(v(xcore.top_n) - v(vdd)) * running)
+let pair[62] = vecmax(abs(v(xcore.top_n)) * running)
+let pair[63] = vecmax(abs(v(xcore.top_p) - v(vdd)) * running)
+let pair[64] = vecmax(abs(v(xcore.top_p)) * running)
 let split_stress_v = vecmax(pair)
 let split_stress_ratio = split_stress_v / supply[0]
 

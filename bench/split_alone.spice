@@ -37,7 +37,7 @@ xsplit top_p top_n lsb_p lsb_n split vdd 0 split_switch
 
 .control
 set num_threads=1
-save vdd split xsplit.join xsplit.join_b xsplit.short
+save vdd split xsplit.join xsplit.join_b xsplit.short xsplit.short_b
 tran 0.05n 800n
 
 * thresholds of this corner
@@ -48,7 +48,9 @@ let high = 0.9 * supply_v
 
 * second hold edge
 meas tran hold_edge when v(split)=$&half fall=2
-meas tran short_off when v(xsplit.short)=$&low fall=2
+meas tran short_n_off when v(xsplit.short)=$&low fall=2
+meas tran short_p_off when v(xsplit.short_b)=$&high rise=2
+let short_off = max(short_n_off, short_p_off)
 meas tran join_n_on when v(xsplit.join)=$&low rise=2
 meas tran join_p_on when v(xsplit.join_b)=$&high fall=2
 meas tran join_full when v(xsplit.join)=$&high rise=2
@@ -63,7 +65,9 @@ print short_off_ns join_on_ns join_full_ns hold_join_gap_ns
 meas tran split_edge when v(split)=$&half rise=2
 meas tran join_n_off when v(xsplit.join)=$&low fall=2
 meas tran join_p_off when v(xsplit.join_b)=$&high rise=2
-meas tran short_on when v(xsplit.short)=$&low rise=2
+meas tran short_n_on when v(xsplit.short)=$&low rise=2
+meas tran short_p_on when v(xsplit.short_b)=$&high fall=2
+let short_on = min(short_n_on, short_p_on)
 let join_off = max(join_n_off, join_p_off)
 let split_join_off_ns = 1e9 * (join_off - split_edge)
 let track_gap_ns = 1e9 * (short_on - join_off)

@@ -34,7 +34,7 @@ cw_lsb_p lsb_p 0 3f $ LSB strap and 30 um of met3 to the split switch
 cw_lsb_n lsb_n 0 3f $ LSB strap and 30 um of met3 to the split switch
 
 .control
-save sample split top_p top_n lsb_p lsb_n xsample_p.gate xsplit.join xsplit.join_b xsplit.short
+save sample split top_p top_n lsb_p lsb_n xsample_p.gate xsplit.join xsplit.join_b xsplit.short xsplit.short_b
 tran 0.05n 1300n
 
 * thresholds of this corner
@@ -47,7 +47,9 @@ let high = 0.9 * supply
 meas tran hold_edge when v(sample)=$&half fall=2
 let gate_drive = v(xsample_p.gate) - v(top_p)
 meas tran sampler_open when gate_drive=0 fall=2
-meas tran short_off when v(xsplit.short)=$&low fall=2
+meas tran short_n_off when v(xsplit.short)=$&low fall=2
+meas tran short_p_off when v(xsplit.short_b)=$&high rise=2
+let short_off = max(short_n_off, short_p_off)
 meas tran join_n_on when v(xsplit.join)=$&low rise=2
 meas tran join_p_on when v(xsplit.join_b)=$&high fall=2
 meas tran join_full when v(xsplit.join)=$&high rise=2
@@ -65,8 +67,12 @@ meas tran split_edge when v(split)=$&half rise=2
 meas tran track_edge when v(sample)=$&half rise=2
 meas tran join_n_off when v(xsplit.join)=$&low fall=2
 meas tran join_p_off when v(xsplit.join_b)=$&high rise=2
-meas tran short_on when v(xsplit.short)=$&low rise=2
-meas tran short_full when v(xsplit.short)=$&high rise=2
+meas tran short_n_on when v(xsplit.short)=$&low rise=2
+meas tran short_p_on when v(xsplit.short_b)=$&high fall=2
+let short_on = min(short_n_on, short_p_on)
+meas tran short_n_full when v(xsplit.short)=$&high rise=2
+meas tran short_p_full when v(xsplit.short_b)=$&low fall=2
+let short_full = max(short_n_full, short_p_full)
 let join_off = max(join_n_off, join_p_off)
 let split_join_off_ns = 1e9 * (join_off - split_edge)
 let track_gap_ns = 1e9 * (short_on - join_off)

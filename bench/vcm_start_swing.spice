@@ -72,7 +72,7 @@ while run < 2
   * worst terminal pair of the split switch through the pumps
   * Take every pair of terminals of every device in the split switch, except vdd
   * against vss, as the conversion bench does.
-  let pair = vector(63)
+  let pair = vector(65)
   let pair[0] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.early_slow)) * pumping)
   let pair[1] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.join)) * pumping)
   let pair[2] = vecmax(abs(v(xcore.xsplit.early) - v(xcore.xsplit.join_stack)) * pumping)
@@ -116,26 +116,28 @@ while run < 2
   let pair[40] = vecmax(abs(v(xcore.xsplit.late_slow)) * pumping)
   let pair[41] = vecmax(abs(v(xcore.lsb_n) - v(xcore.lsb_p)) * pumping)
   let pair[42] = vecmax(abs(v(xcore.lsb_n) - v(xcore.xsplit.short)) * pumping)
-  let pair[43] = vecmax(abs(v(xcore.lsb_n) - v(xcore.top_n)) * pumping)
-  let pair[44] = vecmax(abs(v(xcore.lsb_n) - v(vdd)) * pumping)
-  let pair[45] = vecmax(abs(v(xcore.lsb_n)) * pumping)
-  let pair[46] = vecmax(abs(v(xcore.lsb_p) - v(xcore.xsplit.short)) * pumping)
-  let pair[47] = vecmax(abs(v(xcore.lsb_p) - v(xcore.top_p)) * pumping)
-  let pair[48] = vecmax(abs(v(xcore.lsb_p) - v(vdd)) * pumping)
-  let pair[49] = vecmax(abs(v(xcore.lsb_p)) * pumping)
-  let pair[50] = vecmax(abs(v(xcore.xsplit.short) - v(xcore.xsplit.short_b)) * pumping)
-  let pair[51] = vecmax(abs(v(xcore.xsplit.short) - v(vdd)) * pumping)
-  let pair[52] = vecmax(abs(v(xcore.xsplit.short)) * pumping)
-  let pair[53] = vecmax(abs(v(xcore.xsplit.short_b) - v(xcore.xsplit.short_stack)) * pumping)
-  let pair[54] = vecmax(abs(v(xcore.xsplit.short_b) - v(vdd)) * pumping)
-  let pair[55] = vecmax(abs(v(xcore.xsplit.short_b)) * pumping)
-  let pair[56] = vecmax(abs(v(xcore.xsplit.short_stack)) * pumping)
-  let pair[57] = vecmax(abs(v(split) - v(vdd)) * pumping)
-  let pair[58] = vecmax(abs(v(split)) * pumping)
-  let pair[59] = vecmax(abs(v(xcore.top_n) - v(vdd)) * pumping)
-  let pair[60] = vecmax(abs(v(xcore.top_n)) * pumping)
-  let pair[61] = vecmax(abs(v(xcore.top_p) - v(vdd)) * pumping)
-  let pair[62] = vecmax(abs(v(xcore.top_p)) * pumping)
+  let pair[43] = vecmax(abs(v(xcore.lsb_n) - v(xcore.xsplit.short_b)) * pumping)
+  let pair[44] = vecmax(abs(v(xcore.lsb_n) - v(xcore.top_n)) * pumping)
+  let pair[45] = vecmax(abs(v(xcore.lsb_n) - v(vdd)) * pumping)
+  let pair[46] = vecmax(abs(v(xcore.lsb_n)) * pumping)
+  let pair[47] = vecmax(abs(v(xcore.lsb_p) - v(xcore.xsplit.short)) * pumping)
+  let pair[48] = vecmax(abs(v(xcore.lsb_p) - v(xcore.xsplit.short_b)) * pumping)
+  let pair[49] = vecmax(abs(v(xcore.lsb_p) - v(xcore.top_p)) * pumping)
+  let pair[50] = vecmax(abs(v(xcore.lsb_p) - v(vdd)) * pumping)
+  let pair[51] = vecmax(abs(v(xcore.lsb_p)) * pumping)
+  let pair[52] = vecmax(abs(v(xcore.xsplit.short) - v(xcore.xsplit.short_b)) * pumping)
+  let pair[53] = vecmax(abs(v(xcore.xsplit.short) - v(vdd)) * pumping)
+  let pair[54] = vecmax(abs(v(xcore.xsplit.short)) * pumping)
+  let pair[55] = vecmax(abs(v(xcore.xsplit.short_b) - v(xcore.xsplit.short_stack)) * pumping)
+  let pair[56] = vecmax(abs(v(xcore.xsplit.short_b) - v(vdd)) * pumping)
+  let pair[57] = vecmax(abs(v(xcore.xsplit.short_b)) * pumping)
+  let pair[58] = vecmax(abs(v(xcore.xsplit.short_stack)) * pumping)
+  let pair[59] = vecmax(abs(v(split) - v(vdd)) * pumping)
+  let pair[60] = vecmax(abs(v(split)) * pumping)
+  let pair[61] = vecmax(abs(v(xcore.top_n) - v(vdd)) * pumping)
+  let pair[62] = vecmax(abs(v(xcore.top_n)) * pumping)
+  let pair[63] = vecmax(abs(v(xcore.top_p) - v(vdd)) * pumping)
+  let pair[64] = vecmax(abs(v(xcore.top_p)) * pumping)
   let stress = vecmax(pair) / supply[0]
   let const.stress_by_input[run] = stress
   meas tran vcm_reset find v(xcore.vcm) at=$&reset_end

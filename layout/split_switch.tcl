@@ -17,14 +17,16 @@ set columns {
     {xshort_p 0.84 vdd short}                 {xshort_n 0.42 vss short}                 short_b
 }
 
-# Switches about the axis: name model w offset left right gate. Each right device mirrors its
-# left one, and the pmos sit nearer the axis than the nmos, so that their gate lines never meet.
+# Switches about the axis: name model w l offset left right gate. Each right device mirrors its
+# left one. The two short devices share the axis, so their gate tracks (short, short_b) are
+# not adjacent and their gate lines end a track apart.
 set switches {
-    xjoin_p_p pfet_01v8 1 -0.8 top_p lsb_p join_b
-    xjoin_n_p pfet_01v8 1 0.8 lsb_n top_n join_b
-    xjoin_p_n nfet_01v8_lvt 1 -1.5 top_p lsb_p join
-    xshort nfet_01v8_lvt 3 0 lsb_p lsb_n short
-    xjoin_n_n nfet_01v8_lvt 1 1.5 lsb_n top_n join
+    xjoin_p_p pfet_01v8 1 0.15 -1.2 top_p lsb_p join_b
+    xshort_pmos pfet_01v8_lvt 1 0.35 0 lsb_p lsb_n short_b
+    xjoin_n_p pfet_01v8 1 0.15 1.2 lsb_n top_n join_b
+    xjoin_p_n nfet_01v8_lvt 1 0.15 -1.5 top_p lsb_p join
+    xshort nfet_01v8_lvt 3 0.15 0 lsb_p lsb_n short
+    xjoin_n_n nfet_01v8_lvt 1 0.15 1.5 lsb_n top_n join
 }
 set switch_spines {top_p -3.0 lsb_p -2.5 lsb_n 2.5 top_n 3.0}
 
@@ -50,7 +52,7 @@ set capacitors {
 # The slow delay nodes sit beside quiet tracks, since every fF on them lengthens the delays.
 set channel_nets(capacitor) {early_slow vdd late_slow short_stack split early_b late_b join_stack short_b join_b}
 set channel_nets(lower) {early_b early late_b late join join_b short_b short_stack short top_p|top_n lsb_p|lsb_n}
-set channel_nets(middle) {early_slow vdd late_slow split early late join short_b short join_b}
+set channel_nets(middle) {early_slow vdd late_slow split early late join short join_b short_b}
 set channel_nets(upper) {lsb_p|lsb_n top_p|top_n early_b early late_b late join_stack join join_b short_b short}
 set spines {early_slow vdd late_slow short_stack split early_b late_b early late join join_b short_b short join_stack}
 
@@ -205,20 +207,21 @@ foreach {pmos nmos gate} $columns {
     incr index
 }
 
-foreach {name model w offset left right gate} $switches {
+foreach {name model w l offset left right gate} $switches {
     set x [expr {$axis + $offset}]
+    set contact [expr {$l / 2 + 0.145}]
     if {[string match pfet* $model]} {
-        set box [place $name $model [params $model w $w l 0.15 nf 1 guard 0 topc 0 botc 1] $x $pmos_bottom bottom]
+        set box [place $name $model [params $model w $w l $l nf 1 guard 0 topc 0 botc 1] $x $pmos_bottom bottom]
         lassign $box x0 y0 x1 y1
         set pmos_top [expr {max($pmos_top, $y1)}]
-        terminal [expr {$x - 0.22}] [expr {$y1 - 0.31 - 0.13}] upper $left
-        terminal [expr {$x + 0.22}] [expr {$y1 - 0.31 - 0.13}] upper $right
+        terminal [expr {$x - $contact}] [expr {$y1 - 0.31 - 0.13}] upper $left
+        terminal [expr {$x + $contact}] [expr {$y1 - 0.31 - 0.13}] upper $right
         terminal $x [expr {$y0 + 0.18}] middle $gate gate
     } else {
-        set box [place $name $model [params $model w $w l 0.15 nf 1 guard 0 topc 1 botc 0] $x $nmos_top top]
+        set box [place $name $model [params $model w $w l $l nf 1 guard 0 topc 1 botc 0] $x $nmos_top top]
         lassign $box x0 y0 x1 y1
-        terminal [expr {$x - 0.22}] [expr {$y0 + 0.18 + 0.13}] lower $left
-        terminal [expr {$x + 0.22}] [expr {$y0 + 0.18 + 0.13}] lower $right
+        terminal [expr {$x - $contact}] [expr {$y0 + 0.18 + 0.13}] lower $left
+        terminal [expr {$x + $contact}] [expr {$y0 + 0.18 + 0.13}] lower $right
         terminal $x [expr {$y1 - 0.165}] middle $gate gate
     }
 }
@@ -312,7 +315,7 @@ foreach net [concat $spines [dict keys $switch_spines]] {
 lappend reach(middle,vdd) [tcl::mathfunc::max {*}$reach(middle,early_slow) {*}$reach(middle,late_slow)]
 
 # Carry the gate lines past the outer spines on both sides, so that both arrays see them alike.
-foreach net {join join_b short} {
+foreach net {join join_b short short_b} {
     lappend reach(middle,$net) [expr {$axis - 3.4}] [expr {$axis + 3.4}]
 }
 
