@@ -63,7 +63,7 @@ xjoin_n_p top_n join_b lsb_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 * join or power-up left it, anywhere from vss to VDD. The nmos alone has a dead
 * band above about 0.8 V at 1.5 V, slow, so a low-threshold pmos closes it. Both
 * channel charges split equally between the two plates on release.
-xshort lsb_p short lsb_n vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 1 kOhm up to 0.55 V common mode at ss_cold
+xshort lsb_p short lsb_n vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 1 kOhm at 0.55 V common mode at ss_cold
 xshort_pmos lsb_p short_b lsb_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the nmos at most 24 kOhm at any common mode at ss_cold, under 10 ns into the LSB group
 
 .ends split_switch

@@ -517,6 +517,12 @@ switch, with the samplers still schematic.
        0.735 LSB. The datasheet states that dnl_yield rests on the combined
        models' 0.47 %um.
      - dnl_yield (ss_cold), the recorded run in the datasheet
+   * - V-10
+     - First code after power-up at ss_cold, 8 to 10 LSB off, because the
+       nfet short barely conducts at the LSB group's 1.17 V common mode.
+     - serious
+     - Fixed. A pfet_01v8_lvt beside the short.
+     - power_up_first_code and power_up_first_code_mode1
 
 Checked and found sound
 -----------------------

@@ -62,6 +62,10 @@ TABLE = [
     ("energy", "energy_ratio", "reference energy of mode 1 over mode 0", "", "{:.3f}"),
     ("vcm_start_swing", "top_plate_low_v", "mode 1 start-up at +-1.19 V: lowest top plate", "V", "{:.3f}"),
     ("vcm_start_swing", "top_plate_high_mv", "mode 1 start-up at +-1.19 V: highest top plate above VDD", "mV", "{:.1f}"),
+    ("power_up@supply_ramp_2e-05", "first_code_error_lsb", "first code after a 20 us supply ramp against the third", "LSB", "{:.0f}"),
+    ("power_up@supply_ramp_1.07e-06", "first_code_error_lsb", "first code after a 1.07 us supply ramp against the third", "LSB", "{:.0f}"),
+    ("power_up@mode_1_supply_ramp_2e-05", "first_code_error_lsb", "mode 1: first code after a 20 us supply ramp against the third", "LSB", "{:.0f}"),
+    ("power_up@mode_1_supply_ramp_1.07e-06", "first_code_error_lsb", "mode 1: first code after a 1.07 us supply ramp against the third", "LSB", "{:.0f}"),
 ]
 
 
@@ -83,6 +87,7 @@ SOURCES = {
     "share_switch": "extracted",
     "vcm_start": PATH,
     "vcm_start_swing": PATH,
+    "power_up": PATH,
     "energy": PATH,
     "model_dnl": "model",
     "model_sndr": "model",

@@ -62,8 +62,10 @@ VDD (1.05 of VDD at -0.1 V, slow, 0 C). Up to 1.3 V on a pin is safe.
 
 While `rst_n` is low the sampler is held open, so that its bootstrap capacitor
 charges. After release the controller waits four cycles before its first track
-phase, so the first conversion after reset is valid. There is no trim, so the
-offset is untrimmed.
+phase, so the first conversion after reset is valid. This holds after power-up
+too. With vdd, VREF and the bias ramped together from 0 V in 1.07 us or 20 us
+and `rst_n` released 400 ns after the ramp, the first code equals the third at
+every corner in both modes. There is no trim, so the offset is untrimmed.
 
 Set `mode` before you release `rst_n`, because the controller latches it while
 reset is low and ignores it afterwards. In mode 1 the four hold cycles are
@@ -76,8 +78,7 @@ both searches.
 
 Each figure is the worst over the corners it is judged at (tt 1.8 V 27 C,
 ss 1.5 V 0 C and 70 C, ff 1.9 V 70 C). All come from `make signoff` on commit
-0e66ae9, and the clean-clone CI run of commit a55a133 gave the same figures
-for every row. The arrays, the split
+4de58da. The arrays, the split
 switch, the share switch and the comparator core (preamplifier, latch and
 bias) are simulated from their Magic extractions in every bench, and the
 samplers from their schematic, with junction areas on every device and
@@ -97,19 +98,20 @@ run of commit e670060, before the leaves were drawn.
 | SNDR implied by the front end's static transfer, -1 dBFS, ideal quantiser | at least 58 dB | 60.40 dB (ss_cold) | 60.36 dB | drawn leaves, sampler schematic |
 | Worst bit weight of the drawn array against binary, alone | at most 0.25 LSB | 0.037 LSB (ff_hot) | | extracted array |
 | No missing code and DNL within +-0.8 LSB, 200 mismatch samples, ss_cold | at least 95% | 100% (worst DNL 0.19 LSB) | 100% (0.18 LSB) | model |
-| SNDR, -1 dBFS sine at 240 kHz, 4096 points, 1.5 V slow at 0 C and 70 C, mode 0 and mode 1 | at least 56 dB | 59.99 dB and 59.96 dB (ss_hot) | 59.93 and 59.91 dB | model |
+| SNDR, -1 dBFS sine at 240 kHz, 4096 points, 1.5 V slow at 0 C and 70 C, mode 0 and mode 1 | at least 56 dB | 59.99 dB and 59.98 dB (ss_hot) | 59.93 and 59.91 dB | model |
 | SNDR at 1.9 V, slow, 0 C (stretch) | at least 59 dB | 60.05 dB | 59.96 dB | model |
 | Model against transistors, eight DC inputs at typical, mode 0 and mode 1 | within 1 LSB | 1 LSB in both modes | 0 LSB | model and transistors |
 | Comparator delay, 1.2 mV after a large opposite decision | at most 20 ns | 9.03 ns (ss_cold) | 9.03 ns | extracted |
 | Comparator input noise, .noise estimate, typical | at most 600 uV rms | 226 uV rms | 226 uV rms | extracted |
 | Latch noise over the preamplifier gain, typical | at most 150 uV rms | 143 uV rms | 143 uV rms | extracted core, latch schematic |
 | Comparator offset, 30 mismatch samples at typical, mean +-3 sigma | within +-41.1 mV (the drawn arrays' range) | -19.8 to +15.2 mV | the same | extracted |
-| Total power at typical, reference included, mode 0 | at most 250 uW | 42.9 uW (VREF 11.8 uW) | 38.0 uW | drawn leaves, controller as kit cells |
+| Total power at typical, reference included, mode 0 | at most 250 uW | 43.3 uW (VREF 12.2 uW) | 38.0 uW | drawn leaves, controller as kit cells |
 | Total power at typical, reference and vcm divider included, mode 1 | at most 250 uW | 37.0 uW | 34.1 uW | drawn leaves, controller as kit cells |
 | Reference energy a conversion, mode 1 over mode 0, eight DC inputs, typical | at most 0.30 | 0.264 | 0.279 | drawn leaves, sampler schematic |
 | vcm divider current from VREF, mode 1 | at most 300 nA | 42.4 nA (ff_hot) | 168 nA | extracted share switch |
 | Top-plate common mode at the first conversion's LSB trials from a discharged bus, ss_cold | within 50 mV | 11.9 mV, first code 0 LSB from the settled one | 2.79 mV | drawn leaves, sampler schematic |
-| Lowest and highest top plate through the start-up from a discharged bus, +-1.19 V, ss_cold and ff_hot | at least -0.1 V, at most 0.1 V above VDD | -0.095 V and 38.6 mV below VDD (ss_cold) | -0.48 V and 0.15 V above VDD | drawn leaves, sampler schematic |
+| Lowest and highest top plate through the start-up from a discharged bus, +-1.19 V, ss_cold and ff_hot | at least -0.1 V, at most 0.1 V above VDD | -0.095 V and 38.5 mV below VDD (ss_cold) | -0.48 V and 0.15 V above VDD | drawn leaves, sampler schematic |
+| First code of +0.45 V after vdd, VREF and the bias ramp from 0 V (20 us and 1.07 us), against the third, every corner, mode 0 and mode 1 | at most 3 LSB | 0 LSB | | drawn leaves, sampler schematic |
 | Controller testbench around the model, both modes, failed checks | none | 0 | 0 | RTL |
 | Controller outputs unknown after reset, Icarus, both modes | none | 0 | 0 | RTL |
 | Routing and antenna violations of the routed controller | none | 0 | 0 | OpenROAD flow |
@@ -166,6 +168,7 @@ sets the end.
 | sampler_start | one sampler from an empty bootstrap capacitor, four hold cycles, then its first track phase at 0.9 V | sampler_start_charge, sampler_first_track |
 | split_switch | the front end across two hold edges: phase order of the split switch and the charge it keeps | split_hold_order, split_join_order, split_track_order, split_track_lead, split_join_time |
 | vcm_start_swing | mode 1 from a discharged vcm bus and discharged top plates with inputs of +1.19 V and -1.19 V: the lowest and highest top plate from the first pump through the first conversion, and the split switch's worst terminal pair through the pumps | vcm_start_top_plate_low, vcm_start_top_plate_high (ss_cold, ff_hot) |
+| power_up | sar_core with the controller in d_cosim, vdd, VREF and the bias ramped together from 0 V with no initial condition in the time of its `supply_ramp` parameter, `rst_n` released 400 ns after the ramp, three conversions of +0.45 V, in the mode of its `mode` parameter, 2 to 7 minutes a run (the deck shares bench/converter_body.spice with the conversion harness) | power_up_first_code, power_up_first_code_mode1 (20 us and 1.07 us) |
 | comparator | 1.2 mV at 0.6 V common mode after a 100 mV opposite decision | comparator_delay, comparator_decision |
 | noise | .noise of the preamplifier loaded by the latch, and of the latch at its trip point | comparator_noise, latch_noise |
 | offset | the comparator with one mismatch sample, its untrimmed offset at the top plates by a 14-step bisection of single decisions, about 10 s a sample | comparator_offset (30 samples at typical) |

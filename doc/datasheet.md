@@ -10,8 +10,8 @@ synchronous controller runs the binary search over ten clock cycles, in one of
 two switching modes that give the same codes. Mode 1, the merged-capacitor
 search, takes about 0.26 of the reference energy of mode 0. It draws
 about 43 uW at 1.8 V in mode 0 and 37 uW in mode 1, reference charge included
-(schematic with the extracted comparator and the controller as kit cells, at
-typical, in `make signoff` on commit 0e66ae9).
+(drawn leaves with the samplers schematic and the controller as kit cells, at
+typical, in `make signoff` on commit 4de58da).
 
 ## Driving the converter
 
@@ -39,9 +39,15 @@ to VREF/2 (a time constant of about 60 ns; the bus reaches 0.607 V at ss_cold
 in the 375 ns reset of the benches). The tap draws nothing once rst_n is
 high. After release the controller counts four
 warm-up cycles and starts tracking on the fifth rising edge, so the first code
-that follows reset is valid. Set mode before you release rst_n. The controller
-latches it while rst_n is low and ignores it afterwards, so a change takes
-effect at the next reset.
+that follows reset is valid. This holds after power-up too. With vdd, VREF and
+the bias ramped together from 0 V in 1.07 us or 20 us, rst_n held low through
+the ramp and released 400 ns after it, the first code of +0.45 V equals the
+third at every corner in both modes (rows power_up_first_code and
+power_up_first_code_mode1). While rst_n is low the LSB plates float with the
+top plates to wherever the ramp leaves them, and the split switch's short
+conducts at any common mode, so it equalises them in the first track. Set
+mode before you release rst_n. The controller latches it while rst_n is low
+and ignores it afterwards, so a change takes effect at the next reset.
 
 Keep each input pin at or above 0 V, also when the differential input goes past
 full scale. Below 0 V the bootstrap's bottom plate follows the pin while the
@@ -115,9 +121,10 @@ followed by five pumps while the samplers track, which bring the bus and the
 top plates together. In each pump share[9:1] is low for one cycle, with the
 register at mid-code so that every pair is driven apart, and high for the
 next. The first conversion after reset therefore starts on the fifteenth
-rising edge after release, ten cycles later than in mode 0, and is valid from
-a discharged bus and discharged top plates, with the top plates kept between
--0.1 V and 0.1 V above VDD through the pumps even at the ends of full scale.
+rising edge after release, ten cycles later than in mode 0. It is valid from
+a discharged bus and discharged top plates and after a supply ramp from 0 V,
+with the top plates kept between -0.1 V and 0.1 V above VDD through the pumps
+even at the ends of full scale.
 
 The reference energy of a conversion is the VREF charge over the eight DC
 inputs of the conversion bench (at (2i-9)/8 of full scale), averaged, times
@@ -126,7 +133,7 @@ and in picojoules. The vcm divider counts against mode 1 alone. The ideal
 figures for this array are 1365 and 342 Cu VREF^2 (0.25). The drivers' own
 charge and the bottom-plate wiring of the drawn arrays raise both modes by
 about 70 to 100%, most of it the wiring between each bit's plates and its bus.
-The figures come from `make energy` on commit a55a133 (drawn arrays, split
+The figures come from `make energy` on commit 4de58da (drawn arrays, split
 and share switches and comparator core, samplers schematic); the row
 energy_ratio holds the tt figure in CI. On the schematic arrays (commit
 07d4e96) the figures were 1571 to 1695 Cu VREF^2 in mode 0 and a ratio of
@@ -134,10 +141,10 @@ energy_ratio holds the tt figure in CI. On the schematic arrays (commit
 
 | Corner | Cu (fF) | Mode 0 (Cu VREF^2) | Mode 0 (pJ) | Mode 1 (Cu VREF^2) | Mode 1 (pJ) | Mode 1 over mode 0 |
 |---|---|---|---|---|---|---|
-| tt | 9.245 | 2517 | 33.5 | 665 | 8.85 | 0.264 |
-| ss_cold | 11.239 | 2300 | 37.2 | 610 | 9.87 | 0.265 |
-| ss_hot | 11.239 | 2306 | 37.3 | 612 | 9.91 | 0.265 |
-| ff_hot | 7.517 | 2787 | 30.2 | 743 | 8.04 | 0.267 |
+| tt | 9.245 | 2518 | 33.5 | 665 | 8.85 | 0.264 |
+| ss_cold | 11.239 | 2301 | 37.2 | 610 | 9.87 | 0.265 |
+| ss_hot | 11.239 | 2306 | 37.3 | 612 | 9.91 | 0.266 |
+| ff_hot | 7.517 | 2787 | 30.2 | 743 | 8.05 | 0.267 |
 
 ![Reference energy of both modes](plots/reference_energy.png)
 
@@ -148,7 +155,7 @@ energy_ratio holds the tt figure in CI. On the schematic arrays (commit
 | sampler | nfet_01v8_lvt (6/0.15) beside pfet_01v8 (2/0.15). The NMOS gate is boosted from a 10 x 10 um MIM that is charged while holding from a local rail about 3% below VDD. A small latch between the plates of the boost capacitor takes the gate down to the bottom plate at the hold edge, and the boosted devices sit in a p-well whose body follows the input |
 | cdac | 1024 unit cap_mim_m3_1 of 2 x 2 um a side, each its own instance, bit k as 2^k units, in 32 columns of 32 inside a ring of 132 dummy units, common-centroid for every bit, the 64 units of the split group in the two centre columns; one driver per bit between vref and vss. The drivers of bits 9 to 1 have a release device in series with each device on the plate side, off while share[k] is high, and each stack is twice the width of a lone driver (bit 9: pfet_01v8 48/0.15 and nfet_01v8 13.34/1), so no falling edge outpaces the rising one. Both release devices of a bit switch on the rise of a local complement of share[k] |
 | share_switch | one nfet_01v8_lvt a plate between the bottom plates of bits 9 to 1 and the vcm bus (10/0.15 for bit 9, halved per bit to the bin minimum), 20 pF of MIM decoupling on the bus, two equal diode-connected pfet_01v8_lvt (0.42/20) from vref that hold it at VREF/2, and a reset tap of two 5 kOhm res_high_po switched by rst_n |
-| split_switch | transmission gates joining the split group to each top plate, an nfet_01v8_lvt short between the two groups, and poly-resistor and MIM delays that give the break-before-make phases from the controller's split output |
+| split_switch | transmission gates joining the split group to each top plate, a short between the two groups of an nfet_01v8_lvt (3/0.15) beside a pfet_01v8_lvt (1/0.35), which conducts at any common mode the groups can float to, and poly-resistor and MIM delays that give the break-before-make phases from the controller's split output |
 | preamp | nfet_01v8_lvt pair (4 x 2.75/0.5 a side) in weak inversion, pfet_01v8_lvt diode loads (0.78/1.5), 2.6 x 2.6 um output MIMs, cross-coupled dummies that cancel the pair's gate-drain charge, and a tail of two nfet_01v8 1/1 units from the 1 uA bias, sized from the extracted wiring of the drawn core |
 | latch | StrongARM with an nfet_01v8_lvt input pair (4/0.5), buffered into a NAND SR latch that holds the decision through the reset; once it has decided, a transmission gate equalises the preamplifier outputs until the next reset |
 | bias | nfet_01v8 1/1 diode, the same length as the tail, and a 30 x 30 um MIM on the tail gate line as a filter |
@@ -190,17 +197,17 @@ Noise figures are estimates from .noise, because ngspice's devices make no
 noise in a transient run. doc/results.md has every figure at every corner.
 
 <!-- rows: generated by doc/make_results.py -->
-Generated from the clean-clone CI run of commit a55a133. Least and greatest are over the corners (and samples) at which the row is held, typical is tt where the row is held there.
+Generated from `make signoff` on commit 4de58da. Least and greatest are over the corners (and samples) at which the row is held, typical is tt where the row is held there.
 
 | Row | Limit | Least | Typical | Greatest | Unit | From | Status |
 |---|---|---|---|---|---|---|---|
 | dc_codes_tt | at most 3 | 0.857 | 0.857 | 0.857 | LSB | extracted leaves, sampler schematic | pass |
 | dc_codes | at most 3 | 0 | 0.857 | 0.857 | LSB | extracted leaves, sampler schematic | pass |
-| power | at most 250 | 42.93 | 42.93 | 42.93 | uW | extracted leaves, sampler schematic, controller as kit cells | pass |
+| power | at most 250 | 43.33 | 43.33 | 43.33 | uW | extracted leaves, sampler schematic, controller as kit cells | pass |
 | comparator_delay | at most 20 | 1.555 | 2.093 | 9.03 | ns | extracted | pass |
 | comparator_noise | at most 600 | 226.2 | 226.2 | 226.2 | uV rms | extracted core and latch schematic, .noise estimate | pass |
 | dnl_yield | at least 0.95 | 1 |  | 1 |  | model | pass |
-| sndr | at least 56 | 59.99 |  | 60.07 | dB | model | pass |
+| sndr | at least 56 | 59.99 |  | 60.06 | dB | model | pass |
 | sndr_high_supply | at least 59 | 60.05 |  | 60.05 | dB | model | stretch, printed |
 | model_agreement | at most 1 | 1 | 1 | 1 | LSB | model against transistors | pass |
 | logic_bench | at most 0 | 0 | 0 | 0 |  | RTL | pass |
@@ -208,7 +215,7 @@ Generated from the clean-clone CI run of commit a55a133. Least and greatest are 
 | flow_violations | at most 0 | 0 | 0 | 0 |  | routed controller | pass |
 | flow_setup_slack | at least 0 | 2.863 | 2.863 | 2.863 | ns | routed controller | pass |
 | flow_hold_slack | at least 0 | 0.2038 | 0.2038 | 0.2038 | ns | routed controller | pass |
-| power_mode1 | at most 250 | 37.03 | 37.03 | 37.03 | uW | extracted leaves, sampler schematic, controller as kit cells | pass |
+| power_mode1 | at most 250 | 37.04 | 37.04 | 37.04 | uW | extracted leaves, sampler schematic, controller as kit cells | pass |
 | power_code_mode1 | at least 631, at most 637 | 635 | 635 | 635 |  | extracted leaves, sampler schematic, controller as kit cells | pass |
 | sampler_conduction | at most 500 | 215.9 |  | 272.9 | ohm | sampler schematic, extracted array | pass |
 | sampler_flatness | at most 240 | 5.47 |  | 11.96 | ohm | sampler schematic, extracted array | pass |
@@ -237,18 +244,20 @@ Generated from the clean-clone CI run of commit a55a133. Least and greatest are 
 | full_scale_codes_mode1 | at most 3 | 0.067 |  | 1 | LSB | extracted leaves, sampler schematic | pass |
 | split_stress_mode1 | at most 1 | 1.064 |  | 1.106 |  | extracted leaves, sampler schematic | open (signoff/pending) |
 | vcm_divider_current | at most 300 | 1.599 | 12.12 | 42.4 | nA | extracted | pass |
-| energy_ratio | at most 0.3 | 0.264 | 0.264 | 0.264 |  | extracted leaves, sampler schematic | pass |
+| energy_ratio | at most 0.3 | 0.2641 | 0.2641 | 0.2641 |  | extracted leaves, sampler schematic | pass |
 | vcm_start_common_mode | at most 50 | 11.93 |  | 11.93 | mV | extracted leaves, sampler schematic | pass |
 | vcm_start_first_code | at most 3 | 0 |  | 0 | LSB | extracted leaves, sampler schematic | pass |
 | vcm_start_top_plate_low | at least -0.1 | -0.09486 |  | -0.05271 | V | extracted leaves, sampler schematic | pass |
-| vcm_start_top_plate_high | at most 100 | -512.1 |  | -38.57 | mV | extracted leaves, sampler schematic | pass |
-| frontend_sndr | at least 58 | 60.4 | 60.63 | 60.63 | dB | extracted leaves, sampler schematic | pass |
-| split_hold_order | at least 1 | 8.408 | 11.05 | 18.17 | ns | extracted leaves, sampler schematic | pass |
-| split_join_order | at least 1 | 7.646 | 10.08 | 16.63 | ns | extracted leaves, sampler schematic | pass |
-| split_track_order | at least 1 | 8.036 | 10.47 | 16.7 | ns | extracted leaves, sampler schematic | pass |
-| split_track_lead | at least 20 | 46.48 | 60.63 | 65.84 | ns | extracted leaves, sampler schematic | pass |
-| split_join_time | at most 60 | 18.26 | 23.9 | 39.86 | ns | extracted leaves, sampler schematic | pass |
-| sndr_mode1 | at least 56 | 59.96 |  | 60.11 | dB | model | pass |
+| vcm_start_top_plate_high | at most 100 | -512.1 |  | -38.48 | mV | extracted leaves, sampler schematic | pass |
+| power_up_first_code | at most 3 | 0 |  | 0 | LSB | extracted leaves, sampler schematic | pass |
+| power_up_first_code_mode1 | at most 3 | 0 |  | 0 | LSB | extracted leaves, sampler schematic | pass |
+| frontend_sndr | at least 58 | 60.4 | 60.64 | 60.64 | dB | extracted leaves, sampler schematic | pass |
+| split_hold_order | at least 1 | 8.638 | 11.29 | 18.39 | ns | extracted leaves, sampler schematic | pass |
+| split_join_order | at least 1 | 7.415 | 9.843 | 16.41 | ns | extracted leaves, sampler schematic | pass |
+| split_track_order | at least 1 | 7.622 | 9.953 | 15.71 | ns | extracted leaves, sampler schematic | pass |
+| split_track_lead | at least 20 | 46.47 | 60.62 | 65.83 | ns | extracted leaves, sampler schematic | pass |
+| split_join_time | at most 60 | 18.27 | 23.91 | 39.87 | ns | extracted leaves, sampler schematic | pass |
+| sndr_mode1 | at least 56 | 59.98 |  | 60.11 | dB | model | pass |
 | model_agreement_mode1 | at most 1 | 1 |  | 1 | LSB | model against transistors | pass |
 <!-- end of generated rows -->
 
@@ -265,13 +274,13 @@ bracket.
 ## Curves
 
 The model's DNL and INL (the worst of the 200 mismatch samples) and its
-spectrum at ss_cold, the sampler's Ron and the DC code error come from the
-clean-clone CI run of commit a55a133, on the drawn leaves. The model and
+spectrum at ss_cold, the sampler's Ron and the DC code error come from `make
+signoff` on commit 4de58da, on the drawn leaves. The model and
 transistor SNDR by corner come from `make model-sine` on 186db4b and `make
 sine` on e33dba0, both on the schematic arrays, because no sine record has
 been made on the drawn path yet (doc/sine.md). The comparator delay against
-overdrive comes from `make comparator-curve` on a55a133, on the extracted
-core, the reference energy from `make energy` on a55a133, and the routed
+overdrive comes from `make comparator-curve` on 4de58da, on the extracted
+core, the reference energy from `make energy` on 4de58da, and the routed
 controller from the flow bench.
 
 ![Model DNL and INL at ss_cold](plots/model_linearity.png)
@@ -298,7 +307,7 @@ controller from the flow bench.
   of its other devices for tens of picoseconds. The split switch's own phase
   logic and its split input overshoot the same way, up to 1.11 of VDD in
   either mode (drawn split switch and arrays, `make signoff` on commit
-  0e66ae9).
+  4de58da).
 - The preamplifier's pole rule holds with thin margin (the tail pole at 10.1
   times the dominant pole at ss_cold), so any change to the drawn core must be
   followed by a new extraction of its wiring and a new sizing run.

@@ -52,21 +52,22 @@ array by VREF/2 at once and drove the top plates past the rails (doc/failures,
 
 Every figure below is from the drawn arrays, split switch, share switch and
 comparator core (extracted) with the samplers from their schematic, in `make
-signoff` on commit 0e66ae9 (conversion, energy, vcm_start, vcm_start_swing and
+signoff` on commit 4de58da (conversion, energy, vcm_start, vcm_start_swing and
 share_switch benches). The codes of mode 1 equal those of mode 0 at every
-corner for all eleven inputs of the conversion bench but one: at tt the fifth
-DC input gives 573 in mode 1 and 574 in mode 0.
+corner for all eleven inputs of the conversion bench but two: at tt the fifth
+DC input gives 573 in mode 1 and 574 in mode 0, and at ss_cold the first gives
+84 in mode 1 and 85 in mode 0.
 
 | Figure (conversion bench) | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | DC code error after the two-point fit, mode 1 | 0.857 | 0.857 | 0.000 | 0.000 | at most 3 LSB |
 | +0.3 V sign case, mode 1 | 0.071 | 0.357 | 0.000 | 0.500 | at most 3 LSB |
 | +-1.19 V end cases, mode 1 | 0.867 | 1.000 | 0.067 | 0.600 | at most 3 LSB |
-| worst split switch terminal pair over VDD, mode 1 | 1.080 | 1.106 | 1.097 | 1.064 | at most 1, not met |
+| worst split switch terminal pair over VDD, mode 1 | 1.079 | 1.106 | 1.097 | 1.064 | at most 1, not met |
 | bus level at the first hold edge, mode 1 | 0.592 V | 0.592 V | 0.593 V | 0.591 V | |
 
-The reference energy at tt (energy bench, Cu = 9.245 fF) is 2517.4 Cu VREF^2
-a conversion in mode 0 (2519.6 with the divider) and 664.5 in mode 1 with the
+The reference energy at tt (energy bench, Cu = 9.245 fF) is 2518.1 Cu VREF^2
+a conversion in mode 0 (2520.3 with the divider) and 665.1 in mode 1 with the
 divider's 2.2, a ratio of 0.264 against the ideal 0.25 and the limit of 0.30.
 The drawn arrays' bottom-plate wiring raises both modes by about half over the
 schematic arrays (1630.1 and 454.5 Cu VREF^2, ratio 0.279, in the clean-clone
@@ -84,7 +85,7 @@ fourth conversion), and the first code of +0.45 V, 695, equals the fourth.
 
 At the ends of full scale (vcm_start_swing bench, inputs of +1.19 V and -1.19
 V from a discharged bus and top plates), the top plates stay between -0.095 V
-and 38.6 mV below VDD at ss_cold, and between -0.053 V and 0.51 V below VDD at
+and 38.5 mV below VDD at ss_cold, and between -0.053 V and 0.51 V below VDD at
 ff_hot, from the first pump through the first conversion. The split switch's
 worst pair through the pumps is 1.063 of VDD at ss_cold.
 
