@@ -147,12 +147,12 @@ configuration in signoff/:
 
 Both commands install the Python packages and build the controller for d_cosim
 and as kit cells first.
-`.ci/run`, which runs `make test` from a clean clone, took 65 minutes 39
-seconds on eight cores (commit a55a133), of which about the first half shared the
-cores with other runs; the same configurations took 387 core-minutes in
-`make signoff` on commit 0e66ae9. The power bench of mode 1, 20 to 25 minutes
-on one core, starts once the rows of the specification have their runs, and
-sets the end.
+`.ci/run`, which runs `make test` from a clean clone, took 68 minutes 43
+seconds on eight cores (commit 255b12f), with the machine otherwise idle but for
+two single-core runs in its first ten minutes. It gave the same figure for every
+row as `make signoff` on commit 4de58da. The power bench of mode 1, 20 to 25
+minutes on one core, starts once the rows of the specification have their
+runs, and sets the end.
 
 ## Benches
 
