@@ -18,8 +18,9 @@ set columns {
 }
 
 # Switches about the axis: name model w l offset left right gate. Each right device mirrors its
-# left one. The two short devices share the axis, so their gate tracks (short, short_b) are
-# not adjacent and their gate lines end a track apart.
+# left one. The pmos gate lines run down and the nmos ones up, and where the two come within
+# the metal2 spacing (the join pairs, and the two short devices on the axis) the middle channel
+# has a track between their gate tracks, so the lines end apart.
 set switches {
     xjoin_p_p pfet_01v8 1 0.15 -1.2 top_p lsb_p join_b
     xshort_pmos pfet_01v8_lvt 1 0.35 0 lsb_p lsb_n short_b
