@@ -2,6 +2,8 @@ import itertools
 import pathlib
 import re
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PORTS = {
     "v(xcore.top_p)": "top_p",
@@ -27,36 +29,42 @@ def device_pairs():
     return pairs - {frozenset({"vdd", "vss"})}
 
 
-def bench_pairs():
-    """The pairs that the conversion bench checks, in its order."""
-    text = (ROOT / "bench/conversion.spice").read_text()
+# decks that check the split switch's pairs, and the mask of each
+DECKS = [("bench/conversion.spice", "running"), ("bench/vcm_start_swing.spice", "pumping")]
+
+
+def bench_pairs(deck="bench/conversion.spice", mask="running"):
+    """The pairs that a bench checks, in its order."""
+    text = (ROOT / deck).read_text()
     pairs = []
-    for expression in re.findall(r"^let pair\[\d+\] = vecmax\(abs\((.*)\) \* running\)$", text, re.MULTILINE):
+    for expression in re.findall(rf"^\s*let pair\[\d+\] = vecmax\(abs\((.*)\) \* {mask}\)$", text, re.MULTILINE):
         nodes = re.findall(r"v\([\w.]+\)", expression)
         names = {PORTS.get(node, node[len("v(xcore.xsplit."):-1]) for node in nodes}
         if len(nodes) == 1:
             names.add("vss")
         pairs.append(frozenset(names))
-    size = int(re.search(r"^let pair = vector\((\d+)\)$", text, re.MULTILINE)[1])
+    size = int(re.search(r"^\s*let pair = vector\((\d+)\)$", text, re.MULTILINE)[1])
     return pairs, size
 
 
-def test_conversion_checks_every_split_switch_pair():
+@pytest.mark.parametrize("deck, mask", DECKS)
+def test_bench_checks_every_split_switch_pair(deck, mask):
     every = device_pairs()
-    pairs, size = bench_pairs()
-    print(f"split switch devices give {len(every)} pairs, the conversion bench checks {len(pairs)}")
+    pairs, size = bench_pairs(deck, mask)
+    print(f"split switch devices give {len(every)} pairs, {deck} checks {len(pairs)}")
     assert set(pairs) == every
     assert len(pairs) == len(set(pairs)) == size
 
 
-def test_saved_nodes_cover_the_pairs():
-    text = (ROOT / "bench/conversion.spice").read_text()
-    block = re.search(r"^save (.*?)^tran", text, re.MULTILINE | re.DOTALL)[1]
+@pytest.mark.parametrize("deck, mask", DECKS)
+def test_saved_nodes_cover_the_pairs(deck, mask):
+    text = (ROOT / deck).read_text()
+    block = re.search(r"^save (.*?)^\s*tran", text, re.MULTILINE | re.DOTALL)[1]
     saved = set(block.replace("+", " ").split())
     used = set()
-    for pair in bench_pairs()[0]:
+    for pair in bench_pairs(deck, mask)[0]:
         for name in pair - {"vss"}:
             used.add(NODES.get(name, f"xcore.xsplit.{name}"))
-    print(f"the conversion bench saves {len(saved)} nodes, the pairs use {len(used)}")
+    print(f"{deck} saves {len(saved)} nodes, the pairs use {len(used)}")
     assert used <= saved
 
