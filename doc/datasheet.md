@@ -166,6 +166,8 @@ switch and the share switch are drawn in Magic, and every transistor-level
 figure below simulates their extractions (capacitance only). The samplers are
 simulated from their schematic, with junction areas on every transistor and
 estimated wire loads, and so are the wires between the leaves in sar_core.
+The rows on each leaf alone below come from the leaves' configurations in
+`make signoff` on commit 4de58da.
 
 | Leaf | Size (um) | Area (um2) | Row on the block alone, every corner, extracted |
 |---|---|---|---|
